@@ -1,0 +1,40 @@
+SIGNOFF  ?= signoff
+CONFIG   := signoff/sevlin.toml
+PYTHON   ?= python3
+CORNER   ?= tt
+
+RTL      := rtl/column_ctrl.sv
+COSIM    := build/cosim/logic_cosim.vvp
+
+.PHONY: all cosim convert test logic-test unit-test signoff clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) benches/cosim/logic_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/tests/column_ctrl_tb.vvp: $(RTL) tests/column_ctrl_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# Main job: one conversion of four levels at one corner
+convert: $(COSIM)
+	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER)
+
+logic-test: build/tests/column_ctrl_tb.vvp
+	vvp -n $< | tee build/tests/column_ctrl_tb.log
+	@grep -q '^[0-9]* passed, 0 failed$$' build/tests/column_ctrl_tb.log
+
+unit-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(COSIM)
+	$(SIGNOFF) run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+test: logic-test unit-test signoff
+
+clean:
+	rm -rf build

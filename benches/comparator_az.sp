@@ -1,0 +1,131 @@
+comparator auto-zero loops, pair margin and delay
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/comparator.sp
+.include ../circuits/bias_mirror.sp
+.include ../circuits/ls_1v8_3v3.sp
+
+* SUPPLIES
+Vavdd avdd 0 {vdd}
+Vcolumn avdd_column 0 {vdd}
+Vlogic vlogic 0 {vlogic}
+
+* BIAS AT TRIM 4
+Iref avdd iref 10u
+Xbias avdd 0 iref high low low vbn vbnc vbp vbpc bias_mirror
+Vhigh high_source 0 {vdd}
+XRhigh high_source high 0 sky130_fd_pr__res_high_po_0p35 l=0.8
+XRlow 0 low 0 sky130_fd_pr__res_high_po_0p35 l=0.8
+
+* CONTROL LINES
+Vaz az_source 0 pwl(0 {vlogic} 180n {vlogic} 180.5n 0)
+Vaz2 az2_source 0 pwl(0 {vlogic} 200n {vlogic} 200.5n 0)
+XRaz az_source az_logic 0 sky130_fd_pr__res_high_po_0p35 l=0.8
+XRaz2 az2_source az2_logic 0 sky130_fd_pr__res_high_po_0p35 l=0.8
+Xshift_az avdd vlogic 0 az_logic az az_unused ls_1v8_3v3
+Xshift_az2 avdd vlogic 0 az2_logic az2 az2_unused ls_1v8_3v3
+
+* TRANSIENT COLUMN
+* The pixel sits at its reset level through auto-zero, then steps 1.04 V down to its signal.
+Vpix pix_source 0 pwl(0 2.2 600n 2.2 640n 1.16)
+XRpix pix_source pix 0 sky130_fd_pr__res_high_po_0p35 l=9 $ pixel source, about 10 k
+XCpix1 pix 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ column line, 2 pF
+XCpix2 pix 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* The ramp steps to VOFS and crosses the reset level at 0.1 V/us. It then returns to VOFS,
+* runs fast to 30 mV above the full-scale crossing and crosses it at 0.4 V/us.
+Vramp ramp_source 0 pwl(0 2.45 220n 2.45 300n 2.466 600n 2.436 680n 2.466 700n 2.466 905n 1.44 1050n 1.382)
+XRramp ramp_source ramp sky130_fd_pr__res_generic_po w=1 l=2 $ buffer output, about 100 Ohm
+Xdut avdd_column 0 vlogic pix ramp az az2 vbn out comparator
+XCout out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ synchroniser input and wire
+
+* LOOP BREAKS
+* Each loop instance holds both switches of its stage open. On each side Lbreak stands in
+* for the closed switch path at DC and Cbreak injects the test signal, in antiphase on the
+* two sides: these elements are the measurement's loop break. A replica of the switch
+* (same size as in the cell, gate at AVSS) after each injection point keeps its on-resistance
+* in the loop.
+Vpix_dc pix_dc_source 0 2.2
+XRpix_dc pix_dc_source pix_dc 0 sky130_fd_pr__res_high_po_0p35 l=9
+XCpix_dc1 pix_dc 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCpix_dc2 pix_dc 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Vramp_dc ramp_dc_source 0 2.45
+XRramp_dc ramp_dc_source ramp_dc sky130_fd_pr__res_generic_po w=1 l=2
+Vtest test 0 dc 0 ac 1
+Vtestb testb 0 dc 0 ac 1 180
+
+* Stage 1, with stage 2 in auto-zero as it is while AZ is high
+Xloop1 avdd 0 vlogic pix_dc ramp_dc low high vbn out_loop1 comparator
+Lbreak1 xloop1.out1_pix inject1 1e6
+Cbreak1 test inject1 1
+XSreplica1 inject1 0 xloop1.gate_pix avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Lbreak1b xloop1.out1_ramp inject1b 1e6
+Cbreak1b testb inject1b 1
+XSreplica1b inject1b 0 xloop1.gate_ramp avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCload1 out_loop1 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* Stage 2, with stage 1 released as in the two counts before AZ2 falls
+* Lhold keeps stage 1's gates at their auto-zero level at DC only.
+Xloop2 avdd 0 vlogic pix_dc ramp_dc low low vbn out_loop2 comparator
+Lhold2 xloop2.out1_pix xloop2.gate_pix 1e6
+Lhold2b xloop2.out1_ramp xloop2.gate_ramp 1e6
+Lbreak2 xloop2.out2_pix inject2 1e6
+Cbreak2 test inject2 1
+XSreplica2 inject2 0 xloop2.gate2_pix avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Lbreak2b xloop2.out2_ramp inject2b 1e6
+Cbreak2b testb inject2b 1
+XSreplica2b inject2b 0 xloop2.gate2_ramp avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCload2 out_loop2 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+.control
+set num_threads=1
+
+* LOOP GAINS
+ac dec 40 1k 10g
+let loop1 = -(v(xloop1.out1_pix)-v(xloop1.out1_ramp))/(v(inject1)-v(inject1b))
+let loop2 = -(v(xloop2.out2_pix)-v(xloop2.out2_ramp))/(v(inject2)-v(inject2b))
+let gain1 = mag(loop1)
+let gain2 = mag(loop2)
+let phase1 = 180/pi*cph(loop1)
+let phase2 = 180/pi*cph(loop2)
+meas ac ugf_stage1 when gain1=1 fall=1
+meas ac ugf_stage2 when gain2=1 fall=1
+meas ac phase_stage1 find phase1 at=ugf_stage1
+meas ac phase_stage2 find phase2 at=ugf_stage2
+let pm_stage1_deg = 180 + phase_stage1
+let pm_stage2_deg = 180 + phase_stage2
+let phase_margin_deg = min(pm_stage1_deg, pm_stage2_deg)
+print phase_margin_deg pm_stage1_deg pm_stage2_deg
+
+* TRANSIENT
+* The breaks close, so the loop instances sit still and the step stays short.
+alter lhold2 = 1e-9
+alter lhold2b = 1e-9
+alter lbreak1 = 1e-9
+alter lbreak1b = 1e-9
+alter lbreak2 = 1e-9
+alter lbreak2b = 1e-9
+alter cbreak1 = 1e-15
+alter cbreak1b = 1e-15
+alter cbreak2 = 1e-15
+alter cbreak2b = 1e-15
+save v(vlogic) v(pix) v(ramp) v(out) v(xdut.tail1) i(vcolumn) @m.xdut.xm1tail.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+tran 0.1n 1050n 0 0.5n
+meas tran pix_az find v(pix) at=179n
+meas tran ramp_az find v(ramp) at=179n
+let out_share = v(out)/v(vlogic)
+* Crossings count from the levels stored at auto-zero.
+let moved = (v(ramp) - ramp_az) - (v(pix) - pix_az)
+meas tran cross_seg1 when moved=0 fall=1 from=300n to=600n
+meas tran edge_seg1 when out_share=0.5 rise=1 from=300n to=600n
+meas tran cross_seg2 when moved=0 fall=1 from=905n to=1045n
+meas tran edge_seg2 when out_share=0.5 rise=1 from=905n to=1045n
+* Pair margin: the tail's Vds less its own vdsat, at the full-scale crossing
+meas tran tail_full find v(xdut.tail1) at=cross_seg2
+meas tran vdsat_full find @m.xdut.xm1tail.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=cross_seg2
+meas tran column_current avg i(vcolumn) from=250n to=440n
+let delay_seg1_ns = (edge_seg1 - cross_seg1)*1e9
+let delay_seg2_ns = (edge_seg2 - cross_seg2)*1e9
+let pair_margin_mv = (tail_full - vdsat_full)*1000
+let icomp_ua = -column_current*1e6
+print pair_margin_mv delay_seg1_ns delay_seg2_ns icomp_ua
+.endc
+.end

@@ -1,0 +1,189 @@
+ramp_ratio
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/bias_mirror.sp
+.include ../circuits/sink_array.sp
+.include ../circuits/ramp_core.sp
+.include ../circuits/ramp_gen.sp
+.include ../circuits/ramp_buffer.sp
+.include ../circuits/ls_1v8_3v3.sp
+
+* TIMING
+.param start=300n knee=2.86u edge=0.5n
+
+* SUPPLIES AND REFERENCES
+vavdd avdd 0 {vdd}
+vvlogic vlogic 0 {vlogic}
+iref avdd iref 10u
+vreset_level reset_source 0 2.45
+xreset_source reset_source vrst 0 sky130_fd_pr__res_high_po w=3 l=1.5 $ about 0.3 kOhm
+voffset_level offset_source 0 2.466
+xoffset_source offset_source vofs 0 sky130_fd_pr__res_high_po w=3 l=1.5
+vdump_level dump_source 0 1.95
+xdump_source dump_source vdmp 0 sky130_fd_pr__res_high_po w=3 l=1.5
+
+* CONTROL LINES
+* Bench sources at VLOGIC levels, each through 1 kOhm of poly into its own level shifter
+vreset reset_logic 0 pwl(0 {vlogic} 180n {vlogic} {180n + edge} 0)
+voffset offset_logic 0 pwl(0 0 200n 0 {200n + edge} {vlogic} {start} {vlogic} {start + edge} 0)
+vfirst first_logic 0 pwl(0 0 {start} 0 {start + edge} {vlogic})
+vsecond second_logic 0 pwl(0 0 {start} 0 {start + edge} {vlogic})
+vthird third_logic 0 pwl(0 0 {knee} 0 {knee + edge} {vlogic})
+vfourth fourth_logic 0 pwl(0 0 {knee} 0 {knee + edge} {vlogic})
+vtrim2 trim2_logic 0 {vlogic}
+vtrim1 trim1_logic 0 0
+vtrim0 trim0_logic 0 0
+xr_rst reset_logic rst_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_rst avdd vlogic 0 rst_in rst rst_bar ls_1v8_3v3
+xr_ofs offset_logic ofs_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_ofs avdd vlogic 0 ofs_in ofs ofs_bar ls_1v8_3v3
+xr_en0 first_logic en0_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en0 avdd vlogic 0 en0_in en0 en0_bar ls_1v8_3v3
+xr_en1 first_logic en1_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en1 avdd vlogic 0 en1_in en1 en1_bar ls_1v8_3v3
+xr_en2 second_logic en2_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en2 avdd vlogic 0 en2_in en2 en2_bar ls_1v8_3v3
+xr_en3 second_logic en3_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en3 avdd vlogic 0 en3_in en3 en3_bar ls_1v8_3v3
+xr_en4 third_logic en4_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en4 avdd vlogic 0 en4_in en4 en4_bar ls_1v8_3v3
+xr_en5 third_logic en5_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en5 avdd vlogic 0 en5_in en5 en5_bar ls_1v8_3v3
+xr_en6 third_logic en6_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en6 avdd vlogic 0 en6_in en6 en6_bar ls_1v8_3v3
+xr_en7 third_logic en7_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en7 avdd vlogic 0 en7_in en7 en7_bar ls_1v8_3v3
+xr_en8 fourth_logic en8_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en8 avdd vlogic 0 en8_in en8 en8_bar ls_1v8_3v3
+xr_en9 fourth_logic en9_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en9 avdd vlogic 0 en9_in en9 en9_bar ls_1v8_3v3
+xr_en10 fourth_logic en10_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en10 avdd vlogic 0 en10_in en10 en10_bar ls_1v8_3v3
+xr_en11 fourth_logic en11_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en11 avdd vlogic 0 en11_in en11 en11_bar ls_1v8_3v3
+xr_en12 fourth_logic en12_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en12 avdd vlogic 0 en12_in en12 en12_bar ls_1v8_3v3
+xr_en13 fourth_logic en13_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en13 avdd vlogic 0 en13_in en13 en13_bar ls_1v8_3v3
+xr_en14 fourth_logic en14_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en14 avdd vlogic 0 en14_in en14 en14_bar ls_1v8_3v3
+xr_en15 fourth_logic en15_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_en15 avdd vlogic 0 en15_in en15 en15_bar ls_1v8_3v3
+xr_trim2 trim2_logic trim2_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_trim2 avdd vlogic 0 trim2_in trim2 trim2_bar ls_1v8_3v3
+xr_trim1 trim1_logic trim1_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_trim1 avdd vlogic 0 trim1_in trim1 trim1_bar ls_1v8_3v3
+xr_trim0 trim0_logic trim0_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_trim0 avdd vlogic 0 trim0_in trim0 trim0_bar ls_1v8_3v3
+
+* RAMP GENERATOR AND BUFFER
+xgen avdd 0 iref vrst vofs vdmp trim2 trim1 trim0 rst ofs en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0 ramp vbn vbp ramp_gen
+xbuf avdd 0 vbp vbn ramp bus ramp_buffer
+
+* BUS LOAD
+* A 250 fF kit MIM per column stands in for the comparator's VRAMP input until it lands
+xcolumn0 bus 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcolumn1 bus 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcolumn2 bus 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcolumn3 bus 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+* Rest of the row, 10 pF in six plates, and 500 um of bus wire
+xrow1 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xrow2 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xrow3 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xrow4 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xrow5 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xrow6 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xwire bus 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
+
+.control
+set num_threads=1
+save v(bus) v(xbuf.tail)
+let logic_high = @vvlogic[dc]
+set high = "$&logic_high"
+
+* 1.024 V RANGE
+* Segment 1 from count 40 to count 226, segment 2 from 40 counts past the knee to 10 before the end
+tran 10n 4.78u 0 100n
+meas tran first_high find v(bus) at=0.7u
+meas tran first_low find v(bus) at=2.56u
+meas tran second_high find v(bus) at=3.26u
+meas tran second_low find v(bus) at=4.68u
+meas tran bus_top find v(bus) at=0.3u
+meas tran bus_bottom find v(bus) at=4.78u
+meas tran tail_bottom find v(xbuf.tail) at=4.78u
+let first = (first_high - first_low)/1.86
+let second = (second_high - second_low)/1.42
+let ratio = second/first
+let knee = (second_high - first_high + second*3.26 - first*0.7)/(second - first)
+let knee_counts = (knee - 0.3)*100
+let knee_bus = first_high - first*(knee - 0.7)
+let pair_margin = (tail_bottom - 0.2)*1000
+let output_margin = (@vavdd[dc] - bus_top - 0.3)*1000
+set slope1_1v024 = "$&first"
+set slope2_1v024 = "$&second"
+set ratio_1v024 = "$&ratio"
+set knee_counts_1v024 = "$&knee_counts"
+set knee_bus_1v024 = "$&knee_bus"
+set bus_top_v = "$&bus_top"
+set bus_bottom_v = "$&bus_bottom"
+set buffer_pair_margin_mv = "$&pair_margin"
+set buffer_output_margin_mv = "$&output_margin"
+
+* 0.512 V RANGE
+* Units 2 and 3 join at the knee, units 8 to 15 stay on the dump, VOFS is 8 mV above VRST
+alter @vsecond[pwl] = [ 0 0 2.86e-6 0 2.8605e-6 $high ]
+alter @vfourth[pwl] = [ 0 0 4.78e-6 0 ]
+alter voffset_level dc = 2.458
+tran 10n 4.78u 0 100n
+meas tran first_high find v(bus) at=0.7u
+meas tran first_low find v(bus) at=2.56u
+meas tran second_high find v(bus) at=3.26u
+meas tran second_low find v(bus) at=4.68u
+let first = (first_high - first_low)/1.86
+let second = (second_high - second_low)/1.42
+let ratio = second/first
+let knee = (second_high - first_high + second*3.26 - first*0.7)/(second - first)
+let knee_counts = (knee - 0.3)*100
+set slope1_0v512 = "$&first"
+set slope2_0v512 = "$&second"
+set ratio_0v512 = "$&ratio"
+set knee_counts_0v512 = "$&knee_counts"
+
+* SLOPE TRIM
+* Counts 20 to 70 of segment 1, 1.024 V range, at the lowest and highest codes
+alter @vsecond[pwl] = [ 0 0 300e-9 0 300.5e-9 $high ]
+alter voffset_level dc = 2.466
+alter vtrim2 dc = 0
+tran 10n 1.1u 0 100n
+meas tran first_high find v(bus) at=0.5u
+meas tran first_low find v(bus) at=1.0u
+let first = (first_high - first_low)/0.5
+set slope1_trim0 = "$&first"
+alter vtrim2 dc = $high
+alter vtrim1 dc = $high
+alter vtrim0 dc = $high
+tran 10n 1.1u 0 100n
+meas tran first_high find v(bus) at=0.5u
+meas tran first_low find v(bus) at=1.0u
+let first = (first_high - first_low)/0.5
+set slope1_trim7 = "$&first"
+
+* FIGURES
+echo "ratio_1v024 = $ratio_1v024"
+echo "ratio_0v512 = $ratio_0v512"
+echo "slope1_1v024 = $slope1_1v024"
+echo "slope2_1v024 = $slope2_1v024"
+echo "slope1_0v512 = $slope1_0v512"
+echo "slope2_0v512 = $slope2_0v512"
+echo "slope1_trim0 = $slope1_trim0"
+echo "slope1_trim4 = $slope1_1v024"
+echo "slope1_trim7 = $slope1_trim7"
+echo "knee_counts_1v024 = $knee_counts_1v024"
+echo "knee_counts_0v512 = $knee_counts_0v512"
+echo "knee_bus_1v024 = $knee_bus_1v024"
+echo "bus_top_v = $bus_top_v"
+echo "bus_bottom_v = $bus_bottom_v"
+echo "buffer_pair_margin_mv = $buffer_pair_margin_mv"
+echo "buffer_output_margin_mv = $buffer_output_margin_mv"
+rusage cputime
+.endc
+.end

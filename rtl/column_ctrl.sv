@@ -1,0 +1,169 @@
+// Row sequencer, ramp switches and digital-CDS up/down counters of the Sevlin single-slope columns.
+`timescale 1ns/1ps
+
+module column_ctrl #(
+    parameter int COLUMNS = 4
+) (
+    input  logic                    clk,
+    input  logic                    rst_n,
+    input  logic                    range,        // 0: 1.024 V, 1: 0.512 V
+    input  logic [2:0]              knee_dly,     // counting windows trail the ramp by this many counts
+    input  logic [COLUMNS-1:0]      comp,         // asynchronous, high once the ramp has crossed
+
+    output logic                    ramp_rst,
+    output logic                    ramp_ofs,
+    output logic                    az,
+    output logic                    az2,
+    output logic [15:0]             en,
+    output logic [COLUMNS*10-1:0]   code,
+    output logic [COLUMNS-1:0]      no_reset,     // no crossing in the reset ramp
+    output logic                    valid         // one clock, when code and no_reset change
+);
+
+    // ROW TIMING
+    localparam int ROW         = 550;
+    localparam int AZ_END      = 17;
+    localparam int AZ2_END     = 19;
+    localparam int RST_END     = 21;
+    localparam int OFS_START   = 22;
+    localparam int RESET_RAMP  = 30;
+    localparam int RESET_END   = 93;
+    localparam int RETURN      = 94;
+    localparam int SIGNAL_RAMP = 102;
+    localparam int KNEE        = 358;
+    localparam int SIGNAL_END  = ROW - 1;
+
+    localparam int CODE_MAX    = 1023;
+    localparam int SEG2_STEP   = 4;
+    localparam int BIN_CENTRE  = 2;        // a segment-2 crossing reads the middle of its 4-LSB bin
+
+    logic [9:0] count;
+    logic [9:0] window;                    // count as seen by the counters, knee_dly counts behind
+    logic       primed;                    // a whole reset window has been counted
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                   count <= '0;
+        else if (count == SIGNAL_END) count <= '0;
+        else                          count <= count + 10'd1;
+
+    always_comb
+        if (count >= knee_dly) window = count - knee_dly;
+        else                   window = count + 10'(ROW) - knee_dly;
+
+    // SWITCHES
+    logic [15:0] seg1_units, seg2_units;
+    logic [9:0]  next_count;
+
+    assign seg1_units = range ? 16'h0003 : 16'h000F;
+    assign seg2_units = range ? 16'h00FF : 16'hFFFF;
+    assign next_count = (count == SIGNAL_END) ? 10'd0 : count + 10'd1;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            ramp_rst <= 1'b1;
+            ramp_ofs <= 1'b0;
+            az       <= 1'b1;
+            az2      <= 1'b1;
+            en       <= '0;
+        end else begin
+            ramp_rst <= next_count <= RST_END;
+            az       <= next_count <= AZ_END;
+            az2      <= next_count <= AZ2_END;
+            ramp_ofs <= (next_count >= OFS_START && next_count < RESET_RAMP)
+                     || (next_count >= RETURN && next_count < SIGNAL_RAMP);
+            if ((next_count >= RESET_RAMP && next_count <= RESET_END)
+                    || (next_count >= SIGNAL_RAMP && next_count < KNEE))
+                en <= seg1_units;
+            else if (next_count >= KNEE)
+                en <= seg2_units;
+            else
+                en <= '0;
+        end
+
+    // COUNTING WINDOWS
+    logic in_reset, in_signal, window_start, signal_start, latch;
+    logic [11:0] step;
+
+    assign in_reset     = window >= RESET_RAMP && window <= RESET_END;
+    assign in_signal    = window >= SIGNAL_RAMP;
+    assign window_start = window == RESET_RAMP;
+    assign signal_start = window == SIGNAL_RAMP;
+    assign latch        = window == SIGNAL_END;
+    assign step         = window < KNEE ? 12'd1 : 12'(SEG2_STEP);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)            primed <= 1'b0;
+        else if (window_start) primed <= 1'b1;
+
+    // COLUMNS
+    logic [COLUMNS-1:0] sync1, sync2, seen;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sync1 <= '0;
+            sync2 <= '0;
+            seen  <= '0;
+        end else begin
+            sync1 <= comp;
+            sync2 <= sync1;
+            seen  <= sync2;
+        end
+
+    for (genvar column = 0; column < COLUMNS; column++) begin : columns
+        logic signed [11:0] total, base, next_total;    // 11 bits of range, one more so the clamp sees overflow
+        logic               counting, running, crossing;
+        logic               reset_seen, signal_seen, next_signal_seen;
+
+        assign crossing = sync2[column] && !seen[column];
+        assign running  = (window_start || signal_start) ? 1'b1 : counting;
+        assign base     = window_start ? 12'sd0 : total;
+
+        always_comb begin
+            next_total       = base;
+            next_signal_seen = signal_start ? 1'b0 : signal_seen;
+            if (running && !crossing) begin
+                if (in_reset)                             next_total = base - 12'sd1;
+                else if (base + $signed(step) > CODE_MAX) next_total = 12'(CODE_MAX);
+                else                                      next_total = base + $signed(step);
+            end
+            if (in_signal && running && crossing) begin
+                next_signal_seen = 1'b1;
+                if (window >= KNEE) next_total = base + 12'(BIN_CENTRE);
+            end
+        end
+
+        always_ff @(posedge clk or negedge rst_n)
+            if (!rst_n) begin
+                total       <= '0;
+                counting    <= 1'b0;
+                reset_seen  <= 1'b0;
+                signal_seen <= 1'b0;
+                code[column*10 +: 10] <= '0;
+                no_reset[column]      <= 1'b0;
+            end else begin
+                if (in_reset || in_signal) begin
+                    total       <= next_total;
+                    counting    <= running && !crossing;
+                    signal_seen <= next_signal_seen;
+                    if (window_start)
+                        reset_seen <= in_reset && crossing;
+                    else if (in_reset && running && crossing)
+                        reset_seen <= 1'b1;
+                end
+
+                // Output latch with clamp: a column that never fired reads full scale.
+                if (latch && primed) begin
+                    if (!next_signal_seen)    code[column*10 +: 10] <= 10'(CODE_MAX);
+                    else if (next_total < 0)  code[column*10 +: 10] <= '0;
+                    else if (next_total > CODE_MAX) code[column*10 +: 10] <= 10'(CODE_MAX);
+                    else                      code[column*10 +: 10] <= next_total[9:0];
+                    no_reset[column] <= !reset_seen;
+                end
+            end
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) valid <= 1'b0;
+        else        valid <= latch && primed;
+
+endmodule

@@ -1,0 +1,173 @@
+// Self-checking testbench of column_ctrl against a real-valued ramp and ideal comparators.
+`timescale 1ns/1ps
+
+module column_ctrl_tb;
+
+    localparam int ROWS = 4;
+    localparam real OFFSET = 0.37;         // comparator offset, LSB, keeps crossings off the clock edges
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       range = 1'b0;
+    logic [2:0] knee_dly = 3'd2;
+    logic [3:0] comp;
+    logic       ramp_rst, ramp_ofs, az, az2, valid;
+    logic [15:0] en;
+    logic [39:0] code;
+    logic [3:0] no_reset;
+
+    column_ctrl dut (.*);
+
+    always #5 clk = !clk;
+
+    // CASES
+    // Each row gives every column a reset level and an input, both in LSB.
+    real reset_level [ROWS][4];
+    real input_level [ROWS][4];
+    real lag_ns, lead_ns;
+
+    task automatic plan(input int row, input int column, input real reset, input real signal);
+        reset_level[row][column] = reset;
+        input_level[row][column] = signal;
+    endtask
+
+    // The input that puts the signal crossing u counts into the signal ramp.
+    function automatic real input_at(input real u);
+        real ramp;
+        ramp = u < 256.0 ? 16.0 - u : 16.0 - 256.0 - 4.0 * (u - 256.0);
+        return -OFFSET - ramp;
+    endfunction
+
+    // Ideal code: whole periods before each crossing, CDS, clamp.
+    function automatic int expected(input real reset, input real signal);
+        real u_reset, u_signal, pixel;
+        int  down, up;
+        u_reset = 16.0 - reset;
+        down    = u_reset < 64.0 ? $floor(u_reset) : 64;
+        pixel   = reset - signal;
+        u_signal = 16.0 - pixel;
+        if (u_signal >= 256.0) u_signal = 256.0 + (u_signal - 256.0) / 4.0;
+        if (u_signal >= 448.0) return 1023;
+        up = u_signal < 256.0 ? $floor(u_signal) : 256 + 4 * $floor(u_signal - 256.0) + 2;
+        if (up - down < 0) return 0;
+        if (up - down > 1023) return 1023;
+        return up - down;
+    endfunction
+
+    // RAMP AND PIXELS
+    real ramp = 0.0, slope = 0.0, pixel [4];
+    int  row = 0, returns = 0;
+
+    always @(en, ramp_ofs, ramp_rst)
+        slope = $countones(en) * 0.025 / (range ? 0.5 : 1.0);     // LSB a ns
+
+    always #0.05 begin
+        if (ramp_rst)      ramp = 0.0;
+        else if (ramp_ofs) ramp = 16.0;
+        else               ramp = ramp - slope * 0.05;
+    end
+
+    always @(posedge ramp_rst) begin
+        returns = 0;
+        for (int column = 0; column < 4; column++)
+            pixel[column] = -OFFSET + reset_level[row % ROWS][column];
+    end
+
+    always @(posedge ramp_ofs) begin
+        returns++;
+        if (returns == 2) begin
+            #20;
+            for (int column = 0; column < 4; column++)
+                pixel[column] = -OFFSET + reset_level[row % ROWS][column] - input_level[row % ROWS][column];
+        end
+    end
+
+    // COMPARATORS
+    // A lead looks ahead on the present slope, for a lag shorter than the synchroniser's two counts.
+    logic [3:0] ahead;
+    always #0.05
+        for (int column = 0; column < 4; column++)
+            ahead[column] = (ramp - slope * lead_ns) < pixel[column];
+
+    always @(ahead) comp <= #(lag_ns) ahead;
+
+    // CHECKS
+    int passed = 0, failed = 0, rows_seen = 0;
+
+    task automatic check_row(input int index, input string name);
+        for (int column = 0; column < 4; column++) begin
+            int got, want;
+            got  = code[column*10 +: 10];
+            want = expected(reset_level[index][column], input_level[index][column]);
+            if (got == want && no_reset[column] == (16.0 - reset_level[index][column] >= 64.0)) passed++;
+            else begin
+                failed++;
+                $display("FAIL %s row %0d column %0d: code %0d, expected %0d, no_reset %b",
+                         name, index, column, got, want, no_reset[column]);
+            end
+        end
+    endtask
+
+    // Both sides of the knee. A lead looks ahead on the present slope only, so with a lead the
+    // crossings stay two counts clear of the knee.
+    task automatic near_knee(input logic close);
+        plan(2, 0, 0.0, input_at(close ? 255.5 : 253.5));
+        plan(2, 1, 0.0, input_at(close ? 256.5 : 258.5));
+        plan(2, 2, 0.0, input_at(close ? 257.5 : 259.5));
+        plan(2, 3, 0.0, input_at(200.5));
+    endtask
+
+    task automatic run(input string name, input int delay, input real lag, input logic half);
+        knee_dly = delay;
+        lag_ns   = lag > 0.0 ? lag : 0.0;
+        lead_ns  = lag < 0.0 ? -lag : 0.0;
+        range    = half;
+        row      = 0;
+        rst_n    = 1'b0;
+        repeat (3) @(posedge clk);
+        rst_n = 1'b1;
+        rows_seen = 0;
+        while (rows_seen < ROWS) begin
+            @(posedge clk);
+            if (valid) begin
+                check_row(rows_seen, name);
+                rows_seen++;
+            end
+            if (dut.count == 549) row++;
+        end
+    endtask
+
+    initial begin
+        for (int column = 0; column < 4; column++) begin
+            pixel[column] = 0.0;
+            for (int index = 0; index < ROWS; index++) plan(index, column, 0.0, 0.0);
+        end
+
+        // Dark pixels, one count either side, mid segment 1
+        plan(0, 0, 0.0, 0.0);
+        plan(0, 1, 0.0, -1.0);
+        plan(0, 2, 0.0, 1.0);
+        plan(0, 3, 0.0, 100.5);
+        // Every position inside one segment-2 bin
+        plan(1, 0, 0.0, input_at(300.1));
+        plan(1, 1, 0.0, input_at(300.3));
+        plan(1, 2, 0.0, input_at(300.6));
+        plan(1, 3, 0.0, input_at(300.9));
+        near_knee(1'b1);
+        // Last ramp count, never fires, no reset crossing, bright
+        plan(3, 0, 0.0, input_at(447.5));
+        plan(3, 1, 0.0, 2000.0);
+        plan(3, 2, -60.0, 300.0);
+        plan(3, 3, 0.0, input_at(446.5));
+
+        run("knee_dly 2, lag 0 ns", 2, 0.0, 1'b0);
+        run("knee_dly 7, lag 50 ns", 7, 50.0, 1'b0);
+        near_knee(1'b0);
+        run("knee_dly 0, lag -20 ns", 0, -20.0, 1'b0);
+        near_knee(1'b1);
+        run("knee_dly 5, lag 30 ns, 0.512 V", 5, 30.0, 1'b1);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule
