@@ -2,10 +2,13 @@ buffer_loop
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias_mirror.sp
 .include ../circuits/ramp_buffer.sp
+.include ../circuits/comparator.sp
+.include ../circuits/ls_1v8_3v3.sp
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
 vbuffer avdd_buffer 0 {vdd}
+vlogic vlogic 0 {vlogic}
 
 * BIAS
 * TRIM = 4 (TRIM2 high) is the untrimmed setting.
@@ -19,18 +22,26 @@ xsource source in 0 sky130_fd_pr__res_high_po w=1 l=3 $ about 1.3 kOhm, the rese
 xdut avdd_buffer 0 vbp vbn in out ramp_buffer
 
 * LOAD
-* Until circuits/comparator.sp lands, a 250 fF kit MIM per column stands in for its VRAMP input.
-xcolumn1 out 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcolumn2 out 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcolumn3 out 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcolumn4 out 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+* Four real columns in auto-zero, where each VRAMP input shows its whole input capacitor (about 0.5 pF)
+* and the bus climbs back between rows. The pixel side sits at a reset level through 10 kOhm and 2 pF.
+vazline az_source 0 {vlogic}
+xraz az_source az_in sky130_fd_pr__res_generic_po w=1 l=21
+xlsaz avdd vlogic 0 az_in az az_b ls_1v8_3v3
+vpixel pixel_source 0 {vdd - 1.4}
+xrpixel pixel_source pixel sky130_fd_pr__res_generic_po w=1 l=210
+xcpixel1 pixel 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcpixel2 pixel 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcolumn1 avdd 0 vlogic pixel out az az vbn out1 comparator
+xcolumn2 avdd 0 vlogic pixel out az az vbn out2 comparator
+xcolumn3 avdd 0 vlogic pixel out az az vbn out3 comparator
+xcolumn4 avdd 0 vlogic pixel out az az vbn out4 comparator
 xrow1 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87 $ 10 pF row load, six plates
 xrow2 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 xrow3 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 xrow4 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 xrow5 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 xrow6 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-cwire out 0 200f $ 1 mm bus estimate
+xwire out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 500 um of bus at 0.2 fF/um
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ ramp_ratio
 .include ../circuits/ramp_gen.sp
 .include ../circuits/ramp_buffer.sp
 .include ../circuits/ls_1v8_3v3.sp
+.include ../circuits/comparator.sp
 
 * TIMING
 .param start=300n knee=2.86u edge=0.5n
@@ -80,11 +81,22 @@ xgen avdd 0 iref vrst vofs vdmp trim2 trim1 trim0 rst ofs en15 en14 en13 en12 en
 xbuf avdd 0 vbp vbn ramp bus ramp_buffer
 
 * BUS LOAD
-* A 250 fF kit MIM per column stands in for the comparator's VRAMP input until it lands
-xcolumn0 bus 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcolumn1 bus 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcolumn2 bus 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcolumn3 bus 0 sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+* Four real columns. Auto-zero ends before the ramps, and the pixel side then steps 1.2 V down so
+* that no column crosses inside the slope windows: each VRAMP input shows its comparing load.
+vaz az_logic 0 pwl(0 {vlogic} 185n {vlogic} {185n + edge} 0)
+vaz2 az2_logic 0 pwl(0 {vlogic} 205n {vlogic} {205n + edge} 0)
+xr_az az_logic az_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_az avdd vlogic 0 az_in az az_bar ls_1v8_3v3
+xr_az2 az2_logic az2_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xls_az2 avdd vlogic 0 az2_in az2 az2_bar ls_1v8_3v3
+vpixel pixel_source 0 pwl(0 {vdd - 1.4} 240n {vdd - 1.4} 260n {vdd - 2.6})
+xrpixel pixel_source pixel sky130_fd_pr__res_generic_po w=1 l=210
+xcpixel1 pixel 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcpixel2 pixel 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcolumn0 avdd 0 vlogic pixel bus az az2 vbn out0 comparator
+xcolumn1 avdd 0 vlogic pixel bus az az2 vbn out1 comparator
+xcolumn2 avdd 0 vlogic pixel bus az az2 vbn out2 comparator
+xcolumn3 avdd 0 vlogic pixel bus az az2 vbn out3 comparator
 * Rest of the row, 10 pF in six plates, and 500 um of bus wire
 xrow1 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xrow2 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
