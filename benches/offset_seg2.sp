@@ -13,7 +13,7 @@ Sevlin column offset after CDS in segment 2: four columns at three levels, a row
 .include pixels_shared.sp
 
 .save v(out0) v(out1) v(out2) v(out3) v(bus) v(l_ofs) v(l_az) v(l_en4) v(vlogic)
-.tran 0.5n {start + 2 * row + 460 * 10n} 0 5n
+.tran 0.5n {start + 2 * row + 530 * 10n} 0 5n
 
 .control
 set num_threads=1

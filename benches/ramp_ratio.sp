@@ -170,6 +170,8 @@ meas tran first_high find v(bus) at=0.5u
 meas tran first_low find v(bus) at=1.0u
 let first = (first_high - first_low)/0.5
 set slope1_trim0 = "$&first"
+let reach = (1 - first / 0.1) * 100
+set trim_reach_low_pct = "$&reach"
 alter vtrim2 dc = $high
 alter vtrim1 dc = $high
 alter vtrim0 dc = $high
@@ -178,6 +180,8 @@ meas tran first_high find v(bus) at=0.5u
 meas tran first_low find v(bus) at=1.0u
 let first = (first_high - first_low)/0.5
 set slope1_trim7 = "$&first"
+let reach = (first / 0.1 - 1) * 100
+set trim_reach_high_pct = "$&reach"
 
 * FIGURES
 echo "ratio_1v024 = $ratio_1v024"
@@ -189,6 +193,9 @@ echo "slope2_0v512 = $slope2_0v512"
 echo "slope1_trim0 = $slope1_trim0"
 echo "slope1_trim4 = $slope1_1v024"
 echo "slope1_trim7 = $slope1_trim7"
+* How far TRIM 0 and TRIM 7 reach past the nominal 0.1 V/us, in percent
+echo "trim_reach_low_pct = $trim_reach_low_pct"
+echo "trim_reach_high_pct = $trim_reach_high_pct"
 echo "knee_counts_1v024 = $knee_counts_1v024"
 echo "knee_counts_0v512 = $knee_counts_0v512"
 echo "knee_bus_1v024 = $knee_bus_1v024"

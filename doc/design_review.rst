@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed twice by reading, before any design work: once by three readers (ordinary
+operation; limits, errors and mode changes; budgets) and once more by a second reader. Nothing was
+simulated in either review. Every fix below was made in the plan or in the design, and no limit was
+eased. The last column says where each case is covered now and how it stands on the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR-1
+     - With the knee delay at 5, a 1.000 V input reads 988: the counters stop with the ramp while the
+       crossing shows five counts late.
+     - high
+     - Every counting window (reset, signal, knee) trails its ramp phase by knee_dly counts, and the
+       signal window runs into the next row.
+     - Logic testbench (tests/column_ctrl_tb.sv): a crossing in the last ramp count at knee_dly 0, 2, 5
+       and 7 gives 1022 - N_reset (1020 plus the bin-centre correction of DR-3). Passes.
+   * - DR-2
+     - A dark pixel one count below zero wraps to 1023, and a comparator tripped at the ramp start wraps
+       a bright pixel to 0.
+     - high
+     - 11-bit signed accumulator clamped to 0..1023 at the latch; a column that never fires reads 1023;
+       a missing reset crossing sets a flag.
+     - Logic testbench: signal one count below, equal to and above the reset count, never fires, no
+       reset crossing, at knee_dly 0, 2, 5 and 7. Passes.
+   * - DR-3
+     - Segment-2 codes truncate to the bottom of a 4-LSB bin, a bias of 1.5 LSB.
+     - medium
+     - A segment-2 crossing reads the centre of its bin (+2 LSB at the crossing).
+     - Logic testbench, a crossing at four positions inside one bin; the conversion bench prints each
+       code's edge-time error. Passes (edge-time errors within -0.6 to +2.4 LSB at all three corners).
+   * - DR-4
+     - The knee is not at code 256: the input at the knee is 240 LSB in both ranges.
+     - medium
+     - VOFS - VRST is 16 LSB in each range (16 mV and 8 mV); the model's knee window is centred on
+       240 LSB.
+     - The ramp bench prints the knee's position in both ranges. The model is not built yet, so its
+       knee window is open.
+   * - DR-5
+     - At ss_cold with the MIM high the slope is 10.4 % low, beyond a 1 + k/64 trim.
+     - medium
+     - Trim 1 + 0.05 (TRIM - 4), 0.80 to 1.15; benches run untrimmed, top test level at most 0.85 V.
+     - ramp_ratio prints the slopes at TRIM 0, 4 and 7; the conversion bench converts its 0.84 V level
+       at ss_cold (code 976). See also the second review's case 4, which is open.
+   * - DR-6
+     - An NMOS pair auto-zeroed on a PMOS diode mirror runs out of tail room after 0.5 V of signal.
+     - high
+     - Stage 1 is an NMOS pair on kit poly-resistor loads, auto-zeroed near AVDD - 0.5 V.
+     - comparator_az prints the pair's margin with both inputs 1.04 V down (373 mV at ss_cold), held by
+       the project row comparator_pair_margin; conversion converts 0.84 V and offset_seg2 runs 0.80 V.
+   * - DR-7
+     - At ss_cold the ramp bottom leaves the buffer's NMOS pair short of headroom; a native pair loses
+       the top.
+     - high
+     - VRST 2.45 V, standard-Vt pair.
+     - ramp_ratio prints both margins at the untrimmed ramp's ends, held by the project rows
+       buffer_input_margin and buffer_output_margin. Passes at all three corners.
+   * - DR-8
+     - The bus cannot climb back 1.02 V before auto-zero ends with a 30 ns buffer; one-row benches hide
+       it.
+     - high
+     - Buffer tau at most 10 ns at ss_cold; the conversion bench judges the second of two rows.
+     - buffer_loop prints tau and the return time; conversion prints the bus level at auto-zero release
+       of the second row, held by the project row bus_back_at_autozero. Passes.
+   * - DR-9
+     - The lag drifts over corners against a knee delay fixed at typical.
+     - medium
+     - Buffer tau at most 10 ns, comparator delay at most 20 ns, a 2-flop synchroniser; knee_dly set at
+       typical and kept at every corner.
+     - knee_dly is 6 at every corner, set from the typical run. conversion prints the lag of each column
+       and the segment-2 edge-time errors at each corner. Passes.
+   * - DR-10
+     - Three mismatch benches at 30 s a run take 29 minutes before anything else.
+     - medium
+     - At most 10 s of CPU a mismatch run; slope windows only in ramp_ratio.
+     - Open. ramp_ratio takes about 5 s a run, but offset_seg1 about 22 s and offset_seg2 about 90 s,
+       and conversion about 70 s at the extreme corners against a 60 s budget. The README states the
+       measured CI time.
+   * - DR-11
+     - One 70 x 72 um MIM plate is beyond the kit's 30 um device.
+     - low
+     - Six or more plates as repeated instances.
+     - ramp_core holds eight plates of 24.85 um; the row load holds six of 29 um. Done.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 1
+     - From the second row on, the bus starts near the ramp bottom and may not reach VRST before
+       auto-zero ends; one-row benches start from the operating point and hide it.
+     - high
+     - The same as DR-8. The offset benches start as after a full-scale row (ramp and bus at the
+       bottom), and the conversion bench judges its second row.
+     - Project row bus_back_at_autozero; buffer_loop return time 102 ns at tt with four real columns
+       in auto-zero. Already handled.
+   * - 2
+     - A dark pixel one count below zero wraps to 1023.
+     - high
+     - The same as DR-2.
+     - Logic testbench cases one below, equal to and one above the reset count. Already handled.
+   * - 3
+     - The comparator's input pair starves at large signals, and bench levels may avoid them.
+     - high
+     - The same as DR-6. Conversion levels at 5, 20, 30 and 83 % of the range (the top level is
+       capped at 0.85 V by DR-5); offset_seg2 includes 0.80 V.
+     - Project row comparator_pair_margin. Already handled.
+   * - 4
+     - The slope trim cannot cover the capacitor's spread, and no row checks the full-scale range.
+     - medium
+     - ramp_ratio prints the segment-1 slope at TRIM 0 and 7 against the nominal 0.1 V/us, held by the
+       project rows trim_reaches_low_slope and trim_reaches_high_slope at every corner.
+     - Open: at ss_cold (MIM high) TRIM 7 reaches only about 0.098 V/us, 2 % short, so full scale
+       cannot be restored there. Listed in the pending list.

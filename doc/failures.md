@@ -1,0 +1,54 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that was made.
+
+## Slope ratio 0.55 % low once the buffer loaded the ramp
+The ratio read 3.977 in both ranges. The sink cascodes sat below the steering switches, so in segment 2,
+with RAMP below AVDD - Vgs, each enabled unit's switch source followed RAMP and added about 3 fF to it in
+segment 2 only. The cascodes now sit above the switches, one on the RAMP branch and one on the DUMP branch
+of each unit, so RAMP sees the same drains whichever way a unit is steered. The ratio went to 3.9985.
+
+## Segment-2 codes 4 LSB high: the offset switch moved the ramp start
+The whole chain read +5.1 LSB from the endpoint fit at tt, all of it at the knee. The offset transmission
+gate opens as each ramp starts, and its PMOS gate feedthrough lifted RAMP by 1.85 mV (about 19 ns of
+segment 1). That delays both ramp starts, which CDS cancels, but not the knee, so segment 2 sat 1.2
+counts early against the counters. Half-size dummies of both switch devices, driven in opposite phase,
+now cancel the charge. The endpoint error at tt fell to 2.4 LSB, and to 0.4 LSB with the knee delay set
+to 6 at tt.
+
+## Buffer bias kicked the shared VBN
+The buffer's tail and output sink were biased straight from VBN while their drains follow the bus.
+Through Cgd, the 1 V return between rows lifted VBN by 25 mV at ss_cold, and it took over 100 ns to
+recover, which the sinks and comparators share. The buffer now biases its tail and sink from its own
+diode fed from VBP. The return at ss_cold went from 124 ns to 80 ns.
+
+## Comparator output stage kicked VBN
+A W=52 L=4 sink on VBN had its drain swinging 3.3 V in the comparator's output stage. Stage 3 now has
+its own NMOS mirror, so no device on VBN swings rail to rail.
+
+## Comparator delay 35 ns
+The first comparator had a Miller load on stage 2 and a 2.5 V output swing. A symmetric third stage with
+diode loads, an output that only has to reach the logic threshold, and smaller pair devices brought the
+delay to about 10 ns.
+
+## Operating point failed with the logic in the loop
+d_cosim holds every output at 0 until the logic has run, so at the operating point RST and AZ were off,
+and RAMP and the comparator gates were held only by capacitors. The bench's logic harness now sends the
+lines that are high in reset (RST, AZ, AZ2) inverted, and the fixture inverts them back with XSPICE
+inverters, so the operating point sees the reset state.
+
+## Conversion run of 110 s
+With the 100 MHz clock made as an analog pulse, its 2200 edges set the simulator's steps. The clock now
+stays digital (an XSPICE oscillator into the logic), and the analog side sees only the switch lines. The
+run at tt went to about 45 s.
+
+## Icarus went back in time
+offset_seg2 stopped with "time reversal in Icarus Shim VPI" where the logic's outputs changed. When an
+accepted time step ends more than d_cosim's output delay after a clock edge, d_cosim shortens the step,
+and Icarus, which cannot go back, was already ahead. The logic's outputs now follow each clock edge by
+5 ns, and no bench takes a step longer than 5 ns.
+
+## Transient failed in offset_seg2's third row
+"Timestep too small" at the pixel step of the third row. The shared pixel source stepped 0.55 V in 10 ns,
+and the TRIM pins were held by bare sources. The pixel step now takes 20 ns and the TRIM lines have their
+own source resistors.
