@@ -39,7 +39,8 @@ First review
      - medium
      - A segment-2 crossing reads the centre of its bin (+2 LSB at the crossing).
      - Logic testbench, a crossing at four positions inside one bin; the conversion bench prints each
-       code's edge-time error. Passes (edge-time errors within -0.6 to +2.4 LSB at all three corners).
+       code's edge-time error. Passes (edge-time errors within -0.1 to +2.7 LSB at all three corners,
+       inside the -2 to +3 LSB that bin centres and the reset count's truncation allow).
    * - DR-4
      - The knee is not at code 256: the input at the knee is 240 LSB in both ranges.
      - medium
@@ -51,14 +52,14 @@ First review
      - At ss_cold with the MIM high the slope is 10.4 % low, beyond a 1 + k/64 trim.
      - medium
      - Trim 1 + 0.05 (TRIM - 4), 0.80 to 1.15; benches run untrimmed, top test level at most 0.85 V.
-     - ramp_ratio prints the slopes at TRIM 0, 4 and 7; the conversion bench converts its 0.84 V level
-       at ss_cold (code 976). See also the second review's case 4, which is open.
+     - ramp_ratio prints the slopes at TRIM 0, 4 and 7; the conversion bench converts its top level
+       at ss_cold (code 972 for 831 mV). See also the second review's case 4, which is open.
    * - DR-6
      - An NMOS pair auto-zeroed on a PMOS diode mirror runs out of tail room after 0.5 V of signal.
      - high
      - Stage 1 is an NMOS pair on kit poly-resistor loads, auto-zeroed near AVDD - 0.5 V.
      - comparator_az prints the pair's margin with both inputs 1.04 V down (373 mV at ss_cold), held by
-       the project row comparator_pair_margin; conversion converts 0.84 V and offset_seg2 runs 0.80 V.
+       the project row comparator_pair_margin; conversion converts 0.83 to 0.85 V and offset_seg2 runs 0.80 V.
    * - DR-7
      - At ss_cold the ramp bottom leaves the buffer's NMOS pair short of headroom; a native pair loses
        the top.
@@ -84,9 +85,9 @@ First review
      - Three mismatch benches at 30 s a run take 29 minutes before anything else.
      - medium
      - At most 10 s of CPU a mismatch run; slope windows only in ramp_ratio.
-     - Open. ramp_ratio takes about 5 s a run, but offset_seg1 about 22 s and offset_seg2 about 90 s,
-       and conversion about 70 s at the extreme corners against a 60 s budget. The README states the
-       measured CI time.
+     - Open. In CI, with eight runs at once, a ramp_ratio run took 10 to 16 s, offset_seg1 17 to 27 s,
+       offset_seg2 70 to 107 s and conversion 55 to 65 s (budget 60 s). The whole of CI took 15.7
+       minutes, inside its 30. Listed in the pending list.
    * - DR-11
      - One 70 x 72 um MIM plate is beyond the kit's 30 um device.
      - low
@@ -121,7 +122,7 @@ Second review
    * - 3
      - The comparator's input pair starves at large signals, and bench levels may avoid them.
      - high
-     - The same as DR-6. Conversion levels at 5, 20, 30 and 83 % of the range (the top level is
+     - The same as DR-6. Conversion levels at 5, 20, 30 and 84 % of the range (the top level is
        capped at 0.85 V by DR-5); offset_seg2 includes 0.80 V.
      - Project row comparator_pair_margin. Already handled.
    * - 4
@@ -129,5 +130,6 @@ Second review
      - medium
      - ramp_ratio prints the segment-1 slope at TRIM 0 and 7 against the nominal 0.1 V/us, held by the
        project rows trim_reaches_low_slope and trim_reaches_high_slope at every corner.
-     - Open: at ss_cold (MIM high) TRIM 7 reaches only about 0.098 V/us, 2 % short, so full scale
-       cannot be restored there. Listed in the pending list.
+     - Open: at ss_cold (MIM high) TRIM 7 reaches only 0.0968 V/us, 3.2 % short, so full scale
+       cannot be restored there. Even an exact 1.15 step would leave it 1.4 % short, so the trim's
+       range itself must widen, which changes the architecture. Listed in the pending list.

@@ -37,17 +37,40 @@ tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot (3.6 V, 125 C
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| slope_ratio_1v024, segment 2 over segment 1, 1.024 V range | 3.96 to 4.04 | 3.9757 | ss_cold, sample 5 of 20 | schematic | met (the array is not drawn yet) |
+| slope_ratio_0v512, the same, 0.512 V range | 3.96 to 4.04 | 3.9683 | ss_cold, sample 1 of 20 | schematic | met (the array is not drawn yet) |
+| buffer_phase_margin | at least 60 deg | 72.0 deg | ff_hot | schematic | met |
+| comparator_az_phase_margin, worse of the two auto-zero loops | at least 45 deg | 63.5 deg | ss_cold | schematic | met |
+| analog_power, AVDD and references over a row | at most 2.4 mW | 1.61 mW | tt | schematic | met |
+| column_offset_seg1, each column from the four-column mean | within 0.5 mV | 0.025 mV | ff_hot, sample 2 of 20 | schematic | met |
+| column_offset_seg2, three levels (0.30, 0.55, 0.80 V) | within 1 mV | -0.111 mV | ff_hot, sample 14 of 20 | schematic | met |
+| conversion_main_tt, columns converted of four | 4 | 4 | tt | schematic | met |
+| conversion_main_all | 4 | 4 | every corner | schematic | met |
+| conversion_inl_tt, endpoint fit of four levels (51, 205, 307 and 843 mV at tt) | within 4 LSB | 1.01 LSB | tt | schematic | met |
+| conversion_inl_all | within 7 LSB | 1.28 LSB | ff_hot | schematic | met |
+| ramp_noise (stretch), .noise estimate | at most 80 uV rms | 143.6 uV rms | ff_hot (111.1 at tt) | schematic | missed, gates nothing |
+| model_inl, model_knee_error (stretch), model_agreement | see the specification | | | model | not built |
+| logic_bench_failures, logic_reset_unknowns, logic_route_violations, four slack rows | see the specification | | | logic | not built |
 
 The project adds its own rows for cases found in the reviews of the plan (doc/design_review.rst).
 Their limits are the project's, not the specification's.
 
 | Project row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-PROJECT_TABLE
+| bus_back_at_autozero, bus less VRST at auto-zero release, second row | within 8 mV | 1.90 mV | ff_hot | schematic | met |
+| comparator_pair_margin, input pair's tail with both inputs 1.04 V down | at least 0 | 373 mV | ss_cold | schematic | met |
+| buffer_input_margin, at the bottom of the untrimmed ramp | at least 0 | 107 mV | ff_hot | schematic | met |
+| buffer_output_margin, at the top of the ramp | at least 0 | 233 mV | ss_cold | schematic | met |
+| trim_reaches_low_slope, TRIM 7 slope over the nominal 0.1 V/us | at least 0 | -3.2 % | ss_cold | schematic | missed |
+| trim_reaches_high_slope, TRIM 0 slope under the nominal 0.1 V/us | at least 0 | 5.6 % | ff_hot | schematic | met |
 
 Rows that are not met or whose parts are not built yet are listed with their reasons in
-`signoff/pending`. The whole of CI took CI_TIME on 8 cores.
+`signoff/pending`. The conversion bench's codes at tt are 52, 207, 311 and 851 for column steps of 51, 205, 307 and
+843 mV; the logic's lag allowance (knee_dly 6) was set from the typical run. The conversion rows above
+come from `signoff sim signoff/sevlin.toml conversion` at the three corners after the top level was
+lowered to stay under 0.85 V; every other figure is from the CI run below.
+
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 941 s, 15.7 minutes, on 8 cores.
 
 ## Use
 

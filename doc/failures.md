@@ -52,3 +52,15 @@ and Icarus, which cannot go back, was already ahead. The logic's outputs now fol
 "Timestep too small" at the pixel step of the third row. The shared pixel source stepped 0.55 V in 10 ns,
 and the TRIM pins were held by bare sources. The pixel step now takes 20 ns and the TRIM lines have their
 own source resistors.
+
+## 0.512 V slope ratio missed over mismatch
+With two W=14.75 L=20 devices in series a unit (590 um^2), the 0.512 V ratio read 3.953 in one of 20
+samples at ss_cold, under 3.96. That range sets two units against eight, so unit mismatch counts most
+there. Each unit now has three devices in series, 1220 um^2 of gate at the same W/L, for about 0.30 %
+sigma. The worst of 60 samples went to 3.968.
+
+## Three-device sink carried 3.5 % less
+At the W/L of VBN's definition, three devices in series carried 3.5 % less than two (4 % at ss_cold),
+because the upper two ride on the lower ones' drain voltage. The untrimmed slope at ss_cold fell to
+0.083 V/us, which would have lost the top test level. W went from 20.9 to 21.6 um, which restored
+0.0857 V/us.
