@@ -37,14 +37,15 @@ module column_ctrl #(
     localparam int SEG2_STEP   = 4;
     localparam int BIN_CENTRE  = 2;        // a segment-2 crossing reads the middle of its 4-LSB bin
 
-    logic [9:0] count;
+    logic [9:0] count, next_count;
     logic [9:0] window;                    // count as seen by the counters, knee_dly counts behind
     logic       primed;                    // a whole reset window has been counted
 
+    assign next_count = (count == SIGNAL_END) ? 10'd0 : count + 10'd1;
+
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)                   count <= '0;
-        else if (count == SIGNAL_END) count <= '0;
-        else                          count <= count + 10'd1;
+        if (!rst_n) count <= '0;
+        else        count <= next_count;
 
     always_comb
         if (count >= knee_dly) window = count - knee_dly;
@@ -52,12 +53,9 @@ module column_ctrl #(
 
     // SWITCHES
     logic [15:0] seg1_units, seg2_units;
-    logic [9:0]  next_count;
 
     assign seg1_units = range ? 16'h0003 : 16'h000F;
     assign seg2_units = range ? 16'h00FF : 16'hFFFF;
-    assign next_count = (count == SIGNAL_END) ? 10'd0 : count + 10'd1;
-
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             ramp_rst <= 1'b1;
