@@ -66,11 +66,9 @@ Their limits are the project's, not the specification's.
 
 Rows that are not met or whose parts are not built yet are listed with their reasons in
 `signoff/pending`. The conversion bench's codes at tt are 52, 207, 311 and 851 for column steps of 51, 205, 307 and
-843 mV; the logic's lag allowance (knee_dly 6) was set from the typical run. The conversion rows above
-come from `signoff sim signoff/sevlin.toml conversion` at the three corners after the top level was
-lowered to stay under 0.85 V; every other figure is from the CI run below.
+843 mV; the logic's lag allowance (knee_dly 6) was set from the typical run.
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 941 s, 15.7 minutes, on 8 cores.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 1032 s, 17.2 minutes, on 8 cores.
 
 ## Use
 
