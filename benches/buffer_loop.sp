@@ -3,6 +3,7 @@ buffer_loop
 .include ../circuits/bias_mirror.sp
 .include ../circuits/ramp_buffer.sp
 .include ../circuits/comparator.sp
+.include column_load.sp
 .include ../circuits/ls_1v8_3v3.sp
 
 * SUPPLIES
@@ -23,18 +24,12 @@ xdut avdd_buffer 0 vbp vbn in out ramp_buffer
 
 * LOAD
 * Four real columns in auto-zero, where each VRAMP input shows its whole input capacitor (about 0.5 pF)
-* and the bus climbs back between rows. The pixel side sits at a reset level through 10 kOhm and 2 pF.
+* and the bus climbs back between rows. The pixel side sits at a reset level.
 vazline az_source 0 {vlogic}
 xraz az_source az_in sky130_fd_pr__res_generic_po w=1 l=21
 xlsaz avdd vlogic 0 az_in az az_b ls_1v8_3v3
 vpixel pixel_source 0 {vdd - 1.4}
-xrpixel pixel_source pixel sky130_fd_pr__res_generic_po w=1 l=210
-xcpixel1 pixel 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcpixel2 pixel 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcolumn1 avdd 0 vlogic pixel out az az vbn out1 comparator
-xcolumn2 avdd 0 vlogic pixel out az az vbn out2 comparator
-xcolumn3 avdd 0 vlogic pixel out az az vbn out3 comparator
-xcolumn4 avdd 0 vlogic pixel out az az vbn out4 comparator
+xcolumns avdd vlogic out az az vbn pixel_source column_load
 xrow1 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87 $ 10 pF row load, six plates
 xrow2 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 xrow3 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87

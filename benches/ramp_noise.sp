@@ -7,6 +7,7 @@ ramp_noise
 .include ../circuits/ramp_buffer.sp
 .include ../circuits/ls_1v8_3v3.sp
 .include ../circuits/comparator.sp
+.include column_load.sp
 
 * An estimate: ngspice has no periodic noise analysis, so .noise runs at one point of
 * segment 1 and the control section adds the parts. The sinks' current noise is
@@ -81,13 +82,7 @@ vaz az_logic 0 0
 xr_az az_logic az_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_az avdd vlogic 0 az_in az az_bar ls_1v8_3v3
 vpixel pixel_source 0 {vdd - 2.6}
-xrpixel pixel_source pixel sky130_fd_pr__res_generic_po w=1 l=210
-xcpixel1 pixel 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcpixel2 pixel 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcolumn0 avdd 0 vlogic pixel bus az az vbn out0 comparator
-xcolumn1 avdd 0 vlogic pixel bus az az vbn out1 comparator
-xcolumn2 avdd 0 vlogic pixel bus az az vbn out2 comparator
-xcolumn3 avdd 0 vlogic pixel bus az az vbn out3 comparator
+xcolumns avdd vlogic bus az az vbn pixel_source column_load
 * Rest of the row, 10 pF in six plates, and 500 um of bus wire
 xrow1 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xrow2 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72

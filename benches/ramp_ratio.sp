@@ -7,6 +7,7 @@ ramp_ratio
 .include ../circuits/ramp_buffer.sp
 .include ../circuits/ls_1v8_3v3.sp
 .include ../circuits/comparator.sp
+.include column_load.sp
 
 * TIMING
 .param start=300n knee=2.86u edge=0.5n
@@ -90,13 +91,7 @@ xls_az avdd vlogic 0 az_in az az_bar ls_1v8_3v3
 xr_az2 az2_logic az2_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_az2 avdd vlogic 0 az2_in az2 az2_bar ls_1v8_3v3
 vpixel pixel_source 0 pwl(0 {vdd - 1.4} 240n {vdd - 1.4} 260n {vdd - 2.6})
-xrpixel pixel_source pixel sky130_fd_pr__res_generic_po w=1 l=210
-xcpixel1 pixel 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcpixel2 pixel 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcolumn0 avdd 0 vlogic pixel bus az az2 vbn out0 comparator
-xcolumn1 avdd 0 vlogic pixel bus az az2 vbn out1 comparator
-xcolumn2 avdd 0 vlogic pixel bus az az2 vbn out2 comparator
-xcolumn3 avdd 0 vlogic pixel bus az az2 vbn out3 comparator
+xcolumns avdd vlogic bus az az2 vbn pixel_source column_load
 * Rest of the row, 10 pF in six plates, and 500 um of bus wire
 xrow1 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xrow2 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72

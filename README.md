@@ -90,7 +90,7 @@ Tools that must be on the machine: `signoff`, ngspice 45 with XSPICE and its Ica
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `ramp_gen.sp` and `readout.sp` are the thin levels above them |
 | `rtl/` | `column_ctrl.sv`, the sequencer, switch lines and up/down counters |
-| `benches/` | ngspice decks, one for each group of rows; `readout_fixture.sp` is the common stimulus with the logic in the loop through d_cosim |
+| `benches/` | ngspice decks, one for each group of rows; `readout_fixture.sp` is the common stimulus with the logic in the loop through d_cosim, and `column_load.sp` the four real columns that load the bus in the block benches |
 | `benches/post/` | the conversion bench's measurement (codes, endpoint fit, edge-time errors) |
 | `tests/` | the logic's self-checking testbench and the measurement's tests |
 | `signoff/` | the configuration, the locked limits and the pending list |
