@@ -86,7 +86,7 @@ First review
      - medium
      - At most 10 s of CPU a mismatch run; slope windows only in ramp_ratio.
      - Open. In CI, with eight runs at once, a ramp_ratio run took 10 to 16 s, offset_seg1 17 to 27 s,
-       offset_seg2 70 to 107 s and conversion 55 to 65 s (budget 60 s). The whole of CI took 17.2
+       offset_seg2 70 to 107 s and conversion 55 to 65 s (budget 60 s). The whole of CI took 16.3
        minutes, inside its 30. Listed in the pending list.
    * - DR-11
      - One 70 x 72 um MIM plate is beyond the kit's 30 um device.

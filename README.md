@@ -68,7 +68,7 @@ Rows that are not met or whose parts are not built yet are listed with their rea
 `signoff/pending`. The conversion bench's codes at tt are 52, 207, 311 and 851 for column steps of 51, 205, 307 and
 843 mV; the logic's lag allowance (knee_dly 6) was set from the typical run.
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 1032 s, 17.2 minutes, on 8 cores.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 978 s, 16.3 minutes, on 8 cores.
 
 ## Use
 
