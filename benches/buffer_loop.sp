@@ -12,9 +12,9 @@ vbuffer avdd_buffer 0 {vdd}
 vlogic vlogic 0 {vlogic}
 
 * BIAS
-* TRIM = 4 (TRIM2 high) is the untrimmed setting.
+* TRIM = 3 (TRIM1 and TRIM0 high) is the untrimmed setting.
 iref avdd iref 10u
-xbias avdd 0 iref avdd 0 0 vbn vbnc vbp vbpc bias_mirror
+xbias avdd 0 iref 0 avdd avdd vbn vbnc vbp vbpc vbt bias_mirror
 
 * INPUT
 vramp source 0 dc 1.95 ac 1 pwl(0 1.43 20n 1.43 21n 2.45 400n 2.45)
@@ -29,7 +29,7 @@ vazline az_source 0 {vlogic}
 xraz az_source az_in sky130_fd_pr__res_generic_po w=1 l=21
 xlsaz avdd vlogic 0 az_in az az_b ls_1v8_3v3
 vpixel pixel_source 0 {vdd - 1.4}
-xcolumns avdd vlogic out az az vbn pixel_source column_load
+xcolumns avdd vlogic out az az vbt pixel_source column_load
 xrow1 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87 $ 10 pF row load, six plates
 xrow2 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 xrow3 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87

@@ -9,9 +9,9 @@ Vavdd avdd 0 {vdd}
 Vcolumn avdd_column 0 {vdd}
 Vlogic vlogic 0 {vlogic}
 
-* BIAS AT TRIM 4
+* BIAS AT TRIM 3
 Iref avdd iref 10u
-Xbias avdd 0 iref high low low vbn vbnc vbp vbpc bias_mirror
+Xbias avdd 0 iref low high high vbn vbnc vbp vbpc vbt bias_mirror
 Vhigh high_source 0 {vdd}
 XRhigh high_source high 0 sky130_fd_pr__res_high_po_0p35 l=0.8
 XRlow 0 low 0 sky130_fd_pr__res_high_po_0p35 l=0.8
@@ -34,7 +34,7 @@ XCpix2 pix 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * runs fast to 30 mV above the full-scale crossing and crosses it at 0.4 V/us.
 Vramp ramp_source 0 pwl(0 2.45 220n 2.45 300n 2.466 600n 2.436 680n 2.466 700n 2.466 905n 1.44 1050n 1.382)
 XRramp ramp_source ramp sky130_fd_pr__res_generic_po w=1 l=2 $ buffer output, about 100 Ohm
-Xdut avdd_column 0 vlogic pix ramp az az2 vbn out comparator
+Xdut avdd_column 0 vlogic pix ramp az az2 vbt out comparator
 XCout out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ synchroniser input and wire
 
 * LOOP BREAKS
@@ -53,7 +53,7 @@ Vtest test 0 dc 0 ac 1
 Vtestb testb 0 dc 0 ac 1 180
 
 * Stage 1, with stage 2 in auto-zero as it is while AZ is high
-Xloop1 avdd 0 vlogic pix_dc ramp_dc low high vbn out_loop1 comparator
+Xloop1 avdd 0 vlogic pix_dc ramp_dc low high vbt out_loop1 comparator
 Lbreak1 xloop1.out1_pix inject1 1e6
 Cbreak1 test inject1 1
 XSreplica1 inject1 0 xloop1.gate_pix avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -64,7 +64,7 @@ XCload1 out_loop1 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Stage 2, with stage 1 released as in the two counts before AZ2 falls
 * Lhold keeps stage 1's gates at their auto-zero level at DC only.
-Xloop2 avdd 0 vlogic pix_dc ramp_dc low low vbn out_loop2 comparator
+Xloop2 avdd 0 vlogic pix_dc ramp_dc low low vbt out_loop2 comparator
 Lhold2 xloop2.out1_pix xloop2.gate_pix 1e6
 Lhold2b xloop2.out1_ramp xloop2.gate_ramp 1e6
 Lbreak2 xloop2.out2_pix inject2 1e6

@@ -26,7 +26,7 @@ vdump_level dump_source 0 1.95
 xdump_source dump_source vdmp 0 sky130_fd_pr__res_high_po w=3 l=1.5
 
 * CONTROL LINES
-* Segment 1 of the 1.024 V range: units 0 to 3 on the ramp, trim at 4
+* Segment 1 of the 1.024 V range: units 0 to 3 on the ramp, trim at 3
 vlow low_logic 0 0
 vhigh high_logic 0 {vlogic}
 xr_rst low_logic rst_in 0 sky130_fd_pr__res_high_po w=1 l=2
@@ -65,15 +65,15 @@ xr_en14 low_logic en14_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_en14 avdd vlogic 0 en14_in en14 en14_bar ls_1v8_3v3
 xr_en15 low_logic en15_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_en15 avdd vlogic 0 en15_in en15 en15_bar ls_1v8_3v3
-xr_trim2 high_logic trim2_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xr_trim2 low_logic trim2_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_trim2 avdd vlogic 0 trim2_in trim2 trim2_bar ls_1v8_3v3
-xr_trim1 low_logic trim1_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xr_trim1 high_logic trim1_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_trim1 avdd vlogic 0 trim1_in trim1 trim1_bar ls_1v8_3v3
-xr_trim0 low_logic trim0_in 0 sky130_fd_pr__res_high_po w=1 l=2
+xr_trim0 high_logic trim0_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_trim0 avdd vlogic 0 trim0_in trim0 trim0_bar ls_1v8_3v3
 
 * RAMP GENERATOR AND BUFFER
-xgen avdd 0 iref vrst vofs vdmp trim2 trim1 trim0 rst ofs en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0 ramp vbn vbp ramp_gen
+xgen avdd 0 iref vrst vofs vdmp trim2 trim1 trim0 rst ofs en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0 ramp vbn vbp vbt ramp_gen
 xbuf avdd 0 vbp vbn ramp bus ramp_buffer
 
 * BUS LOAD
@@ -82,7 +82,7 @@ vaz az_logic 0 0
 xr_az az_logic az_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_az avdd vlogic 0 az_in az az_bar ls_1v8_3v3
 vpixel pixel_source 0 {vdd - 2.6}
-xcolumns avdd vlogic bus az az vbn pixel_source column_load
+xcolumns avdd vlogic bus az az vbt pixel_source column_load
 * Rest of the row, 10 pF in six plates, and 500 um of bus wire
 xrow1 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xrow2 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72

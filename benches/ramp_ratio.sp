@@ -31,9 +31,9 @@ vfirst first_logic 0 pwl(0 0 {start} 0 {start + edge} {vlogic})
 vsecond second_logic 0 pwl(0 0 {start} 0 {start + edge} {vlogic})
 vthird third_logic 0 pwl(0 0 {knee} 0 {knee + edge} {vlogic})
 vfourth fourth_logic 0 pwl(0 0 {knee} 0 {knee + edge} {vlogic})
-vtrim2 trim2_logic 0 {vlogic}
-vtrim1 trim1_logic 0 0
-vtrim0 trim0_logic 0 0
+vtrim2 trim2_logic 0 0
+vtrim1 trim1_logic 0 {vlogic}
+vtrim0 trim0_logic 0 {vlogic}
 xr_rst reset_logic rst_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_rst avdd vlogic 0 rst_in rst rst_bar ls_1v8_3v3
 xr_ofs offset_logic ofs_in 0 sky130_fd_pr__res_high_po w=1 l=2
@@ -78,7 +78,7 @@ xr_trim0 trim0_logic trim0_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_trim0 avdd vlogic 0 trim0_in trim0 trim0_bar ls_1v8_3v3
 
 * RAMP GENERATOR AND BUFFER
-xgen avdd 0 iref vrst vofs vdmp trim2 trim1 trim0 rst ofs en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0 ramp vbn vbp ramp_gen
+xgen avdd 0 iref vrst vofs vdmp trim2 trim1 trim0 rst ofs en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0 ramp vbn vbp vbt ramp_gen
 xbuf avdd 0 vbp vbn ramp bus ramp_buffer
 
 * BUS LOAD
@@ -91,7 +91,7 @@ xls_az avdd vlogic 0 az_in az az_bar ls_1v8_3v3
 xr_az2 az2_logic az2_in 0 sky130_fd_pr__res_high_po w=1 l=2
 xls_az2 avdd vlogic 0 az2_in az2 az2_bar ls_1v8_3v3
 vpixel pixel_source 0 pwl(0 {vdd - 1.4} 240n {vdd - 1.4} 260n {vdd - 2.6})
-xcolumns avdd vlogic bus az az2 vbn pixel_source column_load
+xcolumns avdd vlogic bus az az2 vbt pixel_source column_load
 * Rest of the row, 10 pF in six plates, and 500 um of bus wire
 xrow1 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xrow2 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
@@ -159,7 +159,8 @@ set knee_counts_0v512 = "$&knee_counts"
 * Counts 20 to 70 of segment 1, 1.024 V range, at the lowest and highest codes
 alter @vsecond[pwl] = [ 0 0 300e-9 0 300.5e-9 $high ]
 alter voffset_level dc = 2.466
-alter vtrim2 dc = 0
+alter vtrim1 dc = 0
+alter vtrim0 dc = 0
 tran 10n 1.1u 0 100n
 meas tran first_high find v(bus) at=0.5u
 meas tran first_low find v(bus) at=1.0u
@@ -186,7 +187,7 @@ echo "slope2_1v024 = $slope2_1v024"
 echo "slope1_0v512 = $slope1_0v512"
 echo "slope2_0v512 = $slope2_0v512"
 echo "slope1_trim0 = $slope1_trim0"
-echo "slope1_trim4 = $slope1_1v024"
+echo "slope1_trim3 = $slope1_1v024"
 echo "slope1_trim7 = $slope1_trim7"
 * How far TRIM 0 and TRIM 7 reach past the nominal 0.1 V/us, in percent
 echo "trim_reach_low_pct = $trim_reach_low_pct"

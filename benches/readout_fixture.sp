@@ -27,10 +27,10 @@ VRANGE range_a 0 {vlogic * range}
 VKD2 kd2_a 0 {vlogic * floor(knee_dly / 4)}
 VKD1 kd1_a 0 {vlogic * (floor(knee_dly / 2) - 2 * floor(knee_dly / 4))}
 VKD0 kd0_a 0 {vlogic * (knee_dly - 2 * floor(knee_dly / 2))}
-* Slope trim at 4, untrimmed
-VTRIM2 trim2_source 0 {vlogic}
-VTRIM1 trim1_source 0 0
-VTRIM0 trim0_source 0 0
+* Slope trim at 3, untrimmed
+VTRIM2 trim2_source 0 0
+VTRIM1 trim1_source 0 {vlogic}
+VTRIM0 trim0_source 0 {vlogic}
 XRTRIM2 trim2_source trim2 sky130_fd_pr__res_generic_po w=1 l=21
 XRTRIM1 trim1_source trim1 sky130_fd_pr__res_generic_po w=1 l=21
 XRTRIM0 trim0_source trim0 sky130_fd_pr__res_generic_po w=1 l=21

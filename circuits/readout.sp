@@ -26,7 +26,7 @@ XLS_TRIM1 AVDD VLOGIC AVSS TRIM1 trim1_hv trim1_hvb ls_1v8_3v3
 XLS_TRIM0 AVDD VLOGIC AVSS TRIM0 trim0_hv trim0_hvb ls_1v8_3v3
 
 * RAMP GENERATOR AND BUFFER
-XGEN AVDD AVSS IREF VRST VOFS VDMP trim2_hv trim1_hv trim0_hv rst_hv ofs_hv en15_hv en14_hv en13_hv en12_hv en11_hv en10_hv en9_hv en8_hv en7_hv en6_hv en5_hv en4_hv en3_hv en2_hv en1_hv en0_hv ramp vbn vbp ramp_gen
+XGEN AVDD AVSS IREF VRST VOFS VDMP trim2_hv trim1_hv trim0_hv rst_hv ofs_hv en15_hv en14_hv en13_hv en12_hv en11_hv en10_hv en9_hv en8_hv en7_hv en6_hv en5_hv en4_hv en3_hv en2_hv en1_hv en0_hv ramp vbn vbp vbt ramp_gen
 XBUF AVDD AVSS vbp vbn ramp BUS ramp_buffer
 
 * BUS LOAD
@@ -43,8 +43,8 @@ XCWAZ az_hv AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 100 fF AZ wire
 XCWAZ2 az2_hv AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 100 fF AZ2 wire
 
 * COLUMNS
-XCOL0 AVDD AVSS VLOGIC VPIX0 BUS az_hv az2_hv vbn OUT0 comparator
-XCOL1 AVDD AVSS VLOGIC VPIX1 BUS az_hv az2_hv vbn OUT1 comparator
-XCOL2 AVDD AVSS VLOGIC VPIX2 BUS az_hv az2_hv vbn OUT2 comparator
-XCOL3 AVDD AVSS VLOGIC VPIX3 BUS az_hv az2_hv vbn OUT3 comparator
+XCOL0 AVDD AVSS VLOGIC VPIX0 BUS az_hv az2_hv vbt OUT0 comparator
+XCOL1 AVDD AVSS VLOGIC VPIX1 BUS az_hv az2_hv vbt OUT1 comparator
+XCOL2 AVDD AVSS VLOGIC VPIX2 BUS az_hv az2_hv vbt OUT2 comparator
+XCOL3 AVDD AVSS VLOGIC VPIX3 BUS az_hv az2_hv vbt OUT3 comparator
 .ends readout
