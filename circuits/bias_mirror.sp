@@ -1,10 +1,10 @@
 .subckt bias_mirror AVDD AVSS IREF TRIM2 TRIM1 TRIM0 VBN VBNC VBP VBPC VBT
 
 * REFERENCE
-XM1 IREF IREF AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=52 l=8 ad=15.08 as=15.08 pd=104.6 ps=104.6 $ 10 uA diode
+XM1 IREF IREF AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=52 l=8 ad=15.08 as=15.08 pd=104.6 ps=104.6 $ 10 uA diode; L 8 doubles the gate area of L 4 for the legs' matching
 
 * SLOPE TRIM
-* 1 + 0.06 (TRIM - 3): a base leg of 0.82 and binary legs of 0.06, 0.12 and 0.24
+* 1 + 0.06 (TRIM - 3): a base leg of 0.82 and binary legs of 0.06, 0.12 and 0.24, all at the diode's L
 XM2 trim IREF AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=42.64 l=8 ad=12.37 as=12.37 pd=85.86 ps=85.86 $ base leg 0.82
 XM3 leg0 IREF AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=3.12 l=8 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 $ 0.06 leg
 XM4 trim TRIM0 leg0 AVSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, drop under 1 mV
@@ -15,8 +15,8 @@ XM8 trim TRIM2 leg2 AVSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 XM9 feed VBNC trim AVSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shared cascode, low Vgs keeps the legs near 0.5 V
 
 * VBN FEED
-* The trimmed 10 uA into ten equal PMOS devices; one more of the same shape copies 1 uA. At L 10 each
-* runs near 1 V of overdrive, so gm/I is low and the copy's 20 um^2 keeps the slope sigma under 1 %.
+* The trimmed 10 uA into ten equal PMOS devices; one more of the same shape copies 1 uA. At W 4 L 20
+* each runs at a Vdsat near 0.4 V, so gm/I is low, and the copy has 80 um^2 of gate.
 XMF1 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 1 of 10
 XMF2 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 2 of 10
 XMF3 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 3 of 10
@@ -53,7 +53,7 @@ XC2 VBP AVDD sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF
 XM14 VBPC IREF AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 2.5 uA, off the untrimmed reference so no loop needs start-up
 XM15 VBPC VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Vsg about 0.7 V above VBP's
 XM16 VBNC VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.5 uA copy
-XM17 VBNC VBNC AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs about 0.6 V above VBN's
+XM17 VBNC VBNC AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBNC about 1.5 V puts each unit's sink node near 0.5 V, twice the stack's Vdsat
 
 * COMPARATOR TAIL BIAS
 XM18 VBT VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, untrimmed

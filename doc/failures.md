@@ -64,3 +64,39 @@ At the W/L of VBN's definition, three devices in series carried 3.5 % less than 
 because the upper two ride on the lower ones' drain voltage. The untrimmed slope at ss_cold fell to
 0.083 V/us, which would have lost the top test level. W went from 20.9 to 21.6 um, which restored
 0.0857 V/us.
+
+## Half of each enabled unit's current went to DUMP
+With the sink unit as one subcircuit, array_ratio read a segment-1 current of 0.72 uA where 1 uA was
+meant, and 1 mA flowed out of the DUMP source. The unit's own inverter drove a node named `dump`, which
+ngspice, blind to case, took for the DUMP port: the inverter's output was the DUMP line. The inverter's
+output is now `en_bar`. The segment-1 current went to 0.999 uA at tt.
+
+## VBN feed 43 % high from a narrow copy
+The first feed of the unit-stack diode was a W = 1, L = 2 copy of the W = 10, L = 2 VBP diode. Its
+threshold sat 0.1 V under the wide device's, so it gave 1.43 uA for 1 uA, and its 2 um^2 of gate spread
+the segment-1 current by 5 % sigma over 20 samples. The feed now has its own diode of ten W = 4, L = 20
+devices and a copy of the same shape (80 um^2), and the buffer's VBP comes from an untrimmed copy of the
+reference.
+
+## Slope sigma 1.4 to 2 % from the reference mirror
+With the feed mended, the segment-1 current still spread by 1.4 % (tt) and 2.0 % (ss_cold) sigma over
+20 samples of array_ratio, against the plan's 1.5 %. The copy's size moved it little; the reference
+diode and the trim legs at L 4, near weak inversion, gave most of it. At L 8, with twice the gate area,
+the sigma is 0.92 % at tt and 1.10 % at ss_cold; ramp_ratio's segment-1 slope spreads by 0.97 % at
+ss_cold.
+
+## Trim reach, second attempt: met
+First attempt (previous cut): TRIM 7 reached 0.0968 V/us at ss_cold, 3.2 % short of 0.1 V/us. Second
+attempt: the sinks' VBN from a diode of unit-sink stacks, a feed path sized for matching, and the trim
+1 + 0.06 (TRIM - 3). Over 20 samples of ramp_ratio on the schematic, TRIM 7 reaches at least +6.25 %
+(ss_cold) and TRIM 0 at least 5.85 % below (ff_hot); trim_reaches_low_slope and trim_reaches_high_slope
+are met at every corner.
+
+## Slope ratio 0.2 to 0.3 % low: comparator tails on the sinks' VBN
+In the previous cut the ratio's mean over 20 samples sat at 3.9900 at ss_cold (1.024 V range), and the
+nominal run gave the same 3.9887, while the array alone at DC (array_ratio on that cut's netlists) gave
+3.9996 with a 20-sample mean of 3.9983: the error was systematic and outside the array. The four
+comparator tails hung on the sinks' VBN, and their tail nodes follow the falling bus, so their Cgd pulled
+VBN down in proportion to the slope, four times harder in segment 2. The comparators now run on their own
+VBT. With the new bias, ramp_ratio at ss_cold reads 3.9972 (20-sample mean 3.9972); wiring the columns
+back onto VBN in that bench, as a check, gives 3.9223, since the new VBN diode runs at 1 uA and not 10.
