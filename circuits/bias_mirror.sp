@@ -50,7 +50,7 @@ XC1 VBP AVDD sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF, with XC2 a po
 XC2 VBP AVDD sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF
 
 * CASCODE GATES
-XM14 VBPC IREF AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 2.5 uA, off the untrimmed reference so no loop needs start-up
+XM14 VBPC IREF AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 2.5 uA, off the untrimmed reference so no loop needs start-up
 XM15 VBPC VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Vsg about 0.7 V above VBP's
 XM16 VBNC VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.5 uA copy
 XM17 VBNC VBNC AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBNC about 1.5 V puts each unit's sink node near 0.5 V, twice the stack's Vdsat

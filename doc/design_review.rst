@@ -133,3 +133,65 @@ Second review
      - Open: at ss_cold (MIM high) TRIM 7 reaches only 0.0968 V/us, 3.2 % short, so full scale
        cannot be restored there. Even an exact 1.15 step would leave it 1.4 % short, so the trim's
        range itself must widen, which changes the architecture. Listed in the pending list.
+
+Third review
+------------
+
+The third review read the first landing's CI run and measured what it found. Each case names the run
+that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR-12
+     - Untrimmed, the segment-1 slope moved -15.8 % at ss_cold and +18 % at ff_hot, 5 to 6 % beyond
+       the MIM, and TRIM 7 reached only 0.0968 V/us at ss_cold.
+     - high
+     - The sinks' VBN comes from a diode of four unit-sink stacks under unit cascodes, fed with 1 uA
+       by a same-shape PMOS pair from the trimmed current; the comparators run on an untrimmed VBT;
+       the trim is 1 + 0.06 (TRIM - 3), and every bench runs at TRIM 3.
+     - ramp_ratio prints the slopes at TRIM 0, 3 and 7; trim_reaches_low_slope and
+       trim_reaches_high_slope (20 samples, every corner) and segment1_current (array_ratio, within
+       3 % of IREF / 10) are project rows. Met; the crossings are in doc/crossings.md.
+   * - DR-13
+     - The slope spread by 2.6 to 3.5 % sigma over 20 samples, from the bias path's small devices.
+     - high
+     - The reference diode and trim legs at L 8 (twice the gate area), the feed's diode and copy of one
+       W = 4, L = 20 shape (80 um^2 for the copy).
+     - Both trim-reach rows with 20 samples at every corner. ramp_ratio's segment-1 slope sigma is
+       0.97 % at ss_cold; array_ratio's segment-1 current sigma 0.92 % (tt) to 1.10 % (ss_cold).
+   * - DR-14
+     - The worst slope ratio of 60 samples was 3.968; units at a Vdsat of 0.1 V, and the mean 0.2 % low.
+     - medium
+     - Units at a Vdsat near 0.25 V: seven W = 9.2, L = 18.9 devices in series. The low mean came
+       from the comparator tails on the sinks' VBN (doc/failures.md); they now run on VBT.
+     - Both slope-ratio rows (ramp_ratio) and array_ratio, on the extracted array.
+       ARRAY_RESULT
+   * - DR-15
+     - Mismatch runs over budget: offset_seg2 70 to 107 s, offset_seg1 17 to 34 s, conversion 65 to
+       73 s.
+     - medium
+     - The offset benches are short column benches driven by bench sources at the logic's row timing,
+       from the state a full-scale row leaves, with the ramp stopping after its last crossing.
+     - OFFSET_RESULT
+   * - DR-16
+     - The buffer's margins took fixed guesses of Vdsat (0.2 and 0.3 V).
+     - low
+     - Each margin takes its device's own vdsat from the operating point.
+     - MARGIN_RESULT
+   * - DR-17
+     - A tap ring round the array leaves every unit over 15 um from a contacted p-tap (Magic's LU.2).
+     - high
+     - A contacted p-tap stripe to AVSS beside every unit and dummy column.
+     - DRC_RESULT
+   * - DR-18
+     - Dummies drawn as series stacks keep floating inner nodes and fail LVS.
+     - high
+     - Every dummy device has drain, gate and source on AVSS.
+     - LVS_RESULT
