@@ -3,29 +3,38 @@ Sevlin column offset after CDS in segment 1: four columns at one level, from com
 
 * Defaults for hand runs; signoff sets vdd and vlogic for each corner.
 .param vdd=3.3 vlogic=1.8
-.param knee_dly=6 range=0
-.param vrst=2.45 vofs={vrst + 0.016} vdmp=1.95
-.param row=5.5u start=5n pixel_reset={vdd - 1.4}
-.param level_1=0.12 level_2=0 level_3=0
+.param groups=1
+.include offset_fixture.sp
 
-.include readout_fixture.sp
-.include pixels_shared.sp
-
-.save v(out0) v(out1) v(out2) v(out3) v(bus) v(l_ofs) v(vlogic)
-.tran 0.5n {start + 300 * 10n} 0 5n
+* COLUMNS
+* Four real columns at 0.12 V, in segment 1
+xgroup1 avdd vlogic bus az az2 vbt column_group level=0.12
+.param ramp1_1_0=0 ramp1_1_1=0 ramp1_1_2=0 ramp1_1_3=0 pixel1_1_0=0 pixel1_1_1=0 pixel1_1_2=0 pixel1_1_3=0
++ ramp2_1_0=0 ramp2_1_1=0 ramp2_1_2=0 ramp2_1_3=0 pixel2_1_0=0 pixel2_1_1=0 pixel2_1_2=0 pixel2_1_3=0
+.ic v(xgroup1.xcolumns.xcolumn0.gate_ramp)={ramp1_1_0} v(xgroup1.xcolumns.xcolumn0.gate_pix)={pixel1_1_0}
++ v(xgroup1.xcolumns.xcolumn0.gate2_ramp)={ramp2_1_0} v(xgroup1.xcolumns.xcolumn0.gate2_pix)={pixel2_1_0}
+.ic v(xgroup1.xcolumns.xcolumn1.gate_ramp)={ramp1_1_1} v(xgroup1.xcolumns.xcolumn1.gate_pix)={pixel1_1_1}
++ v(xgroup1.xcolumns.xcolumn1.gate2_ramp)={ramp2_1_1} v(xgroup1.xcolumns.xcolumn1.gate2_pix)={pixel2_1_1}
+.ic v(xgroup1.xcolumns.xcolumn2.gate_ramp)={ramp1_1_2} v(xgroup1.xcolumns.xcolumn2.gate_pix)={pixel1_1_2}
++ v(xgroup1.xcolumns.xcolumn2.gate2_ramp)={ramp2_1_2} v(xgroup1.xcolumns.xcolumn2.gate2_pix)={pixel2_1_2}
+.ic v(xgroup1.xcolumns.xcolumn3.gate_ramp)={ramp1_1_3} v(xgroup1.xcolumns.xcolumn3.gate_pix)={pixel1_1_3}
++ v(xgroup1.xcolumns.xcolumn3.gate2_ramp)={ramp2_1_3} v(xgroup1.xcolumns.xcolumn3.gate2_pix)={pixel2_1_3}
 
 .control
 set num_threads=1
-run
+save v(bus) v(xgroup1.xcolumns.out0) v(xgroup1.xcolumns.out1) v(xgroup1.xcolumns.out2) v(xgroup1.xcolumns.out3)
+let logic_rail = @vvlogic[dc]
+let threshold = logic_rail / 2
+set half = "$&threshold"
 
-meas tran logic_rail find v(vlogic) at=1n
-let half = logic_rail / 2
-meas tran reset_ramp_start when v(l_ofs)=$&half fall=1
-meas tran signal_ramp_start when v(l_ofs)=$&half fall=2
+* One row from count 0, stopped once every column has fired in the signal ramp; a column that has
+* not fired by the end of the row leaves its edge unmeasured, which voids the run.
+stop when time > $&t_signal when v(xgroup1.xcolumns.out0) > $half when v(xgroup1.xcolumns.out1) > $half when v(xgroup1.xcolumns.out2) > $half when v(xgroup1.xcolumns.out3) > $half
+tran 0.5n $&t_row_end 0 100n
 
-* Segment-1 slope of the bus
-let slope_from = signal_ramp_start + 20n
-let slope_to = signal_ramp_start + 1.5u
+* Segment-1 slope of the bus, before the first crossing
+let slope_from = t_signal + 100n
+let slope_to = t_signal + 1u
 meas tran bus_from find v(bus) at=$&slope_from
 meas tran bus_to find v(bus) at=$&slope_to
 let slope_one = (bus_from - bus_to) / (slope_to - slope_from)
@@ -33,14 +42,16 @@ let slope_one = (bus_from - bus_to) / (slope_to - slope_from)
 * CDS result of each column from its two edges, then each from the mean
 let cds = vector(4)
 foreach column 0 1 2 3
-  meas tran reset_edge when v(out$column)=$&half rise=1 from=$&reset_ramp_start
-  meas tran signal_edge when v(out$column)=$&half rise=1 from=$&signal_ramp_start
+  meas tran reset_edge when v(xgroup1.xcolumns.out$column)=$half rise=1 from=$&t_reset
+  meas tran signal_edge when v(xgroup1.xcolumns.out$column)=$half rise=1 from=$&t_signal
   let cds[$column] = slope_one * (signal_edge - reset_edge) * 1000
+  unlet reset_edge signal_edge
 end
 let cds_mean = mean(cds)
 foreach column 0 1 2 3
   let deviation_mv = cds[$column] - cds_mean
   print deviation_mv
 end
+rusage totalcputime
 .endc
 .end

@@ -3,54 +3,62 @@ Sevlin column offset after CDS in segment 2: four columns at three levels, a row
 
 * Defaults for hand runs; signoff sets vdd and vlogic for each corner.
 .param vdd=3.3 vlogic=1.8
-.param knee_dly=6 range=0
-.param vrst=2.45 vofs={vrst + 0.016} vdmp=1.95
-.param row=5.5u start=5n pixel_reset={vdd - 1.4}
-* The top level first, so that each row starts after a deep ramp
-.param level_1=0.80 level_2=0.30 level_3=0.55
+.param groups=1
+.include offset_fixture.sp
 
-.include readout_fixture.sp
-.include pixels_shared.sp
-
-.save v(out0) v(out1) v(out2) v(out3) v(bus) v(l_ofs) v(l_az) v(l_en4) v(vlogic)
-.tran 0.5n {start + 2 * row + 530 * 10n} 0 5n
+* COLUMNS
+* Four real columns; the control section sets their level for each row.
+xgroup1 avdd vlogic bus az az2 vbt column_group level=0.80
+.param ramp1_1_0=0 ramp1_1_1=0 ramp1_1_2=0 ramp1_1_3=0 pixel1_1_0=0 pixel1_1_1=0 pixel1_1_2=0 pixel1_1_3=0
++ ramp2_1_0=0 ramp2_1_1=0 ramp2_1_2=0 ramp2_1_3=0 pixel2_1_0=0 pixel2_1_1=0 pixel2_1_2=0 pixel2_1_3=0
+.ic v(xgroup1.xcolumns.xcolumn0.gate_ramp)={ramp1_1_0} v(xgroup1.xcolumns.xcolumn0.gate_pix)={pixel1_1_0}
++ v(xgroup1.xcolumns.xcolumn0.gate2_ramp)={ramp2_1_0} v(xgroup1.xcolumns.xcolumn0.gate2_pix)={pixel2_1_0}
+.ic v(xgroup1.xcolumns.xcolumn1.gate_ramp)={ramp1_1_1} v(xgroup1.xcolumns.xcolumn1.gate_pix)={pixel1_1_1}
++ v(xgroup1.xcolumns.xcolumn1.gate2_ramp)={ramp2_1_1} v(xgroup1.xcolumns.xcolumn1.gate2_pix)={pixel2_1_1}
+.ic v(xgroup1.xcolumns.xcolumn2.gate_ramp)={ramp1_1_2} v(xgroup1.xcolumns.xcolumn2.gate_pix)={pixel1_1_2}
++ v(xgroup1.xcolumns.xcolumn2.gate2_ramp)={ramp2_1_2} v(xgroup1.xcolumns.xcolumn2.gate2_pix)={pixel2_1_2}
+.ic v(xgroup1.xcolumns.xcolumn3.gate_ramp)={ramp1_1_3} v(xgroup1.xcolumns.xcolumn3.gate_pix)={pixel1_1_3}
++ v(xgroup1.xcolumns.xcolumn3.gate2_ramp)={ramp2_1_3} v(xgroup1.xcolumns.xcolumn3.gate2_pix)={pixel2_1_3}
+.csparam pixel_reset={pixel_reset} t_step={t_step} t_step_end={t_step_end}
 
 .control
 set num_threads=1
-run
+save v(bus) v(xgroup1.xcolumns.out0) v(xgroup1.xcolumns.out1) v(xgroup1.xcolumns.out2) v(xgroup1.xcolumns.out3)
+let logic_rail = @vvlogic[dc]
+let threshold = logic_rail / 2
+set half = "$&threshold"
 
-meas tran logic_rail find v(vlogic) at=1n
-let half = logic_rail / 2
-let row_start = 0
-let cds = vector(4)
+* Three levels over segment 2, each a row of its own from the same start as after a full-scale row.
+* Each row stops once every column has fired in the signal ramp; a column that has not fired by the
+* end of the row leaves its edge unmeasured, which voids the run.
+foreach level 0.30 0.55 0.80
+  let signal_level = pixel_reset - $level
+  alter @v.xgroup1.vpixel[pwl] = [ 0 $&pixel_reset $&t_step $&pixel_reset $&t_step_end $&signal_level ]
+  delete all
+  stop when time > $&t_signal when v(xgroup1.xcolumns.out0) > $half when v(xgroup1.xcolumns.out1) > $half when v(xgroup1.xcolumns.out2) > $half when v(xgroup1.xcolumns.out3) > $half
+  tran 0.5n $&t_row_end 0 100n
 
-foreach row_number 1 2 3
-  if $row_number > 1
-    let row_search = row_start + 5.4u
-    meas tran row_start when v(l_az)=$&half rise=1 from=$&row_search
-  end
-  meas tran reset_ramp_start when v(l_ofs)=$&half fall=1 from=$&row_start
-  meas tran signal_ramp_start when v(l_ofs)=$&half fall=2 from=$&row_start
-  let knee_search = signal_ramp_start + 1u
-  meas tran knee_start when v(l_en4)=$&half rise=1 from=$&knee_search
-
-* Bus slopes of the reset ramp and of segment 2
-  let slope_from = reset_ramp_start + 20n
-  let slope_to = reset_ramp_start + 600n
+* Bus slopes of segment 1 (signal ramp, before the knee) and of segment 2 (before the first crossing)
+  let slope_from = t_signal + 100n
+  let slope_to = t_knee - 100n
   meas tran bus_from find v(bus) at=$&slope_from
   meas tran bus_to find v(bus) at=$&slope_to
   let slope_one = (bus_from - bus_to) / (slope_to - slope_from)
-  let slope_from = knee_start + 150n
-  let slope_to = knee_start + 450n
+  unlet bus_from bus_to
+  let slope_from = t_knee + 50n
+  let slope_to = t_knee + 120n
   meas tran bus_from find v(bus) at=$&slope_from
   meas tran bus_to find v(bus) at=$&slope_to
   let slope_two = (bus_from - bus_to) / (slope_to - slope_from)
+  unlet bus_from bus_to
 
-* Each column's CDS result less the four-column mean; the ramp starts are common and cancel
+* Each column's CDS result less the four-column mean; the ramp starts and the knee are common and cancel
+  let cds = vector(4)
   foreach column 0 1 2 3
-    meas tran reset_edge when v(out$column)=$&half rise=1 from=$&reset_ramp_start
-    meas tran signal_edge when v(out$column)=$&half rise=1 from=$&signal_ramp_start
+    meas tran reset_edge when v(xgroup1.xcolumns.out$column)=$half rise=1 from=$&t_reset
+    meas tran signal_edge when v(xgroup1.xcolumns.out$column)=$half rise=1 from=$&t_signal
     let cds[$column] = (slope_two * signal_edge - slope_one * reset_edge) * 1000
+    unlet reset_edge signal_edge
   end
   let cds_mean = mean(cds)
   foreach column 0 1 2 3
@@ -58,5 +66,6 @@ foreach row_number 1 2 3
     print deviation_mv
   end
 end
+rusage totalcputime
 .endc
 .end

@@ -8,6 +8,7 @@ ramp_noise
 .include ../circuits/ls_1v8_3v3.sp
 .include ../circuits/comparator.sp
 .include column_load.sp
+.include control_lines.sp
 
 * An estimate: ngspice has no periodic noise analysis, so .noise runs at one point of
 * segment 1 and the control section adds the parts. The sinks' current noise is
@@ -26,51 +27,16 @@ vdump_level dump_source 0 1.95
 xdump_source dump_source vdmp 0 sky130_fd_pr__res_high_po w=3 l=1.5
 
 * CONTROL LINES
-* Segment 1 of the 1.024 V range: units 0 to 3 on the ramp, trim at 3
+* Segment 1 of the 1.024 V range: units 0 to 3 on the ramp, trim at 3, reset and offset switches open,
+* auto-zero off, so each comparator is comparing
 vlow low_logic 0 0
 vhigh high_logic 0 {vlogic}
-xr_rst low_logic rst_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_rst avdd vlogic 0 rst_in rst rst_bar ls_1v8_3v3
-xr_ofs low_logic ofs_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_ofs avdd vlogic 0 ofs_in ofs ofs_bar ls_1v8_3v3
-xr_en0 high_logic en0_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en0 avdd vlogic 0 en0_in en0 en0_bar ls_1v8_3v3
-xr_en1 high_logic en1_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en1 avdd vlogic 0 en1_in en1 en1_bar ls_1v8_3v3
-xr_en2 high_logic en2_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en2 avdd vlogic 0 en2_in en2 en2_bar ls_1v8_3v3
-xr_en3 high_logic en3_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en3 avdd vlogic 0 en3_in en3 en3_bar ls_1v8_3v3
-xr_en4 low_logic en4_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en4 avdd vlogic 0 en4_in en4 en4_bar ls_1v8_3v3
-xr_en5 low_logic en5_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en5 avdd vlogic 0 en5_in en5 en5_bar ls_1v8_3v3
-xr_en6 low_logic en6_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en6 avdd vlogic 0 en6_in en6 en6_bar ls_1v8_3v3
-xr_en7 low_logic en7_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en7 avdd vlogic 0 en7_in en7 en7_bar ls_1v8_3v3
-xr_en8 low_logic en8_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en8 avdd vlogic 0 en8_in en8 en8_bar ls_1v8_3v3
-xr_en9 low_logic en9_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en9 avdd vlogic 0 en9_in en9 en9_bar ls_1v8_3v3
-xr_en10 low_logic en10_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en10 avdd vlogic 0 en10_in en10 en10_bar ls_1v8_3v3
-xr_en11 low_logic en11_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en11 avdd vlogic 0 en11_in en11 en11_bar ls_1v8_3v3
-xr_en12 low_logic en12_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en12 avdd vlogic 0 en12_in en12 en12_bar ls_1v8_3v3
-xr_en13 low_logic en13_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en13 avdd vlogic 0 en13_in en13 en13_bar ls_1v8_3v3
-xr_en14 low_logic en14_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en14 avdd vlogic 0 en14_in en14 en14_bar ls_1v8_3v3
-xr_en15 low_logic en15_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en15 avdd vlogic 0 en15_in en15 en15_bar ls_1v8_3v3
-xr_trim2 low_logic trim2_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_trim2 avdd vlogic 0 trim2_in trim2 trim2_bar ls_1v8_3v3
-xr_trim1 high_logic trim1_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_trim1 avdd vlogic 0 trim1_in trim1 trim1_bar ls_1v8_3v3
-xr_trim0 high_logic trim0_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_trim0 avdd vlogic 0 trim0_in trim0 trim0_bar ls_1v8_3v3
+xlines avdd vlogic 0 low_logic low_logic low_logic low_logic
++ low_logic low_logic low_logic low_logic low_logic low_logic low_logic low_logic
++ low_logic low_logic low_logic low_logic high_logic high_logic high_logic high_logic
++ low_logic high_logic high_logic
++ rst ofs az az2 en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0 trim2 trim1 trim0
++ control_lines
 
 * RAMP GENERATOR AND BUFFER
 xgen avdd 0 iref vrst vofs vdmp trim2 trim1 trim0 rst ofs en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0 ramp vbn vbp vbt ramp_gen
@@ -78,11 +44,8 @@ xbuf avdd 0 vbp vbn ramp bus ramp_buffer
 
 * BUS LOAD
 * Four real columns, comparing: auto-zero is off, so each VRAMP input shows its comparing load.
-vaz az_logic 0 0
-xr_az az_logic az_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_az avdd vlogic 0 az_in az az_bar ls_1v8_3v3
 vpixel pixel_source 0 {vdd - 2.6}
-xcolumns avdd vlogic bus az az vbt pixel_source column_load
+xcolumns avdd vlogic bus az az2 vbt pixel_source column_load
 * Rest of the row, 10 pF in six plates, and 500 um of bus wire
 xrow1 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xrow2 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72

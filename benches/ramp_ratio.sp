@@ -8,6 +8,7 @@ ramp_ratio
 .include ../circuits/ls_1v8_3v3.sp
 .include ../circuits/comparator.sp
 .include column_load.sp
+.include control_lines.sp
 
 * TIMING
 .param start=300n knee=2.86u edge=0.5n
@@ -24,58 +25,24 @@ vdump_level dump_source 0 1.95
 xdump_source dump_source vdmp 0 sky130_fd_pr__res_high_po w=3 l=1.5
 
 * CONTROL LINES
-* Bench sources at VLOGIC levels, each through 1 kOhm of poly into its own level shifter
+* Bench sources at VLOGIC levels into the shared control lines (1 kOhm of poly, then a level shifter each)
 vreset reset_logic 0 pwl(0 {vlogic} 180n {vlogic} {180n + edge} 0)
 voffset offset_logic 0 pwl(0 0 200n 0 {200n + edge} {vlogic} {start} {vlogic} {start + edge} 0)
 vfirst first_logic 0 pwl(0 0 {start} 0 {start + edge} {vlogic})
 vsecond second_logic 0 pwl(0 0 {start} 0 {start + edge} {vlogic})
 vthird third_logic 0 pwl(0 0 {knee} 0 {knee + edge} {vlogic})
 vfourth fourth_logic 0 pwl(0 0 {knee} 0 {knee + edge} {vlogic})
+vaz az_logic 0 pwl(0 {vlogic} 185n {vlogic} {185n + edge} 0)
+vaz2 az2_logic 0 pwl(0 {vlogic} 205n {vlogic} {205n + edge} 0)
 vtrim2 trim2_logic 0 0
 vtrim1 trim1_logic 0 {vlogic}
 vtrim0 trim0_logic 0 {vlogic}
-xr_rst reset_logic rst_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_rst avdd vlogic 0 rst_in rst rst_bar ls_1v8_3v3
-xr_ofs offset_logic ofs_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_ofs avdd vlogic 0 ofs_in ofs ofs_bar ls_1v8_3v3
-xr_en0 first_logic en0_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en0 avdd vlogic 0 en0_in en0 en0_bar ls_1v8_3v3
-xr_en1 first_logic en1_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en1 avdd vlogic 0 en1_in en1 en1_bar ls_1v8_3v3
-xr_en2 second_logic en2_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en2 avdd vlogic 0 en2_in en2 en2_bar ls_1v8_3v3
-xr_en3 second_logic en3_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en3 avdd vlogic 0 en3_in en3 en3_bar ls_1v8_3v3
-xr_en4 third_logic en4_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en4 avdd vlogic 0 en4_in en4 en4_bar ls_1v8_3v3
-xr_en5 third_logic en5_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en5 avdd vlogic 0 en5_in en5 en5_bar ls_1v8_3v3
-xr_en6 third_logic en6_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en6 avdd vlogic 0 en6_in en6 en6_bar ls_1v8_3v3
-xr_en7 third_logic en7_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en7 avdd vlogic 0 en7_in en7 en7_bar ls_1v8_3v3
-xr_en8 fourth_logic en8_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en8 avdd vlogic 0 en8_in en8 en8_bar ls_1v8_3v3
-xr_en9 fourth_logic en9_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en9 avdd vlogic 0 en9_in en9 en9_bar ls_1v8_3v3
-xr_en10 fourth_logic en10_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en10 avdd vlogic 0 en10_in en10 en10_bar ls_1v8_3v3
-xr_en11 fourth_logic en11_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en11 avdd vlogic 0 en11_in en11 en11_bar ls_1v8_3v3
-xr_en12 fourth_logic en12_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en12 avdd vlogic 0 en12_in en12 en12_bar ls_1v8_3v3
-xr_en13 fourth_logic en13_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en13 avdd vlogic 0 en13_in en13 en13_bar ls_1v8_3v3
-xr_en14 fourth_logic en14_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en14 avdd vlogic 0 en14_in en14 en14_bar ls_1v8_3v3
-xr_en15 fourth_logic en15_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_en15 avdd vlogic 0 en15_in en15 en15_bar ls_1v8_3v3
-xr_trim2 trim2_logic trim2_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_trim2 avdd vlogic 0 trim2_in trim2 trim2_bar ls_1v8_3v3
-xr_trim1 trim1_logic trim1_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_trim1 avdd vlogic 0 trim1_in trim1 trim1_bar ls_1v8_3v3
-xr_trim0 trim0_logic trim0_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_trim0 avdd vlogic 0 trim0_in trim0 trim0_bar ls_1v8_3v3
+xlines avdd vlogic 0 reset_logic offset_logic az_logic az2_logic
++ fourth_logic fourth_logic fourth_logic fourth_logic fourth_logic fourth_logic fourth_logic fourth_logic
++ third_logic third_logic third_logic third_logic second_logic second_logic first_logic first_logic
++ trim2_logic trim1_logic trim0_logic
++ rst ofs az az2 en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0 trim2 trim1 trim0
++ control_lines
 
 * RAMP GENERATOR AND BUFFER
 xgen avdd 0 iref vrst vofs vdmp trim2 trim1 trim0 rst ofs en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0 ramp vbn vbp vbt ramp_gen
@@ -84,12 +51,6 @@ xbuf avdd 0 vbp vbn ramp bus ramp_buffer
 * BUS LOAD
 * Four real columns. Auto-zero ends before the ramps, and the pixel side then steps 1.2 V down so
 * that no column crosses inside the slope windows: each VRAMP input shows its comparing load.
-vaz az_logic 0 pwl(0 {vlogic} 185n {vlogic} {185n + edge} 0)
-vaz2 az2_logic 0 pwl(0 {vlogic} 205n {vlogic} {205n + edge} 0)
-xr_az az_logic az_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_az avdd vlogic 0 az_in az az_bar ls_1v8_3v3
-xr_az2 az2_logic az2_in 0 sky130_fd_pr__res_high_po w=1 l=2
-xls_az2 avdd vlogic 0 az2_in az2 az2_bar ls_1v8_3v3
 vpixel pixel_source 0 pwl(0 {vdd - 1.4} 240n {vdd - 1.4} 260n {vdd - 2.6})
 xcolumns avdd vlogic bus az az2 vbt pixel_source column_load
 * Rest of the row, 10 pF in six plates, and 500 um of bus wire
@@ -103,7 +64,8 @@ xwire bus 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
 
 .control
 set num_threads=1
-save v(bus) v(xbuf.tail)
+* The buffer's tail (XM5) and output PMOS (XM6), each with its own saturation voltage
+save v(bus) v(xbuf.tail) @m.xbuf.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xbuf.xm6.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 let logic_high = @vvlogic[dc]
 set high = "$&logic_high"
 
@@ -117,14 +79,17 @@ meas tran second_low find v(bus) at=4.68u
 meas tran bus_top find v(bus) at=0.3u
 meas tran bus_bottom find v(bus) at=4.78u
 meas tran tail_bottom find v(xbuf.tail) at=4.78u
+meas tran tail_vdsat find @m.xbuf.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=4.78u
+meas tran output_vdsat find @m.xbuf.xm6.msky130_fd_pr__pfet_g5v0d10v5[vdsat] at=0.3u
 let first = (first_high - first_low)/1.86
 let second = (second_high - second_low)/1.42
 let ratio = second/first
 let knee = (second_high - first_high + second*3.26 - first*0.7)/(second - first)
 let knee_counts = (knee - 0.3)*100
 let knee_bus = first_high - first*(knee - 0.7)
-let pair_margin = (tail_bottom - 0.2)*1000
-let output_margin = (@vavdd[dc] - bus_top - 0.3)*1000
+* Each margin is the device's drain-source voltage less its own vdsat at that point
+let pair_margin = (tail_bottom - tail_vdsat)*1000
+let output_margin = (@vavdd[dc] - bus_top - abs(output_vdsat))*1000
 set slope1_1v024 = "$&first"
 set slope2_1v024 = "$&second"
 set ratio_1v024 = "$&ratio"
@@ -199,6 +164,6 @@ echo "bus_top_v = $bus_top_v"
 echo "bus_bottom_v = $bus_bottom_v"
 echo "buffer_pair_margin_mv = $buffer_pair_margin_mv"
 echo "buffer_output_margin_mv = $buffer_output_margin_mv"
-rusage cputime
+rusage totalcputime
 .endc
 .end
