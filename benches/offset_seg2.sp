@@ -38,27 +38,37 @@ foreach level 0.30 0.55 0.80
   stop when time > $&t_signal when v(xgroup1.xcolumns.out0) > $half when v(xgroup1.xcolumns.out1) > $half when v(xgroup1.xcolumns.out2) > $half when v(xgroup1.xcolumns.out3) > $half
   tran 0.5n $&t_row_end 0 100n
 
-* Bus slopes of segment 1 (signal ramp, before the knee) and of segment 2 (before the first crossing)
+* Edge times of each column
+  let reset_edges = vector(4)
+  let signal_edges = vector(4)
+  foreach column 0 1 2 3
+    meas tran reset_edge when v(xgroup1.xcolumns.out$column)=$half rise=1 from=$&t_reset
+    meas tran signal_edge when v(xgroup1.xcolumns.out$column)=$half rise=1 from=$&t_signal
+    let reset_edges[$column] = reset_edge
+    let signal_edges[$column] = signal_edge
+    unlet reset_edge signal_edge
+  end
+
+* Bus slopes of segment 1 (signal ramp, before the knee) and of segment 2 (from the knee's settling
+* to just before the first crossing)
   let slope_from = t_signal + 100n
   let slope_to = t_knee - 100n
   meas tran bus_from find v(bus) at=$&slope_from
   meas tran bus_to find v(bus) at=$&slope_to
   let slope_one = (bus_from - bus_to) / (slope_to - slope_from)
   unlet bus_from bus_to
-  let slope_from = t_knee + 50n
-  let slope_to = t_knee + 120n
+  let slope_from = t_knee + 40n
+  let slope_to = vecmin(signal_edges) - 10n
   meas tran bus_from find v(bus) at=$&slope_from
   meas tran bus_to find v(bus) at=$&slope_to
   let slope_two = (bus_from - bus_to) / (slope_to - slope_from)
   unlet bus_from bus_to
 
-* Each column's CDS result less the four-column mean; the ramp starts and the knee are common and cancel
-  let cds = vector(4)
+* Each column's CDS result less the four-column mean; the ramp starts and the knee are common and cancel.
+* A result that could not be formed keeps a start value of its own, 1e9 mV apart, which fails the row.
+  let cds = (vector(4) + 1) * 1e9
   foreach column 0 1 2 3
-    meas tran reset_edge when v(xgroup1.xcolumns.out$column)=$half rise=1 from=$&t_reset
-    meas tran signal_edge when v(xgroup1.xcolumns.out$column)=$half rise=1 from=$&t_signal
-    let cds[$column] = (slope_two * signal_edge - slope_one * reset_edge) * 1000
-    unlet reset_edge signal_edge
+    let cds[$column] = (slope_two * signal_edges[$column] - slope_one * reset_edges[$column]) * 1000
   end
   let cds_mean = mean(cds)
   foreach column 0 1 2 3
