@@ -14,7 +14,7 @@
 .include control_lines.sp
 
 * ROW TIMING
-* The logic's counts (rtl/column_ctrl.sv): a line changes at the first count of its new state. Count 0
+* The counts of the logic's row sequencer (column_ctrl): a line changes at the first count of its new state. Count 0
 * starts at t_row; before it the lines hold count 549 of the row before, a segment-2 count.
 .param count=10n edge=0.5n t_row=10n
 .param az_end=17 az2_end=19 rst_end=21 ofs_start=22 reset_ramp=30 reset_end=93 back_to_ofs=94
