@@ -6,7 +6,7 @@ CORNER   ?= tt
 RTL      := rtl/column_ctrl.sv
 COSIM    := build/cosim/logic_cosim.vvp
 
-.PHONY: all cosim convert test logic-test unit-test signoff clean
+.PHONY: all cosim convert test logic-test unit-test signoff clean layout
 
 all: cosim
 
@@ -19,6 +19,12 @@ $(COSIM): $(RTL) benches/cosim/logic_cosim.sv
 build/tests/column_ctrl_tb.vvp: $(RTL) tests/column_ctrl_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+layout: build/layout/sink_array.gds
+
+build/layout/sink_array.gds: layout/sink_array.py
+	@mkdir -p $(dir $@)
+	$(or $(PYTHON_EXE),python3) $< $@
 
 # Main job: one conversion of four levels at one corner
 convert: $(COSIM)
