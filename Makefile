@@ -1,5 +1,6 @@
 SIGNOFF  ?= signoff
 CONFIG   := signoff/sevlin.toml
+CONFIGS  := signoff/sink_array.toml signoff/sevlin.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
@@ -26,8 +27,8 @@ build/layout/sink_array.gds: layout/sink_array.py
 	@mkdir -p $(dir $@)
 	$(or $(PYTHON_EXE),python3) $< $@
 
-# Main job: one conversion of four levels at one corner
-convert: $(COSIM)
+# Main job: one conversion of four levels at one corner, on the extracted sink array
+convert: $(COSIM) layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER)
 
 logic-test: build/tests/column_ctrl_tb.vvp
@@ -37,8 +38,10 @@ logic-test: build/tests/column_ctrl_tb.vvp
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+# Both configurations whole: the drawn array alone, then the readout on its extraction
+signoff: $(COSIM) layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: logic-test unit-test signoff
 
