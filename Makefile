@@ -6,7 +6,7 @@ CORNER   ?= tt
 RTL      := rtl/column_ctrl.sv
 COSIM    := build/cosim/logic_cosim.vvp
 
-.PHONY: all cosim convert test logic-test unit-test signoff clean
+.PHONY: all cosim convert test logic-test unit-test signoff crossings clean
 
 all: cosim
 
@@ -35,6 +35,25 @@ signoff: $(COSIM)
 	$(SIGNOFF) run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: logic-test unit-test signoff
+
+# Each block's shortest bench once at every crossing of the specification's ranges, and at the locked
+# corners for comparison; outside CI. The recipe goes on past a failed run, and the report then fails.
+crossings:
+	@config=crossings/sevlin_crossings.toml; runs=build/crossings; \
+	benches="array_ratio ramp_ratio buffer_loop comparator_az"; \
+	corners="tt ss_cold ff_hot ss_hot_3v0 ff_hot_3v0 ff_cold_3v6 ss_cold_passives_low ff_hot_passives_high tt_vlogic_1v62_avdd_3v6 tt_vlogic_1v98_avdd_3v0"; \
+	rm -rf $$runs && mkdir -p $$runs && date +%s > $$runs/started && \
+	for corner in $$corners; do \
+	  for bench in $$benches; do \
+	    echo "$(SIGNOFF) sim $$config $$bench --corner $$corner --samples 0 -j 1"; \
+	    $(SIGNOFF) sim $$config $$bench --corner $$corner --samples 0 -j 1 --out $$runs/$$bench.$$corner \
+	      > $$runs/$$bench.$$corner.log 2>&1; \
+	    echo $$? > $$runs/$$bench.$$corner.status; \
+	  done; \
+	done; \
+	date +%s > $$runs/finished; \
+	$(PYTHON) crossings/report.py --config $$config --runs $$runs --benches "$$benches" --corners "$$corners" \
+	  --output doc/crossings.md
 
 clean:
 	rm -rf build
