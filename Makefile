@@ -43,6 +43,7 @@ crossings:
 	benches="array_ratio ramp_ratio buffer_loop comparator_az"; \
 	corners="tt ss_cold ff_hot ss_hot_3v0 ff_hot_3v0 ff_cold_3v6 ss_cold_passives_low ff_hot_passives_high tt_vlogic_1v62_avdd_3v6 tt_vlogic_1v98_avdd_3v0"; \
 	rm -rf $$runs && mkdir -p $$runs && date +%s > $$runs/started && \
+	git describe --always --dirty > $$runs/revision && \
 	for corner in $$corners; do \
 	  for bench in $$benches; do \
 	    echo "$(SIGNOFF) sim $$config $$bench --corner $$corner --samples 0 -j 1"; \
