@@ -100,3 +100,28 @@ comparator tails hung on the sinks' VBN, and their tail nodes follow the falling
 VBN down in proportion to the slope, four times harder in segment 2. The comparators now run on their own
 VBT. With the new bias, ramp_ratio at ss_cold reads 3.9972 (20-sample mean 3.9972); wiring the columns
 back onto VBN in that bench, as a check, gives 3.9223, since the new VBN diode runs at 1 uA and not 10.
+
+## Comparator pair margin -63 mV at ss_cold: cascode-gate reference doubled
+When the reference moved to L 8, the copy that sets VBPC went to W 26 at L 8, half the diode's W/L and
+not a quarter, so VBPC, VBNC and the comparators' VBT ran at twice their current. comparator_az gave a
+pair margin of -63 mV at ss_cold, and the crossings run -7.6 mV at ss 3.0 V 125 C; each column drew
+about 60 uA. The copy is W 13, L 8 (2.5 uA): the margin is 376 mV at ss_cold and at least 376 mV over
+every crossing, and the analog power at tt went back from 2.04 to 1.63 mW.
+
+## ramp_noise's operating point fell back to a transient one
+Every gmin and source stepping failed, so ngspice took a transient operating point in which VBN had not
+settled (1.062 V for 1.083 V) and the sink sense read 1.84 uA for 1.00 uA. The comparator gates float
+in DC with auto-zero off, and AZ2 shared a level shifter with AZ. On the shared control-line fixture,
+with AZ2 on its own shifter, dynamic gmin stepping converges and the run fell from 44 s to 6 s.
+
+## Short offset benches: no reset crossing, then kicked gates
+Started as after a full-scale row, the first cut of the short offset bench had the pixel line return at
+count 2, and its 10 kOhm and 2 pF were still 41 mV low when auto-zero released, so the ramp started
+below the pixel. The line now stands at its reset level from count 0, as in the row timing. Auto-zero
+taken in the operating point with the bus held at the bottom then set the gates' history with the wrong
+sign: returning the bus kicked the ramp gates about 1 V above their level. The bench now takes one
+operating point in the previous row's auto-zero, sets each gate from it, and runs the row from there.
+
+## offset_seg2 voided at ff_hot
+All 20 runs at ff_hot failed: the 0.30 V level crossed about 103 ns after the knee, inside the fixed
+segment-2 slope window. Each window now ends just before the first crossing.
