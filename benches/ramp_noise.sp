@@ -61,6 +61,10 @@ xwire bus 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
 vmiddle middle 0 dc 2.34 ac 1
 vsense ramp middle 0
 hsense sense 0 vsense 1meg
+* With auto-zero off the comparator gates float in DC, and the operating point fell back to a transient
+* one that left VBN unsettled; 1 TOhm from each node to ground gives them a DC level and moves no
+* current that matters (sense_current_ua reads the sinks' 1 uA)
+.option rshunt=1e12
 
 .control
 set num_threads=1
@@ -73,6 +77,8 @@ let period = 2.56e-6
 * The dump source resistor carries the 12 dumped units, so its value comes from the
 * operating point, and its noise must read 4kTR at 1 MHz
 op
+let sense_current_ua = -i(vsense)*1e6
+set sense_current_ua = "$&sense_current_ua"
 let resistance = (v(dump_source) - v(vdmp))/(-i(vdump_level))
 set poly_resistance_ohm = "$&resistance"
 noise v(vdmp) vmiddle dec 10 1meg 10meg
@@ -111,6 +117,7 @@ echo "noise_uv = $&noise_uv"
 echo "sink_uv = $sink_uv"
 echo "buffer_uv = $buffer_uv"
 echo "ktc_uv = $&ktc_uv"
+echo "sense_current_ua = $sense_current_ua"
 echo "poly_noise_ratio = $poly_noise_ratio"
 echo "poly_resistance_ohm = $poly_resistance_ohm"
 .endc

@@ -112,7 +112,12 @@ every crossing, and the analog power at tt went back from 2.04 to 1.63 mW.
 Every gmin and source stepping failed, so ngspice took a transient operating point in which VBN had not
 settled (1.062 V for 1.083 V) and the sink sense read 1.84 uA for 1.00 uA. The comparator gates float
 in DC with auto-zero off, and AZ2 shared a level shifter with AZ. On the shared control-line fixture,
-with AZ2 on its own shifter, dynamic gmin stepping converges and the run fell from 44 s to 6 s.
+with AZ2 on its own shifter, dynamic gmin stepping converged and the run fell from 44 s to 6 s. On the
+extracted array that was not enough: in the CI run at tt every stepping failed again (in ngspice's HSPICE
+compatibility mode, which signoff sets; without it the same deck converged), and the sense read 1.95 uA.
+The bench now sets rshunt = 1e12, 1 TOhm from each node to ground, which gives the floating gates a DC
+level: the operating point converges at all three corners, the sense reads 0.98 to 1.01 uA, and the bench
+prints it as sense_current_ua.
 
 ## Short offset benches: no reset crossing, then kicked gates
 Started as after a full-scale row, the first cut of the short offset bench had the pixel line return at
