@@ -113,8 +113,8 @@ Every gmin and source stepping failed, so ngspice took a transient operating poi
 settled (1.062 V for 1.083 V) and the sink sense read 1.84 uA for 1.00 uA. The comparator gates float
 in DC with auto-zero off, and AZ2 shared a level shifter with AZ. On the shared control-line fixture,
 with AZ2 on its own shifter, dynamic gmin stepping converged and the run fell from 44 s to 6 s. On the
-extracted array that was not enough: in the CI run at tt every stepping failed again (in ngspice's HSPICE
-compatibility mode, which signoff sets; without it the same deck converged), and the sense read 1.95 uA.
+extracted array that was not enough: in the CI run at tt every stepping failed again (signoff runs ngspice in its
+HSPICE compatibility mode; outside it, with 1000 Newton steps, the same deck converged), and the sense read 1.95 uA.
 The bench now sets rshunt = 1e12, 1 TOhm from each node to ground, which gives the floating gates a DC
 level: the operating point converges at all three corners, the sense reads 0.98 to 1.01 uA, and the bench
 prints it as sense_current_ua.
