@@ -52,8 +52,9 @@ First review
      - At ss_cold with the MIM high the slope is 10.4 % low, beyond a 1 + k/64 trim.
      - medium
      - Trim 1 + 0.05 (TRIM - 4), 0.80 to 1.15; benches run untrimmed, top test level at most 0.85 V.
-     - ramp_ratio prints the slopes at TRIM 0, 4 and 7; the conversion bench converts its top level
-       at ss_cold (code 972 for 831 mV). See also the second review's case 4, which is open.
+     - Superseded by DR-12: the trim is now 1 + 0.06 (TRIM - 3), 0.82 to 1.24, and every bench runs at
+       TRIM 3. ramp_ratio prints the slopes at TRIM 0, 3 and 7; the conversion bench converts its top
+       level at ss_cold (code 964 for 831 mV).
    * - DR-6
      - An NMOS pair auto-zeroed on a PMOS diode mirror runs out of tail room after 0.5 V of signal.
      - high
@@ -85,9 +86,10 @@ First review
      - Three mismatch benches at 30 s a run take 29 minutes before anything else.
      - medium
      - At most 10 s of CPU a mismatch run; slope windows only in ramp_ratio.
-     - Open. In CI, with eight runs at once, a ramp_ratio run took 10 to 16 s, offset_seg1 17 to 27 s,
-       offset_seg2 70 to 107 s and conversion 55 to 65 s (budget 60 s). The whole of CI took 16.3
-       minutes, inside its 30. Listed in the pending list.
+     - Partly open; the budget is now 15 s of CPU a mismatch run (DR-15). In the CI run of this
+       revision, with eight runs at once, a ramp_ratio run took 14 to 28 s, offset_seg1 9.6 to 13.7 s
+       and offset_seg2 28.5 to 43.1 s. Alone on one thread, offset_seg1 takes 9.5 s and offset_seg2
+       27 s. The whole of CI took CI_TIME, inside its 30 minutes. Listed in the pending list.
    * - DR-11
      - One 70 x 72 um MIM plate is beyond the kit's 30 um device.
      - low
@@ -130,9 +132,10 @@ Second review
      - medium
      - ramp_ratio prints the segment-1 slope at TRIM 0 and 7 against the nominal 0.1 V/us, held by the
        project rows trim_reaches_low_slope and trim_reaches_high_slope at every corner.
-     - Open: at ss_cold (MIM high) TRIM 7 reaches only 0.0968 V/us, 3.2 % short, so full scale
-       cannot be restored there. Even an exact 1.15 step would leave it 1.4 % short, so the trim's
-       range itself must widen, which changes the architecture. Listed in the pending list.
+     - Met after DR-12 and DR-13 widened the trim and steadied the slope: in CI, over 20 samples at
+       every corner, TRIM 7 is at least 4.26 % above 0.1 V/us (ss_cold) and TRIM 0 at least 6.20 %
+       below it (ff_hot), on the extracted array. The first attempt (-3.2 %) and the second are in
+       doc/failures.md.
 
 Third review
 ------------
@@ -172,26 +175,38 @@ that covers it now.
      - Units at a Vdsat near 0.25 V: seven W = 9.2, L = 18.9 devices in series. The low mean came
        from the comparator tails on the sinks' VBN (doc/failures.md); they now run on VBT.
      - Both slope-ratio rows (ramp_ratio) and array_ratio, on the extracted array.
-       ARRAY_RESULT
+       In CI (20 samples at each corner), slope_ratio_1v024 spans 3.9881 to 4.0069 and
+       slope_ratio_0v512 3.9868 to 4.0069; array_ratio on the extraction 3.9883 to 4.0149. With 60
+       samples at each corner, run once outside CI, ramp_ratio spans 3.9881 to 4.0069 and
+       3.9863 to 4.0082, and array_ratio 3.9883 to 4.0149, all within 0.5 % of 4. Met.
    * - DR-15
      - Mismatch runs over budget: offset_seg2 70 to 107 s, offset_seg1 17 to 34 s, conversion 65 to
        73 s.
      - medium
      - The offset benches are short column benches driven by bench sources at the logic's row timing,
        from the state a full-scale row leaves, with the ramp stopping after its last crossing.
-     - OFFSET_RESULT
+     - offset_seg1 and offset_seg2 run on benches/offset_fixture.sp: the real ramp generator, buffer
+       and four columns, control lines from PWL sources through control_lines.sp at the logic's
+       counts, a start from a full-scale row's state, and a stop after the last crossing. Both rows
+       met (0.190 and 0.219 mV worst). offset_seg1 takes 9.5 s of CPU alone, within 15 s; offset_seg2
+       (three rows) 27 s, over it: open, in the pending list. conversion and power keep the logic in
+       the loop.
    * - DR-16
      - The buffer's margins took fixed guesses of Vdsat (0.2 and 0.3 V).
      - low
      - Each margin takes its device's own vdsat from the operating point.
-     - MARGIN_RESULT
+     - ramp_ratio takes the vdsat of the buffer's tail and output devices from the operating point;
+       buffer_input_margin is at least 196 mV (ff_hot) and buffer_output_margin at least 409 mV
+       (ss_cold). Met.
    * - DR-17
      - A tap ring round the array leaves every unit over 15 um from a contacted p-tap (Magic's LU.2).
      - high
      - A contacted p-tap stripe to AVSS beside every unit and dummy column.
-     - DRC_RESULT
+     - signoff/sink_array.toml: drc passes with no violation in KLayout's deck and Magic's full
+       rules. Met.
    * - DR-18
      - Dummies drawn as series stacks keep floating inner nodes and fail LVS.
      - high
      - Every dummy device has drain, gate and source on AVSS.
-     - LVS_RESULT
+     - signoff/sink_array.toml: lvs matches 208 devices and 22 ports, with the dummies dropped; the
+       planted layout fault (a cascode drain on DUMP) is caught by lvs. Met.

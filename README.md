@@ -23,32 +23,56 @@ This slice holds the ramp generator, the ramp buffer on the bus, four real colum
 
 ## Sign-off
 
-`signoff` is a needed tool: it judges every row of the specification on the benches in `benches/`.
-Only a last line of `SIGNOFF PASS` is signed off. While any part is missing, the run ends
-`SIGNOFF OPEN`, and every row that is not met or not built stands in `signoff/pending`, which
-`make test` prints after the run.
+`signoff` is a needed tool: it judges every row of the specification on the benches in `benches/`, and
+the drawn sink array's DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off. While
+any part is missing, the run ends `SIGNOFF OPEN`, and every row that is not met or not built stands in
+`signoff/pending`, which `make test` prints after the run. There are two configurations:
+`signoff/sink_array.toml` (kind analog) for the drawn array alone, and `signoff/sevlin.toml` (kind
+models) for the readout, in which the sink array is its extraction and the other blocks their schematics.
 
 ## Results
 
-Figures are from `signoff run signoff/sevlin.toml` at this revision (the CI run), on the schematic
-netlists with estimated wire loads. No layout is drawn or extracted yet. Worst value over the corners
-tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot (3.6 V, 125 C, passives low), and over
-20 mismatch samples where the row has them. knee_dly is 6, its typical setting, at every corner.
+Figures are from the CI run of `make test` (`signoff run` on both configurations) on a clean clone at
+this revision. Worst value over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and
+ff_hot (3.6 V, 125 C, passives low), and over 20 mismatch samples where the row has them. Every bench that
+holds the sink array simulates the array's extraction (Magic, wiring capacitance) with the other blocks'
+schematics ("extracted array" below); the block benches without the array run on schematics with estimated
+wire loads. knee_dly is 6, its typical setting, and TRIM is 3 at every corner.
+
+### The drawn sink array (`signoff/sink_array.toml`)
+
+![Drawn sink array](doc/sink_array_layout.png)
+
+The drawn layout, from `make layout` (layout/sink_array.py, the same script since the run that drew
+the plot, named in its caption), rendered by layout/plot_sink_array.py: 16
+unit columns mirrored in pairs through the centre (14 12 ... 2 0 1 3 ... 13 15), a dummy column at each
+end, a p-tap stripe beside every column, and the steering slices and equal RAMP and DUMP straps below.
+The cell is 207.7 x 151.8 um (31,529 um^2).
+
+| Item | Limit | Result | Source | Status |
+|---|---|---|---|---|
+| drc, KLayout's deck and Magic's full rules | zero errors | no violation | drawn layout | pass |
+| lvs, Magic and netgen | match | 208 devices and 22 ports match | drawn layout | pass |
+| pex | | 986.6 fF of wiring | drawn layout | pass |
+| array_ratio, RAMP current of 16 units over 4 and of 8 over 2, RAMP and DUMP at 1.95 V | 3.96 to 4.04 | 4.0149 at ss_cold, sample 16 of 20 (120 values 3.9883 to 4.0149) | extracted array | met |
+| planted fault layout_cascode_to_dump | caught | caught by lvs | drawn layout | pass |
+
+### The readout (`signoff/sevlin.toml`)
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| slope_ratio_1v024, segment 2 over segment 1, 1.024 V range | 3.96 to 4.04 | 3.9757 | ss_cold, sample 5 of 20 | schematic | met (the array is not drawn yet) |
-| slope_ratio_0v512, the same, 0.512 V range | 3.96 to 4.04 | 3.9683 | ss_cold, sample 1 of 20 | schematic | met (the array is not drawn yet) |
-| buffer_phase_margin | at least 60 deg | 72.0 deg | ff_hot | schematic | met |
-| comparator_az_phase_margin, worse of the two auto-zero loops | at least 45 deg | 63.5 deg | ss_cold | schematic | met |
-| analog_power, AVDD and references over a row | at most 2.4 mW | 1.61 mW | tt | schematic | met |
-| column_offset_seg1, each column from the four-column mean | within 0.5 mV | 0.025 mV | ff_hot, sample 2 of 20 | schematic | met |
-| column_offset_seg2, three levels (0.30, 0.55, 0.80 V) | within 1 mV | -0.111 mV | ff_hot, sample 14 of 20 | schematic | met |
-| conversion_main_tt, columns converted of four | 4 | 4 | tt | schematic | met |
-| conversion_main_all | 4 | 4 | every corner | schematic | met |
-| conversion_inl_tt, endpoint fit of four levels (51, 205, 307 and 843 mV at tt) | within 4 LSB | 1.01 LSB | tt | schematic | met |
-| conversion_inl_all | within 7 LSB | 1.28 LSB | ff_hot | schematic | met |
-| ramp_noise (stretch), .noise estimate | at most 80 uV rms | 143.6 uV rms | ff_hot (111.1 at tt) | schematic | missed, gates nothing |
+| slope_ratio_1v024, segment 2 over segment 1, 1.024 V range | 3.96 to 4.04 | 3.9881 | ss_cold, sample 1 of 20 | extracted array | met |
+| slope_ratio_0v512, the same, 0.512 V range | 3.96 to 4.04 | 3.9868 | ff_hot, sample 2 of 20 | extracted array | met |
+| buffer_phase_margin | at least 60 deg | 72.1 deg | ff_hot | schematic | met |
+| comparator_az_phase_margin, worse of the two auto-zero loops | at least 45 deg | 63.6 deg | ss_cold | schematic | met |
+| analog_power, AVDD and references over a row | at most 2.4 mW | 1.63 mW | tt | extracted array | met |
+| column_offset_seg1, each column from the four-column mean | within 0.5 mV | 0.190 mV | ff_hot, sample 7 of 20 | extracted array | met |
+| column_offset_seg2, three levels (0.30, 0.55, 0.80 V) | within 1 mV | 0.219 mV | ff_hot, sample 7 of 20 | extracted array | met |
+| conversion_main_tt, columns converted of four | 4 | 4 | tt | extracted array | met |
+| conversion_main_all | 4 | 4 | every corner | extracted array | met |
+| conversion_inl_tt, endpoint fit of four levels (51, 205, 307 and 843 mV at tt) | within 4 LSB | 0.45 LSB | tt | extracted array | met |
+| conversion_inl_all | within 7 LSB | -0.95 LSB | ff_hot | extracted array | met |
+| ramp_noise (stretch), .noise estimate | at most 80 uV rms | 134.1 uV rms | ff_hot (114.1 at tt) | extracted array | missed, gates nothing |
 | model_inl, model_knee_error (stretch), model_agreement | see the specification | | | model | not built |
 | logic_bench_failures, logic_reset_unknowns, logic_route_violations, four slack rows | see the specification | | | logic | not built |
 
@@ -57,32 +81,36 @@ Their limits are the project's, not the specification's.
 
 | Project row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| bus_back_at_autozero, bus less VRST at auto-zero release, second row | within 8 mV | 1.90 mV | ff_hot | schematic | met |
-| comparator_pair_margin, input pair's tail with both inputs 1.04 V down | at least 0 | 373 mV | ss_cold | schematic | met |
-| buffer_input_margin, at the bottom of the untrimmed ramp | at least 0 | 107 mV | ff_hot | schematic | met |
-| buffer_output_margin, at the top of the ramp | at least 0 | 233 mV | ss_cold | schematic | met |
-| trim_reaches_low_slope, TRIM 7 slope over the nominal 0.1 V/us | at least 0 | -3.2 % | ss_cold | schematic | missed |
-| trim_reaches_high_slope, TRIM 0 slope under the nominal 0.1 V/us | at least 0 | 5.6 % | ff_hot | schematic | met |
+| bus_back_at_autozero, bus less VRST at auto-zero release, second row | within 8 mV | 1.90 mV | ff_hot | extracted array | met |
+| comparator_pair_margin, input pair's tail with both inputs 1.04 V down | at least 0 | 376 mV | ss_cold | schematic | met |
+| buffer_input_margin, at the bottom of the untrimmed ramp, from the devices' vdsat | at least 0 | 196 mV | ff_hot | extracted array | met |
+| buffer_output_margin, at the top of the ramp, from the devices' vdsat | at least 0 | 409 mV | ss_cold | extracted array | met |
+| trim_reaches_low_slope, TRIM 7 slope over the nominal 0.1 V/us | at least 0 | 4.26 % | ss_cold, sample 20 of 20 | extracted array | met |
+| trim_reaches_high_slope, TRIM 0 slope under the nominal 0.1 V/us | at least 0 | 6.20 % | ff_hot, sample 13 of 20 | extracted array | met |
+| segment1_current, segment-1 RAMP current at TRIM 3 against IREF / 10 (array_ratio) | within 3 % | -1.89 % | ss_cold | extracted array | met |
 
 Rows that are not met or whose parts are not built yet are listed with their reasons in
-`signoff/pending`. The conversion bench's codes at tt are 52, 207, 311 and 851 for column steps of 51, 205, 307 and
-843 mV; the logic's lag allowance (knee_dly 6) was set from the typical run.
+`signoff/pending`. The conversion bench's codes at tt are 52, 209, 314 and 862 for column steps of 51,
+205, 307 and 843 mV (59, 235, 352 and 964 for 51, 203, 304 and 831 mV at ss_cold; 46, 183, 276 and 760
+for 51, 205, 308 and 849 mV at ff_hot, where the MIM's spread moves full scale at TRIM 3); the logic's lag allowance (knee_dly 6) was set from the typical run.
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 978 s, 16.3 minutes, on 8 cores.
+Beyond CI, with 60 samples at each corner (`signoff sim ... --samples 60`, the same seeds), the slope
+ratios of ramp_ratio on the extracted array span 3.9881 to 4.0069 (1.024 V range) and 3.9863 to 4.0082
+(0.512 V range), and array_ratio on the extraction gives
+3.9883 to 4.0149 (16 over 4: 3.9933 to 4.0094; 8 over 2: 3.9883 to 4.0149), all within 0.5 % of 4.
 
-## Use
+`make crossings` runs each block's shortest bench once at the ten crossings of the specification's
+ranges, outside CI; doc/crossings.md holds its figures.
 
-Two commands do all the work, from the repository's root:
+### Run times
 
-| command | what it does |
-|---|---|
-| `make convert` | builds the logic for co-simulation and converts four levels at tt, printing the four codes (CORNER=ss_cold or ff_hot for the others) |
-| `make test` | runs the logic testbench, the measurement tests and `signoff run` on the whole configuration, then prints `signoff/pending` |
-
-`.ci/run` installs what is missing (Debian's make and pip, PyPI's pytest) and runs `make test`.
-
-Tools that must be on the machine: `signoff`, ngspice 45 with XSPICE and its Icarus co-simulation
-(`ivlng.so`), Icarus Verilog 13, Python 3, and the SKY130 PDK (sky130A) under `$PDK_ROOT`.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) took CI_TIME on 8 cores, with the
+layout checks and both planted faults' reruns. In that run, with eight runs sharing the machine, each
+run of a mismatch bench took (ngspice's elapsed time): ramp_ratio 14 to 28 s, offset_seg1 9.6 to 13.7 s
+and offset_seg2 28.5 to 43.1 s, against the plan's 15 s of CPU. Alone on one thread at tt, offset_seg1
+takes 9.5 s, ramp_ratio 13.5 to 16 s and offset_seg2 27 s; offset_seg2, after three recorded attempts
+(doc/failures.md), and ramp_ratio stand in `signoff/pending`. conversion takes 76 s alone at tt,
+within its 90 s.
 
 ## Layout of the repository
 
@@ -90,8 +118,11 @@ Tools that must be on the machine: `signoff`, ngspice 45 with XSPICE and its Ica
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `ramp_gen.sp` and `readout.sp` are the thin levels above them |
 | `rtl/` | `column_ctrl.sv`, the sequencer, switch lines and up/down counters |
-| `benches/` | ngspice decks, one for each group of rows; `readout_fixture.sp` is the common stimulus with the logic in the loop through d_cosim, and `column_load.sp` the four real columns that load the bus in the block benches |
+| `layout/` | `sink_array.py`, the klayout.db script that draws the sink array, and `plot_sink_array.py`, which renders doc/sink_array_layout.png from its GDS |
+| `benches/` | ngspice decks, one for each group of rows; `readout_fixture.sp` is the common stimulus of conversion and power, with the logic in the loop through d_cosim; `offset_fixture.sp` is the short column bench of the two offset benches; `control_lines.sp` holds the 23 level-shifted control lines of the block benches; `column_load.sp` is the four real columns that load the bus |
 | `benches/post/` | the conversion bench's measurement (codes, endpoint fit, edge-time errors) |
-| `tests/` | the logic's self-checking testbench and the measurement's tests |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met |
+| `faults/` | the planted faults, each a patch whose first lines say it is a deliberate test bug |
+| `crossings/` | the configuration of the crossings (outside signoff/, so CI does not run it) and the script that writes doc/crossings.md |
+| `tests/` | the logic's self-checking testbench and the measurement's and crossings report's tests |
+| `signoff/` | both configurations, the locked limits and the pending list |
+| `doc/` | the design review table, the design failures met, the crossings' figures and the layout plot |

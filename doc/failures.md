@@ -130,3 +130,15 @@ operating point in the previous row's auto-zero, sets each gate from it, and run
 ## offset_seg2 voided at ff_hot
 All 20 runs at ff_hot failed: the 0.30 V level crossed about 103 ns after the knee, inside the fixed
 segment-2 slope window. Each window now ends just before the first crossing.
+
+## offset_seg2 over the 15 s run budget, three attempts
+First attempt: the first landing co-simulated the logic over three rows, 70 to 107 s a run in CI.
+Second: the short column bench (offset fixture, bench sources for the control lines, a start as after a
+full-scale row, a stop after the last crossing) takes 27 s of CPU alone at tt, 28.5 to 43.1 s in CI with
+eight runs at once. Its three rows take about 9.4 s each: some 1,200 timepoints and 4,900 Newton
+iterations a row at reltol 1e-4, mostly at the row start, the auto-zero release, the return to VOFS and
+the knee, and 0.5 s for each row's operating point. Third, on that bench at tt sample 1: trtol 20 and 50
+cut the run to 21.6 and 17.4 s, but the comparator edges lost their resolution and every deviation fell
+to 1e-5 mV, against 0.002 to 0.05 mV at the default, so they do not stand; Gear integration took 37 s.
+A reltol of 1e-3 in the deck gave wrong results, and 1 ns control edges gained nothing. The bench stays
+at 27 s, and the budget stays open in the pending list. offset_seg1 (one row) takes 9.5 s.
