@@ -87,9 +87,9 @@ First review
      - medium
      - At most 10 s of CPU a mismatch run; slope windows only in ramp_ratio.
      - Partly open; the budget is now 15 s of CPU a mismatch run (DR-15). In the CI run of this
-       revision, with eight runs at once, a ramp_ratio run took 14 to 28 s, offset_seg1 9.6 to 13.7 s
-       and offset_seg2 28.5 to 43.1 s. Alone on one thread, offset_seg1 takes 9.5 s and offset_seg2
-       27 s. The whole of CI took CI_TIME, inside its 30 minutes. Listed in the pending list.
+       revision, with eight runs at once, a ramp_ratio run took 13.7 to 22.0 s, offset_seg1 9.4 to 17.7 s
+       and offset_seg2 25.8 to 42.1 s. Alone on one thread, offset_seg1 takes 9.5 s and offset_seg2
+       27 s. The whole of CI took 11.7 minutes, inside its 30 minutes. Listed in the pending list.
    * - DR-11
      - One 70 x 72 um MIM plate is beyond the kit's 30 um device.
      - low

@@ -32,8 +32,8 @@ models) for the readout, in which the sink array is its extraction and the other
 
 ## Results
 
-Figures are from the CI run of `make test` (`signoff run` on both configurations) on a clean clone at
-this revision. Worst value over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and
+Figures are from the CI run of `make test` (`signoff run` on both configurations) on a clean clone of
+revision 09d7faa; the commits after it change only the README, doc/ and the pending list's words. Worst value over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and
 ff_hot (3.6 V, 125 C, passives low), and over 20 mismatch samples where the row has them. Every bench that
 holds the sink array simulates the array's extraction (Magic, wiring capacitance) with the other blocks'
 schematics ("extracted array" below); the block benches without the array run on schematics with estimated
@@ -104,10 +104,10 @@ ranges, outside CI; doc/crossings.md holds its figures.
 
 ### Run times
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME) took CI_TIME on 8 cores, with the
+The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 703 s (11.7 minutes) on 8 cores, with the
 layout checks and both planted faults' reruns. In that run, with eight runs sharing the machine, each
-run of a mismatch bench took (ngspice's elapsed time): ramp_ratio 14 to 28 s, offset_seg1 9.6 to 13.7 s
-and offset_seg2 28.5 to 43.1 s, against the plan's 15 s of CPU. Alone on one thread at tt, offset_seg1
+run of a mismatch bench took (ngspice's elapsed time): ramp_ratio 13.7 to 22.0 s, offset_seg1 9.4 to 17.7 s
+and offset_seg2 25.8 to 42.1 s, against the plan's 15 s of CPU. Alone on one thread at tt, offset_seg1
 takes 9.5 s, ramp_ratio 13.5 to 16 s and offset_seg2 27 s; offset_seg2, after three recorded attempts
 (doc/failures.md), and ramp_ratio stand in `signoff/pending`. conversion takes 76 s alone at tt,
 within its 90 s.

@@ -134,7 +134,7 @@ segment-2 slope window. Each window now ends just before the first crossing.
 ## offset_seg2 over the 15 s run budget, three attempts
 First attempt: the first landing co-simulated the logic over three rows, 70 to 107 s a run in CI.
 Second: the short column bench (offset fixture, bench sources for the control lines, a start as after a
-full-scale row, a stop after the last crossing) takes 27 s of CPU alone at tt, 28.5 to 43.1 s in CI with
+full-scale row, a stop after the last crossing) takes 27 s of CPU alone at tt, 25.8 to 43.1 s in the CI runs with
 eight runs at once. Its three rows take about 9.4 s each: some 1,200 timepoints and 4,900 Newton
 iterations a row at reltol 1e-4, mostly at the row start, the auto-zero release, the return to VOFS and
 the knee, and 0.5 s for each row's operating point. Third, on that bench at tt sample 1: trtol 20 and 50
