@@ -1,0 +1,70 @@
+import sys
+
+import runs
+from conversion import COLUMNS, PERIOD, ROW, SYNCHRONISER, need, ramp_counts
+
+BENCH = "model_agreement"
+BLOCKS = runs.ROOT / "benches/model_blocks.sp"
+CONVERSION = runs.ROOT / "benches/conversion.sp"
+
+
+def crossing_lsb(reset_start, signal_start, knee_start, reset_edge, signal_edge, knee_dly):
+    """The input that a column's two comparator edges read, in LSB: the signal ramp's depth at its edge less
+    the reset ramp's depth at its edge, both in counts from the ramps' clock edges (times in seconds)."""
+    lead = knee_dly - SYNCHRONISER
+    knee = (knee_start - signal_start) / PERIOD
+    reset_position = (reset_edge - reset_start) / PERIOD - lead
+    signal_position = (signal_edge - signal_start) / PERIOD - lead
+    return ramp_counts(signal_position, knee) - reset_position
+
+
+def transistor_crossings(values):
+    knee_dly = need(values, "knee_dly")
+    starts = [need(values, name) for name in ("reset_ramp_start", "signal_ramp_start", "knee_start")]
+    return [crossing_lsb(*starts, need(values, f"reset_edge_col{column}"), need(values, f"signal_edge_col{column}"),
+                         knee_dly) for column in range(COLUMNS)]
+
+
+def model_crossings(rows, row, knee_dly):
+    found = []
+    for column in range(COLUMNS):
+        entry = next((entry for entry in rows if entry["row"] == row and entry["column"] == column), None)
+        if entry is None or entry["reset_edge"] is None or entry["signal_edge"] is None:
+            raise runs.BadLog(f"the model gives no edges for column {column} in row {row}")
+        times = [entry[name] * 1e-9 for name in ("reset_start", "signal_start", "knee_start", "reset_edge", "signal_edge")]
+        found.append(crossing_lsb(*times, knee_dly))
+    return found
+
+
+def main():
+    folder = runs.folder()
+    transistors = runs.spice(CONVERSION, folder, "conversion")
+    blocks = runs.spice(BLOCKS, folder, "blocks")
+
+    # The model's lines follow its clock as the transistor run's do: d_cosim's delay and the bridge's edge
+    line_delay = (need(transistors, "row_line") - need(transistors, "row_start")) * 1e9
+    knee_dly = int(need(transistors, "knee_dly"))
+    levels = {f"LEVEL{column}": need(transistors, f"vin_mv_col{column}") * 1e-3 for column in range(COLUMNS)}
+    parameters = runs.model_parameters(blocks, line_delay)
+    rows = runs.model_rows(parameters, folder, "rows", RANGE=0, KNEE_DLY=knee_dly, SWEEP=0, ROWS=ROW, **levels)
+
+    measured = transistor_crossings(transistors)
+    modelled = model_crossings(rows, ROW - 1, knee_dly)
+    errors = [model - transistor for model, transistor in zip(modelled, measured)]
+    print(f"max_error_lsb = {max(errors, key=abs):.6g}")
+    for column in range(COLUMNS):
+        print(f"crossing_lsb_col{column} = {measured[column]:.6g}")
+        print(f"model_crossing_lsb_col{column} = {modelled[column]:.6g}")
+        print(f"error_lsb_col{column} = {errors[column]:.6g}")
+    print(f"line_delay_ns = {line_delay:.6g}")
+    for name, value in parameters.items():
+        if name != "LINE_DELAY":
+            print(f"{name.lower()} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (runs.BadLog, runs.RunFailed, OSError) as error:
+        sys.exit(runs.fail(BENCH, error))

@@ -1,0 +1,129 @@
+"""Makes the datasheet's curves: doc/ramp_knee.png from the block runs' transient (extracted sink array, other
+blocks schematic) and doc/model_transfer.png from the real-number model's sweep, both of one run of the bench
+model at tt (signoff sim signoff/sevlin.toml model --corner tt --samples 0). Run from the project's root:
+python3 doc/plots.py [--reuse]."""
+
+import argparse
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/model"))
+
+import linearity  # noqa: E402
+import runs  # noqa: E402
+
+RUN = ROOT / "build/signoff/sevlin.sim.model/spec/model/tt"
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+def model_run(reuse):
+    if not (reuse and (RUN / "sweep.log").is_file()):
+        subprocess.run(["signoff", "sim", "signoff/sevlin.toml", "model", "--corner", "tt", "--samples", "0", "-j", "1"],
+                       cwd=ROOT, check=True)
+    return RUN
+
+
+def figures_of(run):
+    values = {}
+    for line in (run / "command.log").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                values[words[0]] = float(words[2])
+            except ValueError:
+                pass
+    return values
+
+
+def ramp_waveform(run):
+    """The block runs' 1.024 V transient again, with the ramp and bus written out."""
+    deck = (run / "blocks.sp").read_text()
+    with tempfile.TemporaryDirectory() as folder:
+        data = Path(folder) / "ramp.txt"
+        # the first transient of the deck is the 1.024 V range
+        lines, written = [], False
+        for line in deck.splitlines():
+            lines.append(line)
+            if not written and line.strip().lower().startswith("tran "):
+                lines.append(f"wrdata {data} v(ramp) v(bus)")
+                written = True
+        if not written:
+            raise SystemExit("plots: the block deck has no transient in its control block")
+        (Path(folder) / "blocks.sp").write_text("\n".join(lines) + "\n")
+        (Path(folder) / ".spiceinit").write_text(SPICE_INIT)
+        environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+        subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, check=True, capture_output=True, env=environment)
+        rows = [line.split() for line in data.read_text().splitlines() if line.strip()]
+    time = [float(row[0]) * 1e6 for row in rows]
+    return time, [float(row[1]) for row in rows], [float(row[3]) for row in rows]
+
+
+def plot_ramp(run, values):
+    time, ramp, bus = ramp_waveform(run)
+    figure, (whole, knee) = plt.subplots(1, 2, figsize=(8, 3.2))
+    whole.plot(time, ramp, label="ramp node")
+    whole.plot(time, bus, label="bus", linestyle="--")
+    whole.set_xlabel("time (us)")
+    whole.set_ylabel("V")
+    whole.set_title("One row, 1.024 V range")
+    whole.legend()
+    centre = next(t for t, r in zip(time, ramp) if t > 3.4)  # the knee follows the count-358 edge
+    near = [(t, r, b) for t, r, b in zip(time, ramp, bus) if abs(t - centre) < 0.15]
+    knee.plot([p[0] for p in near], [p[1] for p in near], label="ramp node")
+    knee.plot([p[0] for p in near], [p[2] for p in near], linestyle="--", label="bus")
+    knee.set_xlabel("time (us)")
+    knee.set_title("At the knee")
+    figure.suptitle(f"Transient of the model bench's block runs at tt (extracted sink array); "
+                    f"ratio {values.get('ratio_1v024', float('nan')):.4f}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/ramp_knee.png", dpi=110)
+
+
+def plot_transfer(run):
+    rows = runs.read_rows((run / "sweep.log").read_text())
+    rows.sort(key=lambda entry: entry["level"])
+    values = figures_of(run)
+    lsb = values["slope1_1v024"] * 1e-3 * runs.PERIOD_NS
+    levels = [entry["level"] / lsb for entry in rows]
+    codes = [entry["code"] for entry in rows]
+    kept_levels, kept_codes = linearity.converted(levels, codes)
+    errors = linearity.inl(kept_levels, kept_codes)
+    figure, (transfer, inl) = plt.subplots(1, 2, figsize=(8, 3.2))
+    transfer.plot(levels, codes)
+    transfer.set_xlabel("input (LSB)")
+    transfer.set_ylabel("code")
+    transfer.set_title("Transfer, 1.024 V range")
+    inl.plot(kept_levels, errors, linewidth=0.7)
+    inl.axvspan(linearity.KNEE_LSB - linearity.KNEE_WINDOW / 2, linearity.KNEE_LSB + linearity.KNEE_WINDOW / 2,
+                color="grey", alpha=0.3, label="knee window")
+    inl.axhline(3.5, color="red", linewidth=0.7)
+    inl.axhline(-3.5, color="red", linewidth=0.7)
+    inl.set_xlabel("input (LSB)")
+    inl.set_ylabel("INL (LSB)")
+    inl.set_title(f"Endpoint INL, worst {values['inl_lsb']:.2f} LSB")
+    inl.legend(fontsize=8)
+    figure.suptitle("Real-number model with the block runs' parameters at tt, nominal sample", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/model_transfer.png", dpi=110)
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--reuse", action="store_true", help="plot the last run of the bench model at tt")
+    run = model_run(parser.parse_args().reuse)
+    values = plot_transfer(run)
+    plot_ramp(run, values)
+
+
+if __name__ == "__main__":
+    main()
