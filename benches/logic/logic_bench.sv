@@ -1,0 +1,316 @@
+// Self-checking bench of column_ctrl around the real-number model, both ranges and every knee_dly.
+`timescale 1ns/1ps
+
+// EXPECTATION
+// A crossing that reaches the counters u counts after its ramp's enable edge is counted as if it came
+// at w = u + 2 - knee_dly, the synchroniser taking 2 counts. With a lag of L counts from the enable edge
+// to the comparator's edge, every crossing of a ramp moves by the mismatch m = L + 2 - knee_dly:
+//   reset count   down = floor(16 + m)                        (the reset crossing lies 16 LSB deep)
+//   segment 1     up   = floor(16 + x + m),                   so code = x to the quantisation, whatever m
+//   segment 2     up   = 256 + 4 floor(w - 256) + 2,          the centre of the 4-LSB bin holding w
+// A segment-2 crossing moves 4 m LSB while the reset count moves m, so a knee_dly below the lag (m > 0)
+// moves every segment-2 code by 4 m - m = 3 m LSB, and one above it by as much the other way. The
+// segment-2 lag is a little shorter (faster comparator), so with m1 and m2 the shift is 4 m2 - m1; the
+// log gives it for every lane (about -1.1 LSB at knee_dly 6, +16.9 at knee_dly 0).
+// Here L is worked out from the model's own equations: the ramp leaves VOFS START_DELAY after its
+// enable edge, the bus follows it through a first-order lag TAU (solved exactly, so the knee's
+// transient is in it), and the comparator fires DELAY(s) = a + b / s after the bus crosses, s being the
+// bus slope there. The knee window's levels are then exact too. A crossing that the counters would see
+// within EDGE of a clock edge may land on either side; such a check accepts both codes and is logged.
+
+module logic_lane #(
+    parameter int RANGE    = 0,
+    parameter int KNEE_DLY = 6
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  int   log_file,
+    output int   checks,
+    output int   failures,
+    output int   unsure,
+    output logic done
+);
+
+    localparam int  COLUMNS = 4;
+    localparam real PERIOD  = 10.0;
+    localparam real RESET   = 1.9;             // pixel's reset level on the column line, V
+    localparam real EDGE    = 0.01;            // counts
+
+    // MODEL PARAMETERS
+    // The model's defaults, passed explicitly so that the expectation uses the same numbers. The lag
+    // is 20 + 7 + 12 ns = 3.9 counts in segment 1 and 20 + 7 + 10 ns = 3.7 in segment 2 at 1.024 V
+    // (4.17 and 3.77 at 0.512 V, where the slopes are half), so knee_dly 6 matches it within 0.3 counts.
+    localparam real VRST              = 2.45;
+    localparam real OFFSET_1V024      = 16e-3;
+    localparam real OFFSET_0V512      = 8e-3;
+    localparam real SLOPE1_1V024      = 0.1;
+    localparam real SLOPE2_1V024      = 0.4;
+    localparam real SLOPE1_0V512      = 0.05;
+    localparam real SLOPE2_0V512      = 0.2;
+    localparam real START_DELAY_1V024 = 20.0;
+    localparam real START_DELAY_0V512 = 20.0;
+    localparam real KNEE_DELAY_1V024  = 20.0;
+    localparam real KNEE_DELAY_0V512  = 20.0;
+    localparam real LINE_DELAY        = 0.0;
+    localparam real TAU               = 7.0;
+    localparam real DELAY_SEG1        = 12.0;
+    localparam real DELAY_SEG2        = 10.0;
+    localparam int  TRIM              = 3;
+
+    localparam real SLOPE1      = RANGE != 0 ? SLOPE1_0V512 : SLOPE1_1V024;      // V/us
+    localparam real SLOPE2      = RANGE != 0 ? SLOPE2_0V512 : SLOPE2_1V024;
+    localparam real OFFSET      = RANGE != 0 ? OFFSET_0V512 : OFFSET_1V024;
+    localparam real START_DELAY = RANGE != 0 ? START_DELAY_0V512 : START_DELAY_1V024;
+    localparam real KNEE_DELAY  = RANGE != 0 ? KNEE_DELAY_0V512 : KNEE_DELAY_1V024;
+    localparam real GAIN        = 1.0 + 0.06 * (TRIM - 3);
+    localparam real LSB         = GAIN * SLOPE1 * 1e-3 * PERIOD;                  // V
+    localparam real DEPTH0      = OFFSET / LSB;                                   // VOFS to the reset level, LSB
+
+    // CASES
+    // Inputs in LSB below the pixel's reset level; a dropped reset holds the pixel 100 LSB low through
+    // the reset ramp, past the reach of its 64 counts.
+    localparam int CASES = 240;
+    localparam int ROWS  = CASES / COLUMNS;
+
+    real  level [CASES];
+    logic dropped [CASES];
+
+    initial begin
+        for (int index = 0; index < CASES; index++) dropped[index] = 1'b0;
+
+        // Dark, one count either side of the reset crossing, beyond full scale
+        level[0] = 0.0;
+        level[1] = -1.0;
+        level[2] = 1.0;
+        level[3] = 1100.0;
+
+        // No reset crossing, then the top of the range
+        level[4] = 0.0;     dropped[4] = 1'b1;
+        level[5] = 500.5;   dropped[5] = 1'b1;
+        level[6] = 999.5;
+        level[7] = 1007.5;
+
+        // Knee window, 16 LSB around the knee at 240
+        for (int step = 0; step < 32; step++) level[8 + step] = 232.25 + 0.5 * step;
+
+        // Sweep of the range
+        for (int step = 0; step < 200; step++) level[40 + step] = 0.5 + 5.0 * step;
+    end
+
+    // DUT
+    real         pixel [COLUMNS];
+    logic [39:0] code;
+    logic [3:0]  no_reset;
+    logic        valid;
+
+    sevlin_model #(
+        .COLUMNS(COLUMNS), .VRST(VRST), .OFFSET_1V024(OFFSET_1V024), .OFFSET_0V512(OFFSET_0V512),
+        .SLOPE1_1V024(SLOPE1_1V024), .SLOPE2_1V024(SLOPE2_1V024),
+        .SLOPE1_0V512(SLOPE1_0V512), .SLOPE2_0V512(SLOPE2_0V512),
+        .START_DELAY_1V024(START_DELAY_1V024), .START_DELAY_0V512(START_DELAY_0V512),
+        .KNEE_DELAY_1V024(KNEE_DELAY_1V024), .KNEE_DELAY_0V512(KNEE_DELAY_0V512),
+        .LINE_DELAY(LINE_DELAY), .TAU(TAU), .DELAY_SEG1(DELAY_SEG1), .DELAY_SEG2(DELAY_SEG2)
+    ) readout (
+        .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .trim(3'(TRIM)),
+        .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid), .comp(), .ramp(), .bus()
+    );
+
+    // LAG
+    // Bus depth below VOFS in LSB, t counts after the ramp leaves VOFS, the knee at t = knee
+    function automatic real bus_depth(input real t, input real knee);
+        real tau, depth;
+        tau   = TAU / PERIOD;
+        depth = t - tau * (1.0 - $exp(-t / tau));
+        if (t > knee)
+            depth += (SLOPE2 / SLOPE1 - 1.0) * ((t - knee) - tau * (1.0 - $exp(-(t - knee) / tau)));
+        return depth;
+    endfunction
+
+    // Bus slope in V/us
+    function automatic real bus_slope(input real t, input real knee);
+        real tau, slope;
+        tau   = TAU / PERIOD;
+        slope = 1.0 - $exp(-t / tau);
+        if (t > knee) slope += (SLOPE2 / SLOPE1 - 1.0) * (1.0 - $exp(-(t - knee) / tau));
+        return slope * GAIN * SLOPE1;
+    endfunction
+
+    function automatic real comparator_delay(input real slope);
+        real per_slope, floor_delay;
+        per_slope   = (DELAY_SEG1 - DELAY_SEG2) / (1.0 / SLOPE1_1V024 - 1.0 / SLOPE2_1V024);
+        floor_delay = DELAY_SEG1 - per_slope / SLOPE1_1V024;
+        if (slope < 0.25 * SLOPE1_1V024) slope = 0.25 * SLOPE1_1V024;
+        return floor_delay + per_slope / slope;
+    endfunction
+
+    // Counts from a ramp's enable edge to the comparator's edge for a crossing depth LSB below VOFS,
+    // or -1 when the ramp gives no edge: the bus does not get there before the ramp stops (after 64 or
+    // 448 counts of enable), or is past it before the ramp starts.
+    function automatic real edge_counts(input real depth, input logic signal);
+        real start, knee, stop, early, late, middle;
+        start = (LINE_DELAY + START_DELAY) / PERIOD;
+        knee  = signal ? 256.0 + (KNEE_DELAY - START_DELAY) / PERIOD : 1e9;
+        stop  = (signal ? 448.0 : 64.0) - START_DELAY / PERIOD;
+        if (depth <= 0.0 || bus_depth(stop, knee) < depth) return -1.0;
+        early = 0.0;
+        late  = stop;
+        repeat (60) begin
+            middle = 0.5 * (early + late);
+            if (bus_depth(middle, knee) < depth) early = middle;
+            else                                  late  = middle;
+        end
+        return start + late + comparator_delay(bus_slope(late, knee)) / PERIOD;
+    endfunction
+
+    // CODE
+    // From the two crossings as the counters see them, w counts into each counting window
+    function automatic logic missed(input real reset_w);
+        return !(reset_w >= 0.0 && reset_w < 64.0);
+    endfunction
+
+    function automatic int code_from(input real reset_w, input real signal_w);
+        int down, up, total;
+        down = missed(reset_w) ? 64 : $rtoi($floor(reset_w));
+        if (!(signal_w >= 0.0 && signal_w < 448.0)) return 1023;
+        up    = $rtoi($floor(signal_w));
+        if (up >= 256) up = 256 + 4 * (up - 256) + 2;
+        total = up - down;
+        return total < 0 ? 0 : total > 1023 ? 1023 : total;
+    endfunction
+
+    function automatic real seen_at(input real depth, input logic signal);
+        real edge_at;
+        edge_at = edge_counts(depth, signal);
+        return edge_at < 0.0 ? -1e9 : edge_at + 2.0 - KNEE_DLY;
+    endfunction
+
+    // STIMULUS
+    int tick = 0, row = 0;
+
+    always @(posedge clk)
+        if (rst_n) begin
+            tick++;
+            #1;
+            if (tick % 550 == 0) begin
+                row = tick / 550;
+                for (int column = 0; column < COLUMNS; column++) pixel[column] = RESET;
+            end
+            if (tick % 550 == 25 && row < ROWS)
+                for (int column = 0; column < COLUMNS; column++)
+                    if (dropped[row * COLUMNS + column]) pixel[column] = RESET - 100.0 * LSB;
+            if (tick % 550 == 95 && row < ROWS)
+                for (int column = 0; column < COLUMNS; column++)
+                    pixel[column] = RESET - level[row * COLUMNS + column] * LSB;
+        end
+
+    initial for (int column = 0; column < COLUMNS; column++) pixel[column] = RESET;
+
+    // CHECKS
+    int result_row = 0;
+
+    initial begin
+        real lag_reset, lag_signal, mismatch_reset, mismatch_signal;
+        checks   = 0;
+        failures = 0;
+        unsure   = 0;
+        done     = 1'b0;
+        lag_reset       = edge_counts(DEPTH0, 1'b0) - DEPTH0;
+        lag_signal      = edge_counts(400.0, 1'b1) - (256.0 + (400.0 - 256.0) * SLOPE1 / SLOPE2);
+        mismatch_reset  = lag_reset + 2.0 - KNEE_DLY;
+        mismatch_signal = lag_signal + 2.0 - KNEE_DLY;
+        #1;
+        $fdisplay(log_file, "range %0d knee_dly %0d: lag %.4f counts in segment 1 and %.4f in segment 2, mismatch %.4f and %.4f, segment-2 codes move %.4f LSB",
+                  RANGE, KNEE_DLY, lag_reset, lag_signal, mismatch_reset, mismatch_signal,
+                  4.0 * mismatch_signal - mismatch_reset);
+    end
+
+    always @(negedge clk)
+        if (valid && !done) begin
+            for (int column = 0; column < COLUMNS; column++) begin
+                int   index, got, want;
+                int   near [4];
+                real  reset_w, signal_w;
+                logic ok, either;
+                string verdict, note, margin;
+                index    = result_row * COLUMNS + column;
+                reset_w  = seen_at(DEPTH0 + (dropped[index] ? 100.0 : 0.0), 1'b0);
+                signal_w = seen_at(DEPTH0 + level[index], 1'b1);
+                want     = code_from(reset_w, signal_w);
+                near[0]  = code_from(reset_w - EDGE, signal_w - EDGE);
+                near[1]  = code_from(reset_w - EDGE, signal_w + EDGE);
+                near[2]  = code_from(reset_w + EDGE, signal_w - EDGE);
+                near[3]  = code_from(reset_w + EDGE, signal_w + EDGE);
+                either   = 1'b0;
+                for (int corner = 0; corner < 4; corner++) either |= near[corner] != want;
+                got = code[column*10 +: 10];
+                ok  = got == want;
+                if (either)
+                    for (int corner = 0; corner < 4; corner++) ok |= got == near[corner];
+                ok &= no_reset[column] === missed(reset_w);
+                checks++;
+                if (either) unsure++;
+                if (!ok) failures++;
+                verdict = ok ? "pass" : "FAIL";
+                note    = dropped[index] ? " (reset dropped)" : "";
+                margin  = either ? " (near an edge)" : "";
+                $fdisplay(log_file, "%s range %0d knee_dly %0d row %0d column %0d level %.2f%s: code %0d expected %0d%s, no_reset %b expected %b, seen at %.3f and %.3f",
+                          verdict, RANGE, KNEE_DLY, result_row, column, level[index], note, got, want, margin,
+                          no_reset[column], missed(reset_w), reset_w, signal_w);
+            end
+            result_row++;
+            if (result_row == ROWS) done = 1'b1;
+        end
+
+endmodule
+
+module logic_bench;
+
+    localparam int LANES = 16;
+
+    logic clk = 1'b0, rst_n = 1'b0;
+    int   log_file;
+    int   checks [LANES], failures [LANES], unsure [LANES];
+    logic [LANES-1:0] done;
+
+    always #5 clk = !clk;
+
+    for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+        logic_lane #(.RANGE(lane / 8), .KNEE_DLY(lane % 8)) bench (
+            .clk(clk), .rst_n(rst_n), .log_file(log_file), .checks(checks[lane]),
+            .failures(failures[lane]), .unsure(unsure[lane]), .done(done[lane])
+        );
+    end
+
+    initial begin
+        string path;
+        int    planned, total, failed, edges;
+        if (!$value$plusargs("log=%s", path)) path = "logic_bench.log";
+        log_file = $fopen(path, "w");
+        if (log_file == 0) begin
+            $display("logic_bench: cannot open %s", path);
+            $fatal(1);
+        end
+        planned = LANES * lanes[0].bench.CASES;
+        $display("logic_bench: planned %0d checks", planned);
+
+        #25 rst_n = 1'b1;
+        fork
+            wait (&done);
+            #((lanes[0].bench.ROWS + 3) * 550 * 10.0);
+        join_any
+
+        total  = 0;
+        failed = 0;
+        edges  = 0;
+        for (int lane = 0; lane < LANES; lane++) begin
+            total  += checks[lane];
+            failed += failures[lane];
+            edges  += unsure[lane];
+        end
+        $fdisplay(log_file, "%0d checks, %0d failures, %0d near a clock edge", total, failed, edges);
+        $fclose(log_file);
+        $display("logic_bench: %0d checks, %0d failures, %0d near a clock edge", total, failed, edges);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,133 @@
+import importlib.util
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+SPEC = importlib.util.spec_from_file_location("logic_run", ROOT / "benches/logic/run.py")
+logic_run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic_run)
+
+PLAN = "logic_bench: planned 3840 checks\n"
+RESET_PLAN = "logic_reset: planned 4812 clock edges\n"
+
+
+# LOGIC BENCH SUMMARY
+def test_bench_figures_known_answer():
+    text = PLAN + "logic_bench: 3840 checks, 7 failures, 2 near a clock edge\n$finish called\n"
+    assert logic_run.bench_figures(text) == {"failures": 7, "checks": 3840}
+
+
+def test_bench_figures_keep_their_places():
+    text = PLAN + "logic_bench: 3900 checks, 12 failures, 0 near a clock edge\n"
+    figures = logic_run.bench_figures(text)
+    assert figures["checks"] == 3900 and figures["failures"] == 12
+
+
+def test_bench_fewer_checks_than_planned_fail():
+    with pytest.raises(logic_run.BenchError, match="3839 checks ran of 3840"):
+        logic_run.bench_figures(PLAN + "logic_bench: 3839 checks, 0 failures, 0 near a clock edge\n")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    PLAN,
+    "logic_bench: 3840 checks, 0 failures, 0 near a clock edge\n",
+    PLAN + "logic_bench: 3840 checks, no failures, 0 near a clock edge\n",
+    PLAN + "logic_bench: 3840 checks, 0 failures\n",
+    PLAN + "logic_bench: 3840 checks, 0 failures, 0 near a clock edge\n" * 2,
+    PLAN + "logic_bench: 3840 checks, 3841 failures, 0 near a clock edge\n",
+])
+def test_bench_missing_or_garbled_summary_fails(text):
+    with pytest.raises(logic_run.BenchError):
+        logic_run.bench_figures(text)
+
+
+# RESET TEST SUMMARY
+def test_reset_figures_known_answer():
+    text = RESET_PLAN + "logic_reset: 4814 clock edges checked, 4 output bits unknown\n"
+    assert logic_run.reset_figures(text) == {"unknown_outputs": 4}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RESET_PLAN,
+    RESET_PLAN + "logic_reset: 4811 clock edges checked, 0 output bits unknown\n",
+    RESET_PLAN + "logic_reset: 4814 clock edges checked, x output bits unknown\n",
+    "logic_reset: 4814 clock edges checked, 0 output bits unknown\n",
+])
+def test_reset_missing_short_or_garbled_summary_fails(text):
+    with pytest.raises(logic_run.BenchError):
+        logic_run.reset_figures(text)
+
+
+# RESET TEST ON THE RTL
+def run_reset(tmp_path, rtl):
+    return subprocess.run([sys.executable, str(ROOT / "benches/logic/run.py"), "logic_reset", "--rtl", str(rtl),
+                           "--out", str(tmp_path / "run")], capture_output=True, text=True, timeout=120)
+
+
+def test_reset_of_the_rtl_leaves_nothing_unknown(tmp_path):
+    result = run_reset(tmp_path, ROOT / "rtl/column_ctrl.sv")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "unknown_outputs = 0"
+
+
+def test_reset_test_counts_flags_left_out_of_reset(tmp_path):
+    copy = tmp_path / "column_ctrl.sv"
+    shutil.copy(ROOT / "rtl/column_ctrl.sv", copy)
+    patch = ROOT / "tests/cases/reset_flags_left_out.patch"
+    assert patch.read_text().startswith("This is a deliberate test bug")
+    subprocess.run(["patch", "-s", str(copy), str(patch)], check=True, timeout=30)
+    result = run_reset(tmp_path, copy)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "unknown_outputs = 4"
+    assert "unknown after reset: no_reset[3]" in (tmp_path / "run/logic_reset.log").read_text()
+
+
+def test_reset_test_with_missing_rtl_fails(tmp_path):
+    result = run_reset(tmp_path, tmp_path / "missing.sv")
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
+# LISTED MISSES
+# A column whose comparator is already high when its signal window opens counts to the end and
+# latches 1023, so an input more than VOFS - VRST below black reads full scale, not 0.
+# The model's comparator schedules each edge with its own delay (up to 20 ns rising at a low slope,
+# 12 ns falling), so a short fire and release during the return to VOFS can leave comp high.
+@pytest.fixture(scope="module")
+def negative_inputs(tmp_path_factory):
+    out = tmp_path_factory.mktemp("negative_inputs")
+    image = out / "negative_inputs_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "negative_inputs_tb", "-o", str(image),
+                    str(ROOT / "rtl/column_ctrl.sv"), str(ROOT / "model/sevlin_model.sv"),
+                    str(HERE / "cases/negative_inputs_tb.sv")], check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120, check=True)
+    codes = {float(level): int(code) for level, code in re.findall(r"^column \d input (\S+) code (\d+)$",
+                                                                   result.stdout, re.MULTILINE)}
+    comparator = re.findall(r"^comparator column 3 before the signal ramp: ([01])$", result.stdout, re.MULTILINE)
+    assert len(codes) == 4 and len(comparator) == 1, result.stdout
+    return codes, comparator[0]
+
+
+def test_dark_control_reads_zero(negative_inputs):
+    codes, _ = negative_inputs
+    assert codes[0.0] == 0
+
+
+@pytest.mark.xfail(strict=True, reason="column_ctrl latches 1023 when the comparator is high as the signal window opens")
+def test_inputs_below_black_read_zero(negative_inputs):
+    codes, _ = negative_inputs
+    assert codes[-20.0] == 0 and codes[-40.0] == 0
+
+
+@pytest.mark.xfail(strict=True, reason="sevlin_model can leave comp high after a short fire and release")
+def test_model_comparator_is_low_before_the_signal_ramp(negative_inputs):
+    codes, comparator = negative_inputs
+    assert comparator == "0" and codes[-10.0] == 0
