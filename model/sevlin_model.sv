@@ -157,12 +157,15 @@ module sevlin_model #(
         return delay_floor + delay_slope / slope;
     endfunction
 
-    real  bus_az, pixel_az [COLUMNS];
+    real  bus_az, pixel_az [COLUMNS], last_edge [COLUMNS];
     logic above [COLUMNS];
 
     initial begin
         comp = '0;
-        for (int column = 0; column < COLUMNS; column++) above[column] = 1'b0;
+        for (int column = 0; column < COLUMNS; column++) begin
+            above[column]     = 1'b0;
+            last_edge[column] = 0.0;
+        end
     end
 
     task compare(input real now);
@@ -183,7 +186,10 @@ module sevlin_model #(
                     else                                   early = middle;
                 end
                 slope = (bus_at(late - 0.05) - bus_at(late + 0.05)) / 0.1 * 1e3;
+                // A release can follow a fire by less than the difference of their delays: keep the order.
                 moment = late + (fired ? delay_at(slope) : DELAY_SEG1);
+                if (moment <= last_edge[column]) moment = last_edge[column] + 1e-3;
+                last_edge[column] = moment;
                 comp[column] <= #(moment > now ? moment - now : 0.0) fired;
             end
         end

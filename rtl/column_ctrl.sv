@@ -112,7 +112,8 @@ module column_ctrl #(
         logic               counting, running, crossing;
         logic               reset_seen, signal_seen, next_signal_seen;
 
-        assign crossing = sync2[column] && !seen[column];
+        // A comparator already high as a window opens (an input below black) counts as crossing there.
+        assign crossing = sync2[column] && (!seen[column] || window_start || signal_start);
         assign running  = (window_start || signal_start) ? 1'b1 : counting;
         assign base     = window_start ? 12'sd0 : total;
 

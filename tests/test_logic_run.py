@@ -121,13 +121,11 @@ def test_dark_control_reads_zero(negative_inputs):
     assert codes[0.0] == 0
 
 
-@pytest.mark.xfail(strict=True, reason="column_ctrl latches 1023 when the comparator is high as the signal window opens")
 def test_inputs_below_black_read_zero(negative_inputs):
     codes, _ = negative_inputs
     assert codes[-20.0] == 0 and codes[-40.0] == 0
 
 
-@pytest.mark.xfail(strict=True, reason="sevlin_model can leave comp high after a short fire and release")
 def test_model_comparator_is_low_before_the_signal_ramp(negative_inputs):
     codes, comparator = negative_inputs
     assert comparator == "0" and codes[-10.0] == 0
