@@ -38,18 +38,19 @@ xdump_source dump_source vdmp 0 sky130_fd_pr__res_high_po w=3 l=1.5
 * CONTROL LINES
 * 1.024 V range, trim at 3. Units 0 to 3 run both ramps' segment 1 and units 4 to 15 join at the
 * knee; the control section moves units 2 and 3 to the knee and leaves 8 to 15 on the dump for the
-* 0.512 V range.
+* 0.512 V range. The units start on RAMP, as the last row's segment 2 leaves them, and go to the dump
+* at count 0: a unit that has sat on the dump since the operating point starts its ramp 8 ns later.
 vreset reset_logic 0 pwl(0 {vlogic} {t_rst} {vlogic} {t_rst + edge} 0)
 voffset offset_logic 0 pwl(0 0 {t_rst} 0 {t_rst + edge} {vlogic} {t_reset} {vlogic} {t_reset + edge} 0
 + {t_back} 0 {t_back + edge} {vlogic} {t_signal} {vlogic} {t_signal + edge} 0)
 vaz az_logic 0 pwl(0 {vlogic} {t_az} {vlogic} {t_az + edge} 0)
 vaz2 az2_logic 0 pwl(0 {vlogic} {t_az2} {vlogic} {t_az2 + edge} 0)
-vfirst first_logic 0 pwl(0 0 {t_reset} 0 {t_reset + edge} {vlogic} {t_back} {vlogic} {t_back + edge} 0
+vfirst first_logic 0 pwl(0 {vlogic} {edge} 0 {t_reset} 0 {t_reset + edge} {vlogic} {t_back} {vlogic} {t_back + edge} 0
 + {t_signal} 0 {t_signal + edge} {vlogic})
-vsecond second_logic 0 pwl(0 0 {t_reset} 0 {t_reset + edge} {vlogic} {t_back} {vlogic} {t_back + edge} 0
+vsecond second_logic 0 pwl(0 {vlogic} {edge} 0 {t_reset} 0 {t_reset + edge} {vlogic} {t_back} {vlogic} {t_back + edge} 0
 + {t_signal} 0 {t_signal + edge} {vlogic})
-vthird third_logic 0 pwl(0 0 {t_knee} 0 {t_knee + edge} {vlogic})
-vfourth fourth_logic 0 pwl(0 0 {t_knee} 0 {t_knee + edge} {vlogic})
+vthird third_logic 0 pwl(0 {vlogic} {edge} 0 {t_knee} 0 {t_knee + edge} {vlogic})
+vfourth fourth_logic 0 pwl(0 {vlogic} {edge} 0 {t_knee} 0 {t_knee + edge} {vlogic})
 vtrim2 trim2_logic 0 0
 vtrim1 trim1_logic 0 {vlogic}
 vtrim0 trim0_logic 0 {vlogic}
@@ -129,7 +130,7 @@ foreach range 1v024 0v512
   if range_index = 2
     let second_b = 460 * count
     let stop = 4.7e-6
-    alter @vsecond[pwl] = [ 0 0 $&t_knee 0 $&knee_end $high ]
+    alter @vsecond[pwl] = [ 0 $high $&edge 0 $&t_knee 0 $&knee_end $high ]
     alter @vfourth[pwl] = [ 0 0 1e-6 0 ]
     alter voffset_level dc = $&offset_0v512
     foreach column 0 1 2 3

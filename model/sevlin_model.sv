@@ -6,8 +6,10 @@ module sevlin_model #(
 
     // RAMP, held levels and slopes at TRIM 3 (slopes in V/us, falling positive)
     parameter real VRST              = 2.45,
-    parameter real OFFSET_1V024      = 16e-3,    // VOFS - VRST as held on the ramp node
+    parameter real OFFSET_1V024      = 16e-3,    // VOFS - VRST as held on the ramp node, signal ramp
     parameter real OFFSET_0V512      = 8e-3,
+    parameter real RESET_OFFSET_1V024 = 16e-3,   // the same before the reset ramp, which RST has just released
+    parameter real RESET_OFFSET_0V512 = 8e-3,
     parameter real SLOPE1_1V024      = 0.1,
     parameter real SLOPE2_1V024      = 0.4,
     parameter real SLOPE1_0V512      = 0.05,
@@ -17,6 +19,8 @@ module sevlin_model #(
     // TIMING in ns: line edge to the segment-1 line leaving the OFS level, line edge to the knee
     parameter real START_DELAY_1V024 = 20.0,
     parameter real START_DELAY_0V512 = 20.0,
+    parameter real RESET_START_DELAY_1V024 = 20.0,
+    parameter real RESET_START_DELAY_0V512 = 20.0,
     parameter real KNEE_DELAY_1V024  = 20.0,
     parameter real KNEE_DELAY_0V512  = 20.0,
     parameter real LINE_DELAY        = 0.0,      // clock edge to the switch lines at the level shifters
@@ -64,13 +68,17 @@ module sevlin_model #(
 
     // RAMP
     // ramp(t) = level - rate (t - since), one line from its last change
-    real gain, offset, slope1, slope2, start_delay, knee_delay;
+    // The reset ramp is the first after RST, and has its own held level and start.
+    real  gain, offset, slope1, slope2, start_delay, knee_delay;
+    logic reset_ramp = 1'b1;
 
     assign gain        = 1.0 + TRIM_STEP * ($itor(trim) - 3.0);
-    assign offset      = range ? OFFSET_0V512 : OFFSET_1V024;
+    assign offset      = reset_ramp ? (range ? RESET_OFFSET_0V512 : RESET_OFFSET_1V024)
+                                    : (range ? OFFSET_0V512 : OFFSET_1V024);
     assign slope1      = gain * (range ? SLOPE1_0V512 : SLOPE1_1V024) * 1e-3;     // V/ns
     assign slope2      = gain * (range ? SLOPE2_0V512 : SLOPE2_1V024) * 1e-3;
-    assign start_delay = range ? START_DELAY_0V512 : START_DELAY_1V024;
+    assign start_delay = reset_ramp ? (range ? RESET_START_DELAY_0V512 : RESET_START_DELAY_1V024)
+                                    : (range ? START_DELAY_0V512 : START_DELAY_1V024);
     assign knee_delay  = range ? KNEE_DELAY_0V512 : KNEE_DELAY_1V024;
 
     real level = VRST, rate = 0.0, since = 0.0;
@@ -88,6 +96,7 @@ module sevlin_model #(
 
     always @(en_line)
         if (en_line == '0) begin
+            if (falling && !rst_line) reset_ramp = 1'b0;
             falling = 1'b0;
             knee    = 1'b0;
         end else if (en_line & ~first_units) begin
@@ -99,8 +108,10 @@ module sevlin_model #(
 
     always @(rst_line, ofs_line, falling, knee) begin
         advance($realtime);
-        if (rst_line)
+        if (rst_line) begin
+            reset_ramp = 1'b1;
             set_line(VRST, 0.0);
+        end
         else if (ofs_line)
             set_line(VRST + offset, 0.0);
         else if (knee)

@@ -113,7 +113,8 @@ def test_garbled_model_rows_fail():
 
 BLOCKS = {"slope1_1v024": 0.0979, "slope2_1v024": 0.3915, "offset_1v024_mv": 16.2, "start_delay_1v024_ns": 21.0,
           "knee_delay_1v024_ns": 25.0, "slope1_0v512": 0.049, "slope2_0v512": 0.196, "offset_0v512_mv": 8.1,
-          "start_delay_0v512_ns": 22.0, "knee_delay_0v512_ns": 26.0, "tau_ns": 7.1, "delay_seg1_ns": 12.5,
+          "start_delay_0v512_ns": 22.0, "reset_offset_1v024_mv": 16.0,
+          "reset_offset_0v512_mv": 8.0, "reset_start_delay_1v024_ns": 24.0, "reset_start_delay_0v512_ns": 25.0, "knee_delay_0v512_ns": 26.0, "tau_ns": 7.1, "delay_seg1_ns": 12.5,
           "delay_seg2_ns": 9.5}
 
 

@@ -6,8 +6,10 @@ import runs
 BENCH = "model"
 BLOCKS = runs.ROOT / "benches/model_blocks.sp"
 
-# The logic's lines follow its clock as in the conversion bench: d_cosim's 5 ns and half the bridge's 0.5 ns edge
-LINE_DELAY_NS = 5.25
+# The logic's lines follow its clock by a flip-flop's clock-to-output: sky130_fd_sc_hd__dfrtp_1 into 10 fF,
+# 0.38 ns in OpenSTA on the kit's tt_025C_1v80 Liberty. (The conversion bench's d_cosim adds 5 ns, which
+# model_agreement measures and gives the model there.)
+LINE_DELAY_NS = 0.38
 KNEE_DLY = 6
 
 

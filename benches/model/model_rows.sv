@@ -5,12 +5,16 @@ module model_rows #(
     parameter real VRST              = 2.45,
     parameter real OFFSET_1V024      = 16e-3,
     parameter real OFFSET_0V512      = 8e-3,
+    parameter real RESET_OFFSET_1V024 = 16e-3,
+    parameter real RESET_OFFSET_0V512 = 8e-3,
     parameter real SLOPE1_1V024      = 0.1,
     parameter real SLOPE2_1V024      = 0.4,
     parameter real SLOPE1_0V512      = 0.05,
     parameter real SLOPE2_0V512      = 0.2,
     parameter real START_DELAY_1V024 = 20.0,
     parameter real START_DELAY_0V512 = 20.0,
+    parameter real RESET_START_DELAY_1V024 = 20.0,
+    parameter real RESET_START_DELAY_0V512 = 20.0,
     parameter real KNEE_DELAY_1V024  = 20.0,
     parameter real KNEE_DELAY_0V512  = 20.0,
     parameter real LINE_DELAY        = 0.0,
@@ -45,6 +49,8 @@ module model_rows #(
 
     sevlin_model #(
         .VRST(VRST), .OFFSET_1V024(OFFSET_1V024), .OFFSET_0V512(OFFSET_0V512),
+        .RESET_OFFSET_1V024(RESET_OFFSET_1V024), .RESET_OFFSET_0V512(RESET_OFFSET_0V512),
+        .RESET_START_DELAY_1V024(RESET_START_DELAY_1V024), .RESET_START_DELAY_0V512(RESET_START_DELAY_0V512),
         .SLOPE1_1V024(SLOPE1_1V024), .SLOPE2_1V024(SLOPE2_1V024),
         .SLOPE1_0V512(SLOPE1_0V512), .SLOPE2_0V512(SLOPE2_0V512),
         .START_DELAY_1V024(START_DELAY_1V024), .START_DELAY_0V512(START_DELAY_0V512),
@@ -74,10 +80,12 @@ module model_rows #(
         #(2.5 * PERIOD) rst_n = 1'b1;
     end
 
-    // Each row's inputs: reset level through auto-zero, signal level from the return to VOFS
+    // Each row's inputs: reset level once auto-zero holds the comparators, signal level from the return to
+    // VOFS. A column line that moves before auto-zero is on makes a column that never fired cross inside the
+    // signal window's last counts.
     always @(posedge clk) begin
         #1;
-        if (readout.control.count == 10'd0)
+        if (readout.control.count == 10'd2)
             for (int column = 0; column < COLUMNS; column++) pixel[column] = RESET;
         if (readout.control.count == 10'd95) begin
             for (int column = 0; column < COLUMNS; column++) begin

@@ -122,6 +122,8 @@ def model_parameters(blocks, line_delay_ns):
         parameters[f"SLOPE2_{upper}"] = need(blocks, f"slope2_{suffix}")
         parameters[f"OFFSET_{upper}"] = need(blocks, f"offset_{suffix}_mv") * 1e-3
         parameters[f"START_DELAY_{upper}"] = need(blocks, f"start_delay_{suffix}_ns")
+        parameters[f"RESET_OFFSET_{upper}"] = need(blocks, f"reset_offset_{suffix}_mv") * 1e-3
+        parameters[f"RESET_START_DELAY_{upper}"] = need(blocks, f"reset_start_delay_{suffix}_ns")
         parameters[f"KNEE_DELAY_{upper}"] = need(blocks, f"knee_delay_{suffix}_ns")
     parameters["TAU"] = need(blocks, "tau_ns")
     parameters["DELAY_SEG1"] = need(blocks, "delay_seg1_ns")
