@@ -25,6 +25,11 @@ RUN = ROOT / "build/signoff/sevlin.sim.model/spec/model/tt"
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
+def revision():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown revision"
+
+
 def model_run(reuse):
     if not (reuse and (RUN / "sweep.log").is_file()):
         subprocess.run(["signoff", "sim", "signoff/sevlin.toml", "model", "--corner", "tt", "--samples", "0", "-j", "1"],
@@ -82,8 +87,8 @@ def plot_ramp(run, values):
     knee.plot([p[0] for p in near], [p[2] for p in near], linestyle="--", label="bus")
     knee.set_xlabel("time (us)")
     knee.set_title("At the knee")
-    figure.suptitle(f"Transient of the model bench's block runs at tt (extracted sink array); "
-                    f"ratio {values.get('ratio_1v024', float('nan')):.4f}", fontsize=9)
+    figure.suptitle(f"Block runs of the bench model at tt, nominal sample, {revision()} "
+                    f"(extracted sink array, other blocks schematic); ratio {values['ratio_1v024']:.4f}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/ramp_knee.png", dpi=110)
 
@@ -111,7 +116,8 @@ def plot_transfer(run):
     inl.set_ylabel("INL (LSB)")
     inl.set_title(f"Endpoint INL, worst {values['inl_lsb']:.2f} LSB")
     inl.legend(fontsize=8)
-    figure.suptitle("Real-number model with the block runs' parameters at tt, nominal sample", fontsize=9)
+    figure.suptitle(f"Real-number model, parameters from the block runs of the bench model at tt, nominal sample, "
+                    f"{revision()}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/model_transfer.png", dpi=110)
     return values
