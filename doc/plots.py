@@ -53,13 +53,12 @@ def ramp_waveform(run):
     """The block runs' 1.024 V transient again, with the ramp and bus written out."""
     deck = (run / "blocks.sp").read_text()
     with tempfile.TemporaryDirectory() as folder:
-        data = Path(folder) / "ramp.txt"
-        # the first transient of the deck is the 1.024 V range
+        # the deck's transient runs once a range, with the range's name in $range
         lines, written = [], False
         for line in deck.splitlines():
             lines.append(line)
             if not written and line.strip().lower().startswith("tran "):
-                lines.append(f"wrdata {data} v(ramp) v(bus)")
+                lines.append(f"wrdata {folder}/ramp_{{$range}}.txt v(ramp) v(bus)")
                 written = True
         if not written:
             raise SystemExit("plots: the block deck has no transient in its control block")
@@ -67,26 +66,26 @@ def ramp_waveform(run):
         (Path(folder) / ".spiceinit").write_text(SPICE_INIT)
         environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
         subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, check=True, capture_output=True, env=environment)
-        rows = [line.split() for line in data.read_text().splitlines() if line.strip()]
+        rows = [line.split() for line in Path(folder, "ramp_1v024.txt").read_text().splitlines() if line.strip()]
     time = [float(row[0]) * 1e6 for row in rows]
     return time, [float(row[1]) for row in rows], [float(row[3]) for row in rows]
 
 
 def plot_ramp(run, values):
     time, ramp, bus = ramp_waveform(run)
-    figure, (whole, knee) = plt.subplots(1, 2, figsize=(8, 3.2))
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(8, 3.2))
     whole.plot(time, ramp, label="ramp node")
     whole.plot(time, bus, label="bus", linestyle="--")
     whole.set_xlabel("time (us)")
     whole.set_ylabel("V")
     whole.set_title("One row, 1.024 V range")
     whole.legend()
-    centre = next(t for t, r in zip(time, ramp) if t > 3.4)  # the knee follows the count-358 edge
-    near = [(t, r, b) for t, r, b in zip(time, ramp, bus) if abs(t - centre) < 0.15]
-    knee.plot([p[0] for p in near], [p[1] for p in near], label="ramp node")
-    knee.plot([p[0] for p in near], [p[2] for p in near], linestyle="--", label="bus")
-    knee.set_xlabel("time (us)")
-    knee.set_title("At the knee")
+    knee = 3.58 + values["knee_delay_1v024"] * 1e-3  # count 358 and the knee's delay, us
+    near = [(t, r, b) for t, r, b in zip(time, ramp, bus) if abs(t - knee) < 0.1]
+    zoom.plot([point[0] for point in near], [point[1] for point in near], label="ramp node")
+    zoom.plot([point[0] for point in near], [point[2] for point in near], linestyle="--", label="bus")
+    zoom.set_xlabel("time (us)")
+    zoom.set_title("At the knee")
     figure.suptitle(f"Block runs of the bench model at tt, nominal sample, {revision()} "
                     f"(extracted sink array, other blocks schematic); ratio {values['ratio_1v024']:.4f}", fontsize=8)
     figure.tight_layout()

@@ -142,3 +142,29 @@ cut the run to 21.6 and 17.4 s, but the comparator edges lost their resolution a
 to 1e-5 mV, against 0.002 to 0.05 mV at the default, so they do not stand; Gear integration took 37 s.
 A reltol of 1e-3 in the deck gave wrong results, and 1 ns control edges gained nothing. The bench stays
 at 27 s, and the budget stays open in the pending list. offset_seg1 (one row) takes 9.5 s.
+
+## Model block runs taken from the operating point
+The first cut of the model's block runs started from the operating point with every unit on the dump.
+Its reset ramp then started 8 ns later than its signal ramp, and its segment-1 slope read 0.18 % lower
+than in rows that follow rows. Against the conversion bench's second row the model read 0.76 LSB low in
+segment 1 at tt. The sinks remember where they were steered over microseconds. The block runs now
+start with the units on RAMP, as the last row's segment 2 leaves them, and steer them to the dump at
+count 0: the two ramps' starts then differ by 1 ns, and the model agrees within 0.44 LSB at tt.
+
+## Inputs below black read full scale
+The self-checking logic bench found that a column whose comparator is already high when the signal
+window opens (an input more than VOFS - VRST below black) was never counted as crossing, so it read 1023.
+The counters took a crossing only on the synchronised rising edge. A comparator that is high as a
+counting window opens now counts as crossing at once, and such an input reads 0.
+
+## Model comparator edges out of order
+A short fire and release of a model comparator (a pixel stepping while the bus climbs back to VOFS) was
+scheduled with two different delays, so the release could land first and leave the output high. An
+edge is now never scheduled before the column's previous edge.
+
+## Column line moved before auto-zero
+The model's first sweep moved each column line to the next row's reset level at count 0, before the
+auto-zero switches held the comparators. A column that had not fired then crossed inside the last counts
+of the signal window, which trails the ramp by knee_dly counts, and read 993 instead of 1023. The column
+line must reach the next row's reset level after auto-zero is on (count 1 or later); the model bench
+moves it at count 2, and the datasheet states the condition.
