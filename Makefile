@@ -7,7 +7,7 @@ CORNER   ?= tt
 RTL      := rtl/column_ctrl.sv
 COSIM    := build/cosim/logic_cosim.vvp
 
-.PHONY: all cosim convert test logic-test unit-test signoff crossings clean layout
+.PHONY: all cosim convert test logic-test unit-test signoff crossings clean layout plots
 
 all: cosim
 
@@ -64,6 +64,10 @@ crossings: $(COSIM) layout
 	date +%s > $$runs/finished; \
 	$(PYTHON) crossings/report.py --config $$config --runs $$runs --benches "$$benches" --corners "$$corners" \
 	  --output doc/crossings.md
+
+# The datasheet's curves, from one run of the bench model at tt; outside CI
+plots: layout
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
