@@ -21,6 +21,17 @@ This slice holds the ramp generator, the ramp buffer on the bus, four real colum
                       ramp_core: 10 pF MIM, RST to VRST, OFS to VOFS
 ```
 
+## Running
+
+The project needs the tools of its machine image: `signoff`, ngspice 45 with d_cosim's ivlng.so,
+Icarus Verilog, KLayout, Magic, Netgen, and OpenROAD and Yosys with OpenROAD-flow-scripts in
+`$FLOW_HOME`, and the sky130A PDK in `$PDK_ROOT`. Two commands do the set-up and the work:
+
+```
+python3 -m pip install -r requirements.txt && make convert   # main job: one conversion of four levels at tt
+python3 -m pip install -r requirements.txt && make test      # the tests and signoff run, as CI runs them
+```
+
 ## Sign-off
 
 `signoff` is a needed tool: it judges every row of the specification on the benches in `benches/`, and

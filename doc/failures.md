@@ -168,3 +168,11 @@ auto-zero switches held the comparators. A column that had not fired then crosse
 of the signal window, which trails the ramp by knee_dly counts, and read 993 instead of 1023. The column
 line must reach the next row's reset level after auto-zero is on (count 1 or later); the model bench
 moves it at count 2, and the datasheet states the condition.
+
+## Control logic's first flow run: setup missed at the slow corner
+The first run of column_ctrl through the stock flow missed setup by 1.05 ns at ss_100C_1v60. Its worst
+path started at knee_dly, timed like a live input with a 2.5 ns input delay, and the kit's full and half
+adder cells sat on the counter path (count, window subtraction, decode, column adder and clamp). range and
+knee_dly are static pins, written only between frames, so the constraints now take them as false paths,
+and synthesis builds the adders from plain gates (ADDER_MAP_FILE empty). With a wider placement the
+slow-corner setup slack is 0.74 ns on the current logic.
