@@ -46,8 +46,10 @@ First review
      - medium
      - VOFS - VRST is 16 LSB in each range (16 mV and 8 mV); the model's knee window is centred on
        240 LSB.
-     - The ramp bench prints the knee's position in both ranges. The model is not built yet, so its
-       knee window is open.
+     - The ramp bench prints the knee's position in both ranges, and the model bench the knee's input
+       from its block runs: 240.2 LSB (1.024 V) and 240.1 LSB (0.512 V) at tt, 239.8 to 240.5 and
+       239.6 to 240.3 over 20 samples. The model's INL leaves out 232 to 248 LSB; the error inside
+       that window is -2.12 LSB at tt (model_knee_error, stretch). Passes.
    * - DR-5
      - At ss_cold with the MIM high the slope is 10.4 % low, beyond a 1 + k/64 trim.
      - medium
@@ -81,7 +83,9 @@ First review
      - Buffer tau at most 10 ns, comparator delay at most 20 ns, a 2-flop synchroniser; knee_dly set at
        typical and kept at every corner.
      - knee_dly is 6 at every corner, set from the typical run. conversion prints the lag of each column
-       and the segment-2 edge-time errors at each corner. Passes.
+       and the segment-2 edge-time errors at each corner. The model takes the lag from block runs at
+       each corner and agrees with the transistors within 0.51 LSB on the four crossings
+       (model_agreement). Passes.
    * - DR-10
      - Three mismatch benches at 30 s a run take 29 minutes before anything else.
      - medium

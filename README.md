@@ -37,14 +37,17 @@ python3 -m pip install -r requirements.txt && make test      # the tests and sig
 `signoff` is a needed tool: it judges every row of the specification on the benches in `benches/`, and
 the drawn sink array's DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off. While
 any part is missing, the run ends `SIGNOFF OPEN`, and every row that is not met or not built stands in
-`signoff/pending`, which `make test` prints after the run. There are two configurations:
+`signoff/pending`, which `make test` prints after the run. In the CI run of 5a5acfc both configurations
+ended `SIGNOFF PASS`: every row of the specification is built and met, save the stretch row ramp_noise,
+which gates nothing. There are two configurations:
 `signoff/sink_array.toml` (kind analog) for the drawn array alone, and `signoff/sevlin.toml` (kind
 models) for the readout, in which the sink array is its extraction and the other blocks their schematics.
 
 ## Results
 
 Figures are from the CI run of `make test` (`signoff run` on both configurations) on a clean clone of
-revision 09d7faa; the commits after it change only the README, doc/ and the pending list's words. Worst value over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and
+revision 5a5acfc; the commits after it change only the README, doc/ (the datasheet, its plots and the
+review and failure notes) and the pending list's words. Worst value over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and
 ff_hot (3.6 V, 125 C, passives low), and over 20 mismatch samples where the row has them. Every bench that
 holds the sink array simulates the array's extraction (Magic, wiring capacitance) with the other blocks'
 schematics ("extracted array" below); the block benches without the array run on schematics with estimated
@@ -84,8 +87,16 @@ The cell is 207.7 x 151.8 um (31,529 um^2).
 | conversion_inl_tt, endpoint fit of four levels (51, 205, 307 and 843 mV at tt) | within 4 LSB | 0.45 LSB | tt | extracted array | met |
 | conversion_inl_all | within 7 LSB | -0.95 LSB | ff_hot | extracted array | met |
 | ramp_noise (stretch), .noise estimate | at most 80 uV rms | 134.1 uV rms | ff_hot (114.1 at tt) | extracted array | missed, gates nothing |
-| model_inl, model_knee_error (stretch), model_agreement | see the specification | | | model | not built |
-| logic_bench_failures, logic_reset_unknowns, logic_route_violations, four slack rows | see the specification | | | logic | not built |
+| model_inl, real-number model, 1.024 V range, endpoint INL outside 16 LSB around the 240-LSB knee, each sample's own block runs | within 3.5 LSB | -3.42 LSB | tt, sample 16 of 20 | model | met |
+| model_knee_error (stretch), worst error inside the knee window | at most 4 LSB | -2.12 LSB | tt | model | met, gates nothing |
+| model_agreement, model against transistors on the four levels' crossing voltages from edge times | within 1.5 LSB | -0.51 LSB (signoff's worst against the lone max: -0.29 at ss_cold) | ff_hot | model against extracted array | met |
+| logic_bench_failures, self-checking bench around the model (3,840 checks) | 0 | 0 | tt | model and RTL | met |
+| logic_reset_unknowns, output bits X or Z after reset | 0 | 0 | tt | RTL | met |
+| logic_route_violations, stock OpenROAD flow on sky130hd | 0 | 0 | flow | routed logic | met |
+| logic_setup_slack_slow, ss_100C_1v60, 100 MHz, 5 % derate | at least 0 | 0.745 ns | flow | routed logic | met |
+| logic_hold_slack_slow | at least 0 | 0.192 ns | flow | routed logic | met |
+| logic_setup_slack_fast, ff_n40C_1v95 | at least 0 | 6.382 ns | flow | routed logic | met |
+| logic_hold_slack_fast | at least 0 | 0.142 ns | flow | routed logic | met |
 
 The project adds its own rows for cases found in the reviews of the plan (doc/design_review.rst).
 Their limits are the project's, not the specification's.
@@ -113,13 +124,56 @@ ratios of ramp_ratio on the extracted array span 3.9881 to 4.0069 (1.024 V range
 `make crossings` runs each block's shortest bench once at the ten crossings of the specification's
 ranges, outside CI; doc/crossings.md holds its figures.
 
+### The real-number model
+
+model/sevlin_model.sv models the ramp (both ranges' slopes, the trim, VOFS - VRST as held on the ramp
+node, the start of each ramp and the knee's time after their control edges), the buffer's lag as a
+first-order tau, and each column's comparator with its delay against slope, d(s) = a + b / s through the
+two measured slopes. The counting is rtl/column_ctrl.sv itself. The bench `model` runs the block runs
+(benches/model_blocks.sp: ramp generator, buffer and four comparators for one row in each range, on the
+extracted array) at the row's corner and sample, gives their figures to the model, and runs it over
+every code of the 1.024 V range (benches/model/). At tt the block runs give slopes of 0.098111 and 0.39157
+V/us (ratio 3.9912), tau 8.24 ns and comparator delays of 9.93 and 7.95 ns; the knee sits at 240.2 LSB
+(1.024 V range) and 240.1 LSB (0.512 V range). The model's lines follow the clock by a flip-flop's
+0.38 ns. The INL is mostly segment 2's 4-LSB quantisation (codes read the bin's centre) with about 1 LSB
+of segment-2 offset, which knee_dly, in whole counts of 3 LSB, cannot take out. An input converts up to
+about 990 LSB: the ramp's depth of 1024 LSB less VOFS - VRST and its start. `model_agreement` runs the
+conversion bench on transistors and the model with the same corner's block runs and the conversion
+run's own logic delay (d_cosim's 5 ns). The model reads the four crossings -0.13 to -0.44 LSB from the
+transistors at tt, -0.10 to -0.29 at ss_cold and -0.14 to -0.51 at ff_hot. doc/datasheet.md holds the
+transfer curve and INL plot.
+
+### The control logic
+
+benches/logic/ holds the self-checking bench (16 lanes of the model, each range at knee_dly 0 to 7, 240
+levels a lane: a 200-level sweep, the knee window in half-LSB steps, a dark pixel and one count either
+side of its reset count, inputs beyond full scale, and missing reset crossings) and the reset test of
+column_ctrl alone (every output bit at every clock edge for 1,200 clocks held and 1,200 with the
+comparators toggling). `python3 flow/logic_flow.py` takes column_ctrl through the kit's stock
+OpenROAD-flow-scripts flow on sky130hd: CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), synthesis
+with -noabc and the counters from plain gates, and the constraints in flow/column_ctrl.sdc (100 MHz, a
+5 % derate, 2.5 ns port delays, false paths from the asynchronous comparator inputs and the static range
+and knee_dly pins). Slack is taken on the routed database with its extracted parasitics, one corner's
+Liberty at a time. The logic is about 1,300 cells.
+
+### Planted faults of the readout
+
+| Fault | What it plants | Fails | Status |
+|---|---|---|---|
+| enable_slip | unit 4's enable on EN3, so segment 1 runs five units | slope_ratio_1v024 | caught |
+| unit15_on_ofs | unit 15's enable on OFS, so segment 2 runs fifteen units | model_inl | caught |
+| bin_centre_dropped | the logic's bin-centre correction left out, segment-2 codes 2 LSB low | logic_bench_failures | caught |
+
 ### Run times
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME) took 703 s (11.7 minutes) on 8 cores, with the
-layout checks and both planted faults' reruns. In that run, with eight runs sharing the machine, each
-run of a mismatch bench took (ngspice's elapsed time): ramp_ratio 13.7 to 22.0 s, offset_seg1 9.4 to 17.7 s
-and offset_seg2 25.8 to 42.1 s, against the plan's 15 s of CPU. Alone on one thread at tt, offset_seg1
-takes 9.5 s, ramp_ratio 13.5 to 16 s and offset_seg2 27 s; offset_seg2, after three recorded attempts
+The whole of CI (`.ci/run` on a clean clone of 5a5acfc with an empty HOME) took 1,403 s (23.4 minutes)
+on 8 cores, with the layout checks, the logic's flow and the three planted faults' reruns of the readout
+(signoff's spec check 856 s, faults 520 s). In that run, with eight runs sharing the machine, each run
+took (wall time): model 19.4 to 22.8 s a sample (block runs and the model, within the 30 s budget),
+model_agreement 89 to 95 s, conversion 64 to 66 s, logic_bench 21 s, logic_flow 304 s on one thread
+(within 10 minutes), ramp_ratio 13.7 to 25.6 s, offset_seg1 9.7 to 15.5 s and offset_seg2 24.3 to
+38.7 s, against the plan's 15 s of CPU a mismatch run. Alone on one thread at tt, offset_seg1 takes
+9.5 s, ramp_ratio 13.5 to 16 s and offset_seg2 27 s; offset_seg2, after three recorded attempts
 (doc/failures.md), and ramp_ratio stand in `signoff/pending`. conversion takes 76 s alone at tt,
 within its 90 s.
 
@@ -129,11 +183,15 @@ within its 90 s.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `ramp_gen.sp` and `readout.sp` are the thin levels above them |
 | `rtl/` | `column_ctrl.sv`, the sequencer, switch lines and up/down counters |
+| `model/` | `sevlin_model.sv`, the real-number model of the ramp, buffer and comparators around column_ctrl |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and the script of the bench logic_flow |
 | `layout/` | `sink_array.py`, the klayout.db script that draws the sink array, and `plot_sink_array.py`, which renders doc/sink_array_layout.png from its GDS |
 | `benches/` | ngspice decks, one for each group of rows; `readout_fixture.sp` is the common stimulus of conversion and power, with the logic in the loop through d_cosim; `offset_fixture.sp` is the short column bench of the two offset benches; `control_lines.sp` holds the 23 level-shifted control lines of the block benches; `column_load.sp` is the four real columns that load the bus |
 | `benches/post/` | the conversion bench's measurement (codes, endpoint fit, edge-time errors) |
+| `benches/model/` | the benches model and model_agreement: block runs through signoff's header and netlist, the model's row harness, and the INL and crossing measurements; `benches/model_blocks.sp` is their block-run deck |
+| `benches/logic/` | the logic's self-checking bench around the model and its reset test |
 | `faults/` | the planted faults, each a patch whose first lines say it is a deliberate test bug |
 | `crossings/` | the configuration of the crossings (outside signoff/, so CI does not run it) and the script that writes doc/crossings.md |
-| `tests/` | the logic's self-checking testbench and the measurement's and crossings report's tests |
+| `tests/` | the logic's unit testbench, and the tests of every measurement the benches make (conversion, model, logic runs, flow reports, crossings report) |
 | `signoff/` | both configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the design failures met, the crossings' figures and the layout plot |
+| `doc/` | the datasheet and its plots (`plots.py`, `make plots`), the design review table, the design failures met, and the crossings' figures |

@@ -62,20 +62,41 @@ common-centroid with dummy columns at both ends.
 | Clock | 100 MHz; one row is 550 counts |
 | knee_dly | 6 (set at typical, kept at every corner) |
 | TRIM | 3 in every result below |
+| range, knee_dly, TRIM | static: written only between frames, while no code is read |
 | Column line | settled at its reset level through auto-zero (counts 0 to 17) and at its signal level before count 102; it must move to the next row's reset level only once auto-zero is on (count 1 or later) |
 | Input range | 0 to about 990 LSB converts; the ramp's depth is 1024 LSB below VOFS, less VOFS - VRST (16 LSB) and its start delay, and an input beyond that reads 1023 |
 
 ## Results
 
-Every figure below is from the CI run of `make test` named in the README (`signoff run` on both
-configurations, revision given there), except where a row says otherwise. Corners: tt (3.3 V, 27 C),
+Every figure below is from the CI run of `make test` (`signoff run` on both configurations) on a clean
+clone of revision 5a5acfc, except the knee's input, which the same run's model bench printed. Corners: tt (3.3 V, 27 C),
 ss_cold (3.0 V, -40 C, passives high) and ff_hot (3.6 V, 125 C, passives low). "Extracted" means the
 sink array from its drawn layout with wiring capacitance and the other blocks from their schematics;
 "schematic" means schematics with estimated wire loads; "model" means the real-number SystemVerilog model
 with its parameters from block runs at the same corner and sample, the block runs themselves on the
 extracted array.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Corner | Source |
+|---|---|---|---|---|
+| Slope ratio, 1.024 V range (20 samples) | 3.96 to 4.04 | 3.9881 worst | ss_cold, sample 1 | extracted |
+| Slope ratio, 0.512 V range (20 samples) | 3.96 to 4.04 | 3.9868 worst | ff_hot, sample 2 | extracted |
+| Sink array ratio, 16/4 and 8/2, DC (20 samples) | 3.96 to 4.04 | 3.9883 to 4.0149 | all | extracted |
+| Column offset after CDS, segment 1, from each column's mean (20 samples) | within 0.5 mV (1 mV p-p) | 0.190 mV | ff_hot, sample 7 | extracted |
+| Column offset after CDS, segment 2, three levels (20 samples) | within 1 mV (2 mV p-p) | 0.219 mV | ff_hot, sample 7 | extracted |
+| Four levels converted | 4 of 4 | 4 | all | extracted |
+| Endpoint error of four levels | within 4 LSB (tt), 7 LSB | 0.45 LSB (tt), -0.95 LSB | tt, ff_hot | extracted |
+| Buffer phase margin | at least 60 deg | 72.1 deg | ff_hot | schematic |
+| Comparator auto-zero loop phase margin | at least 45 deg | 63.6 deg | ss_cold | schematic |
+| Analog power, AVDD and references | at most 2.4 mW | 1.63 mW | tt | extracted |
+| Ramp noise on the bus, .noise estimate (stretch) | at most 80 uV rms | 114 uV (tt), 134 uV | tt, ff_hot | extracted, missed |
+| Model INL, 1.024 V range, outside 16 LSB around the knee (20 samples) | within 3.5 LSB | -3.42 LSB | tt, sample 16 | model |
+| Model error inside the knee window (stretch) | at most 4 LSB | -2.12 LSB | tt | model |
+| Model against transistors, four crossings from edge times | within 1.5 LSB | -0.51 LSB | ff_hot | model and extracted |
+| Knee's input from the block runs, 1.024 V and 0.512 V ranges | | 240.2 and 240.1 LSB | tt | extracted |
+| Logic bench failures (3,840 checks) | 0 | 0 | tt | model and RTL |
+| Output bits unknown after reset | 0 | 0 | tt | RTL |
+| Route violations, stock flow on sky130hd | 0 | 0 | flow | routed logic |
+| Setup and hold slack, 100 MHz, 5 % derate | at least 0 | 0.745 and 0.192 ns (slow), 6.382 and 0.142 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed logic |
 
 ## Main curves
 
