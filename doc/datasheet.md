@@ -69,7 +69,7 @@ common-centroid with dummy columns at both ends.
 ## Results
 
 Every figure below is from the CI run of `make test` (`signoff run` on both configurations) on a clean
-clone of revision 5a5acfc, except the knee's input, which the same run's model bench printed. Corners: tt (3.3 V, 27 C),
+clone of revision 5a5acfc. Corners: tt (3.3 V, 27 C),
 ss_cold (3.0 V, -40 C, passives high) and ff_hot (3.6 V, 125 C, passives low). "Extracted" means the
 sink array from its drawn layout with wiring capacitance and the other blocks from their schematics;
 "schematic" means schematics with estimated wire loads; "model" means the real-number SystemVerilog model
@@ -114,5 +114,6 @@ the knee reads the centre of its bin. The band moves by one level where the segm
 wide at this sample's slope ratio, slip past the input grid. Inputs beyond the ramp's reach read 1023 and
 are left out of the fit.
 
-Both plots are made by doc/plots.py from one run of `signoff sim signoff/sevlin.toml model --corner tt
---samples 0`; each caption names the revision of that run.
+Both plots are made by doc/plots.py (`make plots`) from one run of `signoff sim signoff/sevlin.toml
+model --corner tt --samples 0`, and each caption names the revision of that run. Its figures equal
+those of the CI run's nominal sample at tt.
