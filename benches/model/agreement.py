@@ -1,7 +1,7 @@
 import sys
 
 import runs
-from conversion import COLUMNS, PERIOD, ROW, SYNCHRONISER, need, ramp_counts
+from conversion import COLUMNS, PERIOD, ROW, need, position, ramp_counts
 
 BENCH = "model_agreement"
 BLOCKS = runs.ROOT / "benches/model_blocks.sp"
@@ -11,11 +11,9 @@ CONVERSION = runs.ROOT / "benches/conversion.sp"
 def crossing_lsb(reset_start, signal_start, knee_start, reset_edge, signal_edge, knee_dly):
     """The input that a column's two comparator edges read, in LSB: the signal ramp's depth at its edge less
     the reset ramp's depth at its edge, both in counts from the ramps' clock edges (times in seconds)."""
-    lead = knee_dly - SYNCHRONISER
     knee = (knee_start - signal_start) / PERIOD
-    reset_position = (reset_edge - reset_start) / PERIOD - lead
-    signal_position = (signal_edge - signal_start) / PERIOD - lead
-    return ramp_counts(signal_position, knee) - reset_position
+    return (ramp_counts(position(signal_edge, signal_start, knee_dly), knee)
+            - position(reset_edge, reset_start, knee_dly))
 
 
 def transistor_crossings(values):

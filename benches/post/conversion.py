@@ -51,6 +51,11 @@ def ramp_counts(position, knee):
     return position if position <= knee else knee + SEGMENT2_GAIN * (position - knee)
 
 
+def position(edge, start, delay):
+    """Counts from a ramp's clock edge to a comparator edge, less the lag that knee_dly is set for."""
+    return (edge - start) / PERIOD - (delay - SYNCHRONISER)
+
+
 def endpoint_errors(levels, codes):
     """Each code's error, in LSB, from the line through the lowest and highest input levels."""
     low = min(range(len(levels)), key=lambda index: levels[index])
@@ -71,7 +76,6 @@ def figures(values):
     reset_start = need(values, "reset_ramp_start")
     signal_start = need(values, "signal_ramp_start")
     knee = (need(values, "knee_start") - signal_start) / PERIOD
-    lead = delay - SYNCHRONISER     # the lag that knee_dly is set for, in counts
 
     found, converted = [], 0
     for column in range(COLUMNS):
@@ -80,8 +84,8 @@ def figures(values):
         level = need(values, f"vin_mv_col{column}")
         reset_edge = values.get(f"reset_edge_col{column}")
         signal_edge = values.get(f"signal_edge_col{column}")
-        reset_position = None if reset_edge is None else (reset_edge - reset_start) / PERIOD - lead
-        signal_position = None if signal_edge is None else (signal_edge - signal_start) / PERIOD - lead
+        reset_position = None if reset_edge is None else position(reset_edge, reset_start, delay)
+        signal_position = None if signal_edge is None else position(signal_edge, signal_start, delay)
         inside = (reset_position is not None and 0 <= reset_position < RESET_COUNTS
                   and signal_position is not None and 0 <= signal_position < SIGNAL_COUNTS)
         ok = inside and missing_reset == 0 and code < FULL_SCALE
