@@ -168,7 +168,9 @@ Liberty at a time. The logic is about 1,300 cells.
 
 The whole of CI (`.ci/run` on a clean clone of 5a5acfc with an empty HOME) took 1,403 s (23.4 minutes)
 on 8 cores, with the layout checks, the logic's flow and the three planted faults' reruns of the readout
-(signoff's spec check 856 s, faults 520 s). In that run, with eight runs sharing the machine, each run
+(signoff's spec check 856 s, faults 520 s). A second clean-clone run, of 2fb72ce (a change to the
+model_agreement script alone, with the same figures), took 1,646 s (27.4 minutes; spec 955 s, faults
+665 s), close to the 30-minute aim. In that run, with eight runs sharing the machine, each run
 took (wall time): model 19.4 to 22.8 s a sample (block runs and the model, within the 30 s budget),
 model_agreement 89 to 95 s, conversion 64 to 66 s, logic_bench 21 s, logic_flow 304 s on one thread
 (within 10 minutes), ramp_ratio 13.7 to 25.6 s, offset_seg1 9.7 to 15.5 s and offset_seg2 24.3 to
