@@ -119,11 +119,13 @@ for site in range(SITES):
 
 # STEERING ROW
 # One slice under each unit: switches, cascodes and the unit's own inverter.
+# EN and en_bar pass the RAMP cascode and riser as mirror images about x0 + 3.6, so that they couple
+# equally to RAMP.
 for slot, unit in enumerate(ORDER):
     x0 = (slot + 1) * PITCH
 
-    # switches: sink at the top, ramp_leg and dump_leg below
-    for left, pad in ((3.1, 2.1), (7.1, 9.1)):
+    # switches: sink at the top, ramp_leg and dump_leg below; gate pads on EN and en_bar
+    for left, pad in ((3.1, 2.1), (7.1, 5.1)):
         box("diff", x0 + left, -1.9, x0 + left + 1.0, -0.4)
         box("poly", x0 + min(left - 0.2, pad - 0.25), -1.4, x0 + max(left + 1.2, pad + 0.25), -0.9)
         poly_contact(x0 + pad, -1.15)
@@ -133,14 +135,14 @@ for slot, unit in enumerate(ORDER):
         contact(x0 + left, -1.9, x0 + left + 1.0, -1.4, ("licon",))
         box("li", x0 + left, -2.8, x0 + left + 1.0, -1.4)
 
-    # cascodes: one poly gate for both, on VBNC
-    box("poly", x0 + 2.35, -4.8, x0 + 8.85, -2.8)
+    # cascodes: one poly gate for both, on VBNC, under EN and en_bar alike
+    box("poly", x0 + 1.35, -4.8, x0 + 9.35, -2.8)
     for left in (2.6, 6.6):
         box("diff", x0 + left, -5.3, x0 + left + 2.0, -2.3)
         contact(x0 + left, -2.8, x0 + left + 2.0, -2.3, ("licon",))
         contact(x0 + left, -5.3, x0 + left + 2.0, -4.8, ("licon",))
-    poly_contact(x0 + 5.6, -3.8)
-    contact(x0 + 5.35, -4.05, x0 + 5.85, -3.55, ("mcon", "via1"))
+    poly_contact(x0 + 9.1, -3.8)
+    contact(x0 + 8.85, -4.05, x0 + 9.35, -3.55, ("mcon", "via1"))
 
     # drains to the straps
     box("met1", x0 + 3.35, RAMP_Y[0], x0 + 3.85, -4.8)
@@ -155,7 +157,6 @@ for slot, unit in enumerate(ORDER):
     box("diff", x0 + 4.85, -10.9, x0 + 6.35, -9.9)
     box("psdm", x0 + 4.6, -11.05, x0 + 6.6, -9.5)
     box("poly", x0 + 5.35, -11.05, x0 + 5.85, -7.8)
-    poly_contact(x0 + 5.6, -7.55)
     for y in (-9.1, -10.9):
         contact(x0 + 4.85, y, x0 + 5.35, y + 1.0, ("licon",))
         contact(x0 + 5.85, y, x0 + 6.35, y + 1.0, ("licon",))
@@ -164,15 +165,18 @@ for slot, unit in enumerate(ORDER):
     box("li", x0 + 5.85, -10.9, x0 + 6.35, -8.1)
 
     # EN from the cell's lower edge to both gates
+    # Its branch to the inverter is poly between the inverter's two devices: a branch just below the
+    # straps coupled 0.036 fF more to RAMP than en_bar does.
     box("met1", x0 + 1.85, BOTTOM, x0 + 2.35, -0.9)
-    box("met1", x0 + 1.85, -7.8, x0 + 5.85, -7.3)
-    cuts("mcon", x0 + 5.35, -7.8, x0 + 5.85, -7.3)
+    box("poly", x0 + 1.85, -9.75, x0 + 5.85, -9.25)
+    poly_contact(x0 + 2.1, -9.5)
+    cuts("mcon", x0 + 1.85, -9.75, x0 + 2.35, -9.25)
     label("met1", f"EN{unit}", x0 + 2.1, BOTTOM + 0.25)
 
     # en_bar up to the DUMP switch
     cuts("mcon", x0 + 5.85, -8.85, x0 + 6.35, -8.35)
-    box("met1", x0 + 5.85, -8.85, x0 + 9.35, -8.35)
-    box("met1", x0 + 8.85, -8.85, x0 + 9.35, -0.9)
+    box("met1", x0 + 4.85, -8.85, x0 + 6.35, -8.35)
+    box("met1", x0 + 4.85, -8.85, x0 + 5.35, -0.9)
 
     # AVDD taps
     for left in (3.35, 7.35):
