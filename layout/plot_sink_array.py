@@ -2,13 +2,14 @@
 #   $PYTHON_EXE layout/plot_sink_array.py build/layout/sink_array.gds doc/sink_array_layout.png RUN
 # where RUN names the run that made the GDS.
 import os
+import re
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-ORDER = [14, 12, 10, 8, 6, 4, 2, 0, 1, 3, 5, 7, 9, 11, 13, 15]  # unit in each site, as drawn
 PITCH = 11.5
+EN_LABEL = (68, 5)  # met1 labels
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20)}
 CAPTION = (65535, 0)
 
@@ -22,8 +23,19 @@ box = top.bbox()
 caption = f"sink_array, drawn layout ({run}); {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um"
 texts = top.shapes(layout.layer(*CAPTION))
 texts.insert(db.Text(caption, db.Trans(box.left, box.bottom - 4000)))
-for site, name in enumerate(["D", *map(str, ORDER), "D"]):
-    texts.insert(db.Text(name, db.Trans(int((site + 0.4) * PITCH * 1000), box.top + 1000)))
+# COLUMN LABELS
+# Each unit's number stands over its EN label, and a dummy one pitch beyond each end.
+units = []
+for shape in top.shapes(layout.layer(*EN_LABEL)).each():
+    match = re.fullmatch(r"EN(\d+)", shape.text_string) if shape.is_text() else None
+    if match:
+        units.append((shape.text.x, match.group(1)))
+if sorted(name for _, name in units) != sorted(map(str, range(16))):
+    sys.exit(f"{source}: EN labels {sorted(name for _, name in units)}, not EN0 to EN15 once each")
+units.sort()
+columns = [(units[0][0] - int(PITCH * 1000), "D"), *units, (units[-1][0] + int(PITCH * 1000), "D")]
+for x, name in columns:
+    texts.insert(db.Text(name, db.Trans(x, box.top + 1000)))
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
