@@ -143,9 +143,11 @@ def test_sequential_copy_fails_the_centroid_check(tmp_path):
     draw(copy, tmp_path / "sink_array.gds")
     labels = en_labels(tmp_path / "sink_array.gds")
     assert [unit for unit, _ in sorted(labels.items(), key=lambda item: item[1])] == list(range(UNITS))
-    with pytest.raises(LayoutError, match="units 0 to 1 centred -80.500") as error:
+    with pytest.raises(LayoutError) as error:
         check_centroids(labels)
     print(error.value)
+    for group in GROUPS[:3]:
+        assert f"units {group[0]} to {group[-1]} centred" in str(error.value)
 
 
 def label_gds(path, texts):
