@@ -1,4 +1,4 @@
-Sevlin model parameters: ramp slopes, offsets and delays, buffer lag and comparator delay against slope, one row in each range
+Sevlin model parameters: ramp slopes, offsets and delays, buffer lag, and each column's comparator delays and auto-zero output, one row in each range
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias_mirror.sp
 .include ../circuits/sink_array.sp
@@ -67,8 +67,10 @@ xbuf avdd 0 vbp vbn ramp bus ramp_buffer
 
 * COLUMNS
 * Each pixel line stands at the reset level through auto-zero and steps down by its column's input
-* from count 95 to 97. Columns 0 and 1 cross in segment 1 and columns 2 and 3 in segment 2.
-.param pixel_reset={vdd - 1.4} level0=0.07 level1=0.16 level2=0.52 level3=0.72
+* from count 95 to 97. Every column crosses the reset ramp in segment 1 and the signal ramp in
+* segment 2. At ss_cold 0.75 V crosses 200 ns before the last segment-2 point, and at ff_hot
+* 0.45 V 190 ns after the first.
+.param pixel_reset={vdd - 1.4} level0=0.45 level1=0.55 level2=0.65 level3=0.75
 .csparam pixel_reset={pixel_reset} pixel_low={pixel_reset - 1.2}
 vpixel0 source0 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel_reset - level0})
 vpixel1 source1 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel_reset - level1})
@@ -96,9 +98,11 @@ let threshold = logic_rail / 2
 set half = "$&threshold"
 
 * SAMPLING
-* Held levels half a nanosecond before the edge that ends them. Each slope from two points well
-* inside its segment; every crossing must stay at least 100 ns from these and from the knee.
+* Held levels half a nanosecond before the edge that ends them, and the comparator outputs at
+* count 12 of auto-zero. Each slope from two points well inside its segment; every crossing must
+* stay at least 100 ns from these and from the knee.
 let before = 0.5e-9
+let held_out = 12 * count
 let held_az = t_az - before
 let held_rst = t_rst - before
 let held_reset_ofs = t_reset - before
@@ -206,15 +210,18 @@ foreach range 1v024 0v512
 
 * CROSSINGS
 * A column crosses where the bus has fallen as far as its pixel, each from its level at the end of
-* auto-zero; its delay runs from there to the output edge at half the logic rail. Every column
-* crosses the reset ramp, and in the 1.024 V range the signal ramp too.
+* auto-zero; its delay runs from there to the output edge at half the logic rail. Each column's
+* reset crossing gives its delay at slope 1, and in the 1.024 V range its signal crossing its delay
+* at slope 2. Against runs in steps of at most 2 ns these delays agree within 0.25 ns, but the
+* 0.512 V row's reset delays, which its slower ramp reaches in steps of 30 to 40 ns, only within 1.5 ns.
   if range_index = 1
     let per_column = 4
   else
     let per_column = 2
   end
   let events = vector(4 * per_column)
-  let delays = vector(4)
+  let reset_delays = vector(4)
+  let signal_delays = vector(4)
   meas tran bus_az_{$range} find v(bus) at=$&held_az
   let bus_az = bus_az_{$range}
   foreach column 0 1 2 3
@@ -224,25 +231,34 @@ foreach range 1v024 0v512
     meas tran reset_edge_{$range}_{$column} when v(out{$column})=$half rise=1 from=$&t_reset
     let events[per_column * $column] = reset_crossing_{$range}_{$column}
     let events[per_column * $column + 1] = reset_edge_{$range}_{$column}
+    let reset_delays[$column] = (reset_edge_{$range}_{$column} - reset_crossing_{$range}_{$column}) * 1e9
+    let delay_ns = reset_delays[$column]
     if range_index = 1
+      echo "delay_seg1_col{$column}_ns = $&delay_ns"
       meas tran crossing_{$column} when approach=0 fall=1 from=$&t_signal
       meas tran edge_{$column} when v(out{$column})=$half rise=1 from=$&t_signal
       let events[per_column * $column + 2] = crossing_{$column}
       let events[per_column * $column + 3] = edge_{$column}
-      let delays[$column] = (edge_{$column} - crossing_{$column}) * 1e9
-      let delay_ns = delays[$column]
-      echo "delay_col{$column}_ns = $&delay_ns"
+      let signal_delays[$column] = (edge_{$column} - crossing_{$column}) * 1e9
+      let delay_ns = signal_delays[$column]
+      echo "delay_seg2_col{$column}_ns = $&delay_ns"
+      meas tran az_out_{$column} find v(out{$column}) at=$&held_out
+      let az_out = az_out_{$column}
+      echo "az_out_col{$column}_v = $&az_out"
+    else
+      echo "delay_reset_{$range}_col{$column}_ns = $&delay_ns"
     end
   end
+* Means over the columns, for a model that takes one delay at each slope
   if range_index = 1
-    let delay_seg1_ns = (delays[0] + delays[1]) / 2
-    let delay_seg2_ns = (delays[2] + delays[3]) / 2
+    let delay_seg1_ns = mean(reset_delays)
+    let delay_seg2_ns = mean(signal_delays)
     echo "delay_seg1_ns = $&delay_seg1_ns"
     echo "delay_seg2_ns = $&delay_seg2_ns"
   end
 
 * Spacing of every crossing and output edge from the sampling instants and the knee
-  let instants = vector(17)
+  let instants = vector(18)
   let instants[0] = held_az
   let instants[1] = held_rst
   let instants[2] = held_reset_ofs
@@ -260,8 +276,9 @@ foreach range 1v024 0v512
   let instants[14] = second_late
   let instants[15] = t_back
   let instants[16] = signal_mid
+  let instants[17] = held_out
   let spacing = 1
-  foreach instant 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  foreach instant 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
     let gap = vecmin(abs(events - instants[$instant]))
     if gap < spacing
       let spacing = gap
