@@ -6,16 +6,28 @@ CORNER   ?= tt
 
 RTL      := rtl/column_ctrl.sv
 COSIM    := build/cosim/logic_cosim.vvp
+MODEL    := build/model/obj/Vmodel_rows
+MODEL_SOURCES := model/sevlin_model.sv benches/model/model_rows.sv $(RTL)
 
-.PHONY: all cosim convert test logic-test unit-test signoff crossings clean layout plots
+.PHONY: all cosim model convert test logic-test unit-test signoff crossings clean layout plots knee
 
-all: cosim
+all: cosim model
 
 cosim: $(COSIM)
+
+model: $(MODEL)
 
 $(COSIM): $(RTL) benches/cosim/logic_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# The model's rows in Verilator, built once for every corner and sample; its benches check the digest of
+# the sources it was built from. Unknown delays and the RTL's width extensions are the only warnings let by.
+$(MODEL): $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -Wno-ZERODLY -Wno-WIDTHEXPAND --top-module model_rows --Mdir build/model/obj \
+	  -j 1 $^ > build/model/build.log 2>&1 || { tail -20 build/model/build.log; exit 1; }
+	cat $^ | sha256sum > build/model/sources.sha256
 
 build/tests/column_ctrl_tb.vvp: $(RTL) tests/column_ctrl_tb.sv
 	@mkdir -p $(dir $@)
@@ -35,11 +47,11 @@ logic-test: build/tests/column_ctrl_tb.vvp
 	vvp -n $< | tee build/tests/column_ctrl_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/tests/column_ctrl_tb.log
 
-unit-test:
+unit-test: $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations whole: the drawn array alone, then the readout on its extraction
-signoff: $(COSIM) layout
+signoff: $(COSIM) $(MODEL) layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -47,7 +59,7 @@ test: logic-test unit-test signoff
 
 # Each block's shortest bench once at every crossing of the specification's ranges, and at the locked
 # corners for comparison; outside CI. The recipe goes on past a failed run, and the report then fails.
-crossings: $(COSIM) layout
+crossings: $(COSIM) $(MODEL) layout
 	@config=crossings/sevlin_crossings.toml; runs=build/crossings; \
 	benches="array_ratio ramp_ratio buffer_loop comparator_az"; \
 	corners="tt ss_cold ff_hot ss_hot_3v0 ff_hot_3v0 ff_cold_3v6 ss_cold_passives_low ff_hot_passives_high tt_vlogic_1v62_avdd_3v6 tt_vlogic_1v98_avdd_3v0"; \
@@ -65,8 +77,13 @@ crossings: $(COSIM) layout
 	$(PYTHON) crossings/report.py --config $$config --runs $$runs --benches "$$benches" --corners "$$corners" \
 	  --output doc/crossings.md
 
+# knee_dly and knee_fine from the typical run (tt, nominal sample): every pair's segment-2 offset; outside CI
+knee: $(COSIM) $(MODEL) layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j 1
+	$(PYTHON) benches/model/knee.py build/signoff/sevlin.sim.model/spec/model/tt
+
 # The datasheet's curves, from one run of the bench model at tt; outside CI
-plots: layout
+plots: $(MODEL) layout
 	$(PYTHON) doc/plots.py
 
 clean:

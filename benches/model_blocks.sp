@@ -253,14 +253,6 @@ foreach range 1v024 0v512
       echo "delay_reset_{$range}_col{$column}_ns = $&delay_ns"
     end
   end
-* Means over the columns, for a model that takes one delay at each slope
-  if range_index = 1
-    let delay_seg1_ns = mean(reset_delays)
-    let delay_seg2_ns = mean(signal_delays)
-    echo "delay_seg1_ns = $&delay_seg1_ns"
-    echo "delay_seg2_ns = $&delay_seg2_ns"
-  end
-
 * Spacing of every crossing and output edge from the sampling instants and the knee
   let instants = vector(18)
   let instants[0] = held_az

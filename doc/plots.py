@@ -93,30 +93,30 @@ def plot_ramp(run, values):
 
 
 def plot_transfer(run):
-    rows = runs.read_rows((run / "sweep.log").read_text())
-    rows.sort(key=lambda entry: entry["level"])
+    sweep = runs.read_sweep((run / "sweep.log").read_text())
     values = figures_of(run)
     lsb = values["slope1_1v024"] * 1e-3 * runs.PERIOD_NS
-    levels = [entry["level"] / lsb for entry in rows]
-    codes = [entry["code"] for entry in rows]
-    kept_levels, kept_codes = linearity.converted(levels, codes)
-    errors = linearity.inl(kept_levels, kept_codes)
     figure, (transfer, inl) = plt.subplots(1, 2, figsize=(8, 3.2))
-    transfer.plot(levels, codes)
+    for column, (levels, codes) in sorted(sweep.items()):
+        levels = [level / lsb for level in levels]
+        if column == 0:
+            transfer.plot(levels, codes)
+        kept_levels, kept_codes = linearity.converted(levels, codes)
+        inl.plot(kept_levels, linearity.inl(kept_levels, kept_codes), linewidth=0.4, label=f"column {column}")
     transfer.set_xlabel("input (LSB)")
     transfer.set_ylabel("code")
-    transfer.set_title("Transfer, 1.024 V range")
-    inl.plot(kept_levels, errors, linewidth=0.7)
+    transfer.set_title("Transfer, 1.024 V range, column 0")
     inl.axvspan(linearity.KNEE_LSB - linearity.KNEE_WINDOW / 2, linearity.KNEE_LSB + linearity.KNEE_WINDOW / 2,
                 color="grey", alpha=0.3, label="knee window")
     inl.axhline(3.5, color="red", linewidth=0.7)
     inl.axhline(-3.5, color="red", linewidth=0.7)
     inl.set_xlabel("input (LSB)")
     inl.set_ylabel("INL (LSB)")
-    inl.set_title(f"Endpoint INL, worst {values['inl_lsb']:.2f} LSB")
-    inl.legend(fontsize=8)
+    inl.set_title(f"Endpoint INL, 1/8-LSB sweep, worst {values['inl_lsb']:.2f} LSB")
+    inl.legend(fontsize=6, ncol=2)
     figure.suptitle(f"Real-number model, parameters from the block runs of the bench model at tt, nominal sample, "
-                    f"{revision()}", fontsize=8)
+                    f"{revision()}; knee_dly {values['knee_dly']:.0f}, knee_fine {values['knee_fine']:.0f}",
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/model_transfer.png", dpi=110)
     return values

@@ -42,9 +42,11 @@ def main():
     # The model's lines follow its clock as the transistor run's do: d_cosim's delay and the bridge's edge
     line_delay = (need(transistors, "row_line") - need(transistors, "row_start")) * 1e9
     knee_dly = int(need(transistors, "knee_dly"))
-    levels = {f"LEVEL{column}": need(transistors, f"vin_mv_col{column}") * 1e-3 for column in range(COLUMNS)}
-    parameters = runs.model_parameters(blocks, line_delay)
-    rows = runs.model_rows(parameters, folder, "rows", RANGE=0, KNEE_DLY=knee_dly, SWEEP=0, ROWS=ROW, **levels)
+    knee_fine = int(need(transistors, "knee_fine"))
+    levels = {f"level{column}": need(transistors, f"vin_mv_col{column}") * 1e-3 for column in range(COLUMNS)}
+    parameters = runs.model_parameters(blocks, line_delay, float(runs.corner_parameters()["VLOGIC"]))
+    rows = runs.model_rows(parameters, folder, "rows", range=0, knee_dly=knee_dly, knee_fine=knee_fine, rows=ROW,
+                           **levels)
 
     measured = transistor_crossings(transistors)
     modelled = model_crossings(rows, ROW - 1, knee_dly)
@@ -56,8 +58,8 @@ def main():
         print(f"error_lsb_col{column} = {errors[column]:.6g}")
     print(f"line_delay_ns = {line_delay:.6g}")
     for name, value in parameters.items():
-        if name != "LINE_DELAY":
-            print(f"{name.lower()} = {value:.6g}")
+        if name != "line_delay":
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -10,34 +10,39 @@ BLOCKS = runs.ROOT / "benches/model_blocks.sp"
 # 0.38 ns in OpenSTA on the kit's tt_025C_1v80 Liberty. (The conversion bench's d_cosim adds 5 ns, which
 # model_agreement measures and gives the model there.)
 LINE_DELAY_NS = 0.38
+
+# Knee alignment, chosen once from the typical run (tt, nominal sample) and kept at every corner and sample
 KNEE_DLY = 6
+KNEE_FINE = 3
 
 
 def knee_code(parameters, suffix):
     """Input in LSB at which the ramp's two lines meet: the signal ramp's depth there less VOFS - VRST."""
-    upper = suffix.upper()
-    lsb = parameters[f"SLOPE1_{upper}"] * 1e-3 * runs.PERIOD_NS
-    counts = 256 + (parameters[f"KNEE_DELAY_{upper}"] - parameters[f"START_DELAY_{upper}"]) / runs.PERIOD_NS
-    return counts - parameters[f"OFFSET_{upper}"] / lsb
+    lsb = parameters[f"slope1_{suffix}"] * 1e-3 * runs.PERIOD_NS
+    counts = 256 + (parameters[f"knee_delay_{suffix}"] - parameters[f"start_delay_{suffix}"]) / runs.PERIOD_NS
+    return counts - parameters[f"offset_{suffix}"] / lsb
 
 
 def main():
     folder = runs.folder()
     blocks = runs.spice(BLOCKS, folder, "blocks")
-    parameters = runs.model_parameters(blocks, LINE_DELAY_NS)
-    rows = runs.model_rows(parameters, folder, "sweep", RANGE=0, KNEE_DLY=KNEE_DLY, SWEEP=1)
-    rows.sort(key=lambda entry: entry["level"])
-    lsb = parameters["SLOPE1_1V024"] * 1e-3 * runs.PERIOD_NS
-    found = linearity.figures([entry["level"] / lsb for entry in rows], [entry["code"] for entry in rows])
+    parameters = runs.model_parameters(blocks, LINE_DELAY_NS, float(runs.corner_parameters()["VLOGIC"]))
+    sweep = runs.model_sweep(parameters, folder, "sweep", range=0, knee_dly=KNEE_DLY, knee_fine=KNEE_FINE,
+                             sweep_step=linearity.COARSEST)
+    lsb = parameters["slope1_1v024"] * 1e-3 * runs.PERIOD_NS
+    found = linearity.figures({column: ([level / lsb for level in levels], codes)
+                               for column, (levels, codes) in sweep.items()})
 
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"knee_code_1v024 = {knee_code(parameters, '1v024'):.6g}")
     print(f"knee_code_0v512 = {knee_code(parameters, '0v512'):.6g}")
-    print(f"ratio_1v024 = {parameters['SLOPE2_1V024'] / parameters['SLOPE1_1V024']:.6g}")
-    print(f"ratio_0v512 = {parameters['SLOPE2_0V512'] / parameters['SLOPE1_0V512']:.6g}")
+    print(f"ratio_1v024 = {parameters['slope2_1v024'] / parameters['slope1_1v024']:.6g}")
+    print(f"ratio_0v512 = {parameters['slope2_0v512'] / parameters['slope1_0v512']:.6g}")
+    print(f"knee_dly = {KNEE_DLY}")
+    print(f"knee_fine = {KNEE_FINE}")
     for name, value in parameters.items():
-        print(f"{name.lower()} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import subprocess
@@ -113,45 +114,98 @@ def spice(deck, folder, name, minutes=10):
 
 # MODEL
 
-def model_parameters(blocks, line_delay_ns):
-    """The model's parameters from the block runs' figures."""
-    parameters = {"LINE_DELAY": line_delay_ns}
+MEASURED = 4                 # columns of the block runs
+COPIES = 4                   # model columns that carry each measured one (benches/model/model_rows.sv)
+MODEL = ROOT / "build/model/obj/Vmodel_rows"
+MODEL_DIGEST = ROOT / "build/model/sources.sha256"
+
+
+def model_parameters(blocks, line_delay_ns, vlogic):
+    """The model's figures, under its own names, from the block runs' figures."""
+    parameters = {"line_delay": line_delay_ns}
     for suffix in ("1v024", "0v512"):
-        upper = suffix.upper()
-        parameters[f"SLOPE1_{upper}"] = need(blocks, f"slope1_{suffix}")
-        parameters[f"SLOPE2_{upper}"] = need(blocks, f"slope2_{suffix}")
-        parameters[f"OFFSET_{upper}"] = need(blocks, f"offset_{suffix}_mv") * 1e-3
-        parameters[f"START_DELAY_{upper}"] = need(blocks, f"start_delay_{suffix}_ns")
-        parameters[f"RESET_OFFSET_{upper}"] = need(blocks, f"reset_offset_{suffix}_mv") * 1e-3
-        parameters[f"RESET_START_DELAY_{upper}"] = need(blocks, f"reset_start_delay_{suffix}_ns")
-        parameters[f"KNEE_DELAY_{upper}"] = need(blocks, f"knee_delay_{suffix}_ns")
-    parameters["TAU"] = need(blocks, "tau_ns")
-    parameters["DELAY_SEG1"] = need(blocks, "delay_seg1_ns")
-    parameters["DELAY_SEG2"] = need(blocks, "delay_seg2_ns")
+        parameters[f"slope1_{suffix}"] = need(blocks, f"slope1_{suffix}")
+        parameters[f"slope2_{suffix}"] = need(blocks, f"slope2_{suffix}")
+        parameters[f"offset_{suffix}"] = need(blocks, f"offset_{suffix}_mv") * 1e-3
+        parameters[f"start_delay_{suffix}"] = need(blocks, f"start_delay_{suffix}_ns")
+        parameters[f"reset_offset_{suffix}"] = need(blocks, f"reset_offset_{suffix}_mv") * 1e-3
+        parameters[f"reset_start_delay_{suffix}"] = need(blocks, f"reset_start_delay_{suffix}_ns")
+        parameters[f"knee_delay_{suffix}"] = need(blocks, f"knee_delay_{suffix}_ns")
+    parameters["tau"] = need(blocks, "tau_ns")
+    for column in range(MEASURED):
+        parameters[f"delay_seg1_col{column}"] = need(blocks, f"delay_seg1_col{column}_ns")
+        parameters[f"delay_seg2_col{column}"] = need(blocks, f"delay_seg2_col{column}_ns")
+    # A column's delay can read below zero where its offset fires it early; the model holds what is left of
+    # the delay once the offset is fitted out above zero.
     for name, value in parameters.items():
-        if name != "LINE_DELAY" and not value > 0:
+        if name != "line_delay" and not name.startswith("delay_seg") and not value > 0:
             raise BadLog(f"the block runs give the model {name} = {value}, which must be positive")
+    for column in range(MEASURED):
+        output = need(blocks, f"az_out_col{column}_v")
+        if not -0.1 < output < vlogic + 0.1:
+            raise BadLog(f"column {column}'s output sits at {output} V in auto-zero, off the {vlogic} V logic rail")
+        parameters[f"az_high_col{column}"] = int(output > vlogic / 2)
     return parameters
+
+
+def sources_digest():
+    digest = hashlib.sha256()
+    for source in MODEL_SOURCES:
+        digest.update((ROOT / source).read_bytes())
+    return digest.hexdigest()
+
+
+def model_binary():
+    """The model's Verilator build, which must be of the sources as they stand (make model)."""
+    if not MODEL.is_file() or not MODEL_DIGEST.is_file():
+        raise RunFailed(f"{MODEL} is not built: run make model")
+    if MODEL_DIGEST.read_text().split()[0] != sources_digest():
+        raise RunFailed(f"{MODEL} was built from other sources: run make model")
+    return MODEL
+
+
+def plusargs(parameters, settings):
+    """The model's figures for every model column (each copy of a measured column takes its figures), and
+    the harness's settings."""
+    arguments = []
+    for name, value in parameters.items():
+        match = re.fullmatch(r"(\w+)_col(\d+)", name)
+        if match:
+            measured = int(match[2])
+            if measured >= MEASURED:
+                raise BadLog(f"{name} names no measured column")
+            arguments += [f"+{match[1]}_col{measured + MEASURED * copy}={value!r}" for copy in range(COPIES)]
+        else:
+            arguments.append(f"+{name}={value!r}")
+    return arguments + [f"+{name}={value!r}" for name, value in settings.items()]
+
+
+def run_model(parameters, folder, name, settings, minutes=5):
+    command = [str(model_binary()), *plusargs(parameters, settings)]
+    (folder / f"{name}.cmd").write_text(" ".join(command) + "\n")
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise RunFailed(f"the model ran {name} for more than {minutes} minutes") from None
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "$finish" not in done.stdout + done.stderr:
+        raise RunFailed(f"the model failed on {name} (exit code {done.returncode}); see {folder / (name + '.log')}")
+    return done.stdout
 
 
 ROW_LINE = re.compile(r"^row (\d+) column (\d+) level (\S+) code (\d+) no_reset (\d) reset_start (\S+) "
                       r"signal_start (\S+) knee_start (\S+) reset_edge (\S+) signal_edge (\S+)$")
+SWEEP_LINE = re.compile(r"^sweep (\d+) (\d+) (\S+) (\d+) ([01])$")
 
 
 def model_rows(parameters, folder, name, **settings):
-    """Run the model's rows in Icarus; one dict a column and row, times in ns (an edge not seen is None)."""
-    build = folder / f"{name}.vvp"
-    overrides = [f"-Pmodel_rows.{key}={value!r}" for key, value in {**parameters, **settings}.items()]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(build), *overrides,
-                                  *(str(ROOT / source) for source in MODEL_SOURCES)],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise RunFailed(f"iverilog failed: {compile_run.stderr.strip()[:300]}")
-    done = subprocess.run(["vvp", "-n", str(build), "-none"], capture_output=True, text=True, timeout=300)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RunFailed(f"vvp failed on {name}: {done.stderr.strip()[:300]}")
-    return read_rows(done.stdout)
+    """The model's rows at fixed levels; one dict a column and row, times in ns (an edge not seen is None)."""
+    return read_rows(run_model(parameters, folder, name, settings))
+
+
+def model_sweep(parameters, folder, name, **settings):
+    """The model's dense sweep: {measured column: (levels in V, codes)}, levels rising."""
+    return read_sweep(run_model(parameters, folder, name, settings))
 
 
 def read_rows(text):
@@ -171,6 +225,21 @@ def read_rows(text):
     if not rows:
         raise BadLog("the model printed no rows")
     return rows
+
+
+def read_sweep(text):
+    points = {}
+    for line in text.splitlines():
+        if not line.startswith("sweep"):
+            continue
+        match = SWEEP_LINE.match(line.strip())
+        if not match:
+            raise BadLog(f"can't read the model's line '{line.strip()}'")
+        points.setdefault(int(match[2]), []).append((float(match[3]), int(match[4])))
+    if sorted(points) != list(range(MEASURED)):
+        raise BadLog(f"the sweep covers columns {sorted(points)}, not all {MEASURED}")
+    return {column: ([level for level, _ in sorted(found)], [code for _, code in sorted(found)])
+            for column, found in points.items()}
 
 
 def folder():

@@ -1,0 +1,59 @@
+"""The knee settings from a run of the bench model at tt, nominal sample: the model's dense sweep at every
+knee_dly and knee_fine around the lag, each pair's segment-2 offset (mean code less input over segment 2 less
+that over segment 1) and its worst INL, and the pair with the smallest worst INL. The offset alone is not the
+rule: a slope ratio under 4 bows segment 2 against the endpoint line, and the best pair splits that bow.
+Outside CI: python3 benches/model/knee.py build/signoff/sevlin.sim.model/spec/model/tt"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import linearity
+import runs
+from conversion import read_values
+
+DELAYS = range(4, 8)
+FINES = range(4)
+
+
+def segment_offset(levels, codes):
+    """Mean error over segment 2 less that over segment 1, outside the knee window, in LSB."""
+    levels, codes = linearity.converted(levels, codes)
+    first = [code - level for level, code in zip(levels, codes) if level < linearity.KNEE_LSB - linearity.KNEE_WINDOW / 2]
+    second = [code - level for level, code in zip(levels, codes) if level > linearity.KNEE_LSB + linearity.KNEE_WINDOW / 2]
+    return sum(second) / len(second) - sum(first) / len(first)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="the folder of a model run at tt, nominal sample")
+    parser.add_argument("--vlogic", type=float, default=1.8)
+    arguments = parser.parse_args(argv)
+    blocks = read_values((arguments.run / "blocks.log").read_text())
+    parameters = runs.model_parameters(blocks, float(read_values((arguments.run / "command.log").read_text())["line_delay"]),
+                                       arguments.vlogic)
+    lsb = parameters["slope1_1v024"] * 1e-3 * runs.PERIOD_NS
+    work = arguments.run / "knee"
+    work.mkdir(exist_ok=True)
+    found = []
+    for knee_dly in DELAYS:
+        for knee_fine in FINES:
+            sweep = runs.model_sweep(parameters, work, f"sweep_{knee_dly}_{knee_fine}", range=0, knee_dly=knee_dly,
+                                     knee_fine=knee_fine, sweep_step=linearity.COARSEST)
+            columns = {column: ([level / lsb for level in levels], codes) for column, (levels, codes) in sweep.items()}
+            offsets = [segment_offset(*columns[column]) for column in sorted(columns)]
+            figures = linearity.figures(columns)
+            found.append((abs(figures["inl_lsb"]), knee_dly, knee_fine))
+            print(f"knee_dly {knee_dly} knee_fine {knee_fine}: segment-2 offset "
+                  f"{' '.join(f'{offset:+.3f}' for offset in offsets)} LSB, inl {figures['inl_lsb']:+.3f}, "
+                  f"transition inl {figures['transition_inl_lsb']:+.3f}, knee {figures['knee_error_lsb']:+.3f}")
+    _, knee_dly, knee_fine = min(found)
+    print(f"smallest worst INL: knee_dly {knee_dly} knee_fine {knee_fine}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (runs.BadLog, runs.RunFailed, linearity.BadTransfer, OSError, KeyError) as error:
+        sys.exit(runs.fail("knee", error))
