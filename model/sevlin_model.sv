@@ -36,6 +36,7 @@ module sevlin_model #(
     input  logic                    rst_n,
     input  logic                    range,       // 0: 1.024 V, 1: 0.512 V
     input  logic [2:0]              knee_dly,
+    input  logic [1:0]              knee_fine,
     input  logic [2:0]              trim,
     input  real                     pixel [COLUMNS],     // column lines, V
 
@@ -52,7 +53,7 @@ module sevlin_model #(
     logic [15:0] en;
 
     column_ctrl #(.COLUMNS(COLUMNS)) control (
-        .clk(clk), .rst_n(rst_n), .range(range), .knee_dly(knee_dly), .comp(comp),
+        .clk(clk), .rst_n(rst_n), .range(range), .knee_dly(knee_dly), .knee_fine(knee_fine), .comp(comp),
         .ramp_rst(ramp_rst), .ramp_ofs(ramp_ofs), .az(az), .az2(az2), .en(en),
         .code(code), .no_reset(no_reset), .valid(valid)
     );

@@ -8,6 +8,7 @@ module column_ctrl #(
     input  logic                    rst_n,
     input  logic                    range,        // 0: 1.024 V, 1: 0.512 V
     input  logic [2:0]              knee_dly,     // counting windows trail the ramp by this many counts
+    input  logic [1:0]              knee_fine,    // LSB that a segment-2 crossing adds, 2 the bin's centre
     input  logic [COLUMNS-1:0]      comp,         // asynchronous, high once the ramp has crossed
 
     output logic                    ramp_rst,
@@ -35,7 +36,6 @@ module column_ctrl #(
 
     localparam int CODE_MAX    = 1023;
     localparam int SEG2_STEP   = 4;
-    localparam int BIN_CENTRE  = 2;        // a segment-2 crossing reads the middle of its 4-LSB bin
 
     logic [9:0] count, next_count;
     logic [9:0] window;                    // count as seen by the counters, knee_dly counts behind
@@ -127,7 +127,7 @@ module column_ctrl #(
             end
             if (in_signal && running && crossing) begin
                 next_signal_seen = 1'b1;
-                if (window >= KNEE) next_total = base + 12'(BIN_CENTRE);
+                if (window >= KNEE) next_total = base + 12'(knee_fine);
             end
         end
 

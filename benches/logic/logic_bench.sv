@@ -111,8 +111,8 @@ module logic_lane #(
         .KNEE_DELAY_1V024(KNEE_DELAY_1V024), .KNEE_DELAY_0V512(KNEE_DELAY_0V512),
         .LINE_DELAY(LINE_DELAY), .TAU(TAU), .DELAY_SEG1(DELAY_SEG1), .DELAY_SEG2(DELAY_SEG2)
     ) readout (
-        .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .trim(3'(TRIM)),
-        .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid), .comp(), .ramp(), .bus()
+        .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .knee_fine(2'd2),
+        .trim(3'(TRIM)), .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid), .comp(), .ramp(), .bus()
     );
 
     // LAG

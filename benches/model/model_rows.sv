@@ -24,6 +24,7 @@ module model_rows #(
 
     parameter int  RANGE             = 0,
     parameter int  KNEE_DLY          = 6,
+    parameter int  KNEE_FINE         = 2,
     parameter int  TRIM              = 3,
     parameter int  SWEEP             = 1,        // 1: every code of the range, 0: LEVEL0..3 for ROWS rows
     parameter int  ROWS              = 2,
@@ -57,8 +58,8 @@ module model_rows #(
         .KNEE_DELAY_1V024(KNEE_DELAY_1V024), .KNEE_DELAY_0V512(KNEE_DELAY_0V512),
         .LINE_DELAY(LINE_DELAY), .TAU(TAU), .DELAY_SEG1(DELAY_SEG1), .DELAY_SEG2(DELAY_SEG2)
     ) readout (
-        .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .trim(3'(TRIM)),
-        .pixel(pixel), .code(), .no_reset(), .valid(), .comp(), .ramp(), .bus()
+        .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .knee_fine(2'(KNEE_FINE)),
+        .trim(3'(TRIM)), .pixel(pixel), .code(), .no_reset(), .valid(), .comp(), .ramp(), .bus()
     );
 
     // One LSB is a count of segment 1 at the modelled slope, so the sweep spans the range as converted.
