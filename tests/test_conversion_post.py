@@ -13,9 +13,9 @@ RESET_START, SIGNAL_START = 5.805e-6, 6.525e-6
 KNEE = SIGNAL_START + 256 * PERIOD
 
 
-def log(codes, levels, delay=5, reset_at=16.4, signal_at=None, extra=""):
+def log(codes, levels, delay=5, reset_at=16.4, signal_at=None, extra="", fine=2):
     """A run log as the deck and the logic print it, with crossings given in counts from each ramp's start."""
-    lines = [f"knee_dly = {delay}", f"reset_ramp_start = {RESET_START}", f"signal_ramp_start = {SIGNAL_START}",
+    lines = [f"knee_dly = {delay}", f"knee_fine = {fine}", f"reset_ramp_start = {RESET_START}", f"signal_ramp_start = {SIGNAL_START}",
              f"knee_start = {KNEE}"]
     for column, (code, level) in enumerate(zip(codes, levels)):
         depth = reset_at + level
@@ -63,6 +63,24 @@ def test_edge_code_follows_the_knee():
     # Swapping the two edges changes the sign of the error
     swapped = figures(log([0, 0, 0, 0], [1, 2, 3, 4], reset_at=40.0, signal_at=[20.0, 20.0, 20.0, 20.0]))
     assert swapped["edge_error_lsb_col0"] == pytest.approx(0 - (20.0 - 40.0))
+
+
+def test_edge_code_takes_knee_fine_past_the_knee_only():
+    # knee_fine 0 reads a segment-2 bin 2 LSB below its middle: the edges' code moves with it.
+    signal_at = [266.0, 17.4, 18.4, 19.4]
+    centre = figures(log([280, 1, 2, 3], [279.6, 1, 2, 3], signal_at=signal_at))
+    low = figures(log([278, 1, 2, 3], [279.6, 1, 2, 3], signal_at=signal_at, fine=0))
+    assert low["edge_error_lsb_col0"] == pytest.approx(centre["edge_error_lsb_col0"])
+    assert low["edge_error_lsb_col1"] == pytest.approx(centre["edge_error_lsb_col1"])
+    high = figures(log([280, 1, 2, 3], [279.6, 1, 2, 3], signal_at=signal_at, fine=3))
+    assert high["edge_error_lsb_col0"] == pytest.approx(280 - (296 - 16.4 + 1))
+
+
+def test_missing_knee_fine_fails():
+    text = "\n".join(line for line in log([50, 200, 300, 840], [50.0, 200.0, 300.0, 840.0]).splitlines()
+                     if not line.startswith("knee_fine"))
+    with pytest.raises(conversion.BadLog):
+        figures(text)
 
 
 def test_missing_crossing_or_flag_is_not_converted():

@@ -11,6 +11,7 @@ SYNCHRONISER = 2             # counts between a comparator edge and the counters
 RESET_COUNTS = 64
 SIGNAL_COUNTS = 256 + 192
 SEGMENT2_GAIN = 4
+BIN_CENTRE = 2               # the knee_fine that reads a segment-2 crossing at its bin's middle
 FULL_SCALE = 1023
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -51,6 +52,12 @@ def ramp_counts(position, knee):
     return position if position <= knee else knee + SEGMENT2_GAIN * (position - knee)
 
 
+def edge_code(signal_position, reset_position, knee, fine):
+    """The code that a crossing's edges give, with knee_fine's segment-2 offset from the bin's middle."""
+    depth = ramp_counts(signal_position, knee) - reset_position
+    return depth + (fine - BIN_CENTRE if signal_position > knee else 0)
+
+
 def position(edge, start, delay):
     """Counts from a ramp's clock edge to a comparator edge, less the lag that knee_dly is set for."""
     return (edge - start) / PERIOD - (delay - SYNCHRONISER)
@@ -73,6 +80,7 @@ def worst(errors):
 def figures(values):
     """The bench's figures, as (name, value) pairs in print order."""
     delay = need(values, "knee_dly")
+    fine = need(values, "knee_fine")
     reset_start = need(values, "reset_ramp_start")
     signal_start = need(values, "signal_ramp_start")
     knee = (need(values, "knee_start") - signal_start) / PERIOD
@@ -101,7 +109,7 @@ def figures(values):
     for column, code, level, reset_position, signal_position, ok in found:
         pairs.append((f"code_col{column}", code))
         if reset_position is not None and signal_position is not None:
-            from_edges = ramp_counts(signal_position, knee) - reset_position
+            from_edges = edge_code(signal_position, reset_position, knee, fine)
             pairs.append((f"edge_error_lsb_col{column}", code - from_edges))
         if f"ramp_cross_col{column}" in values and f"signal_edge_col{column}" in values:
             lag = values[f"signal_edge_col{column}"] - values[f"ramp_cross_col{column}"]
