@@ -36,6 +36,7 @@ module column_ctrl #(
 
     localparam int CODE_MAX    = 1023;
     localparam int SEG2_STEP   = 4;
+    localparam int AZ_SAMPLED  = 2;        // first count whose sync2 sample was taken in auto-zero
 
     logic [9:0] count, next_count;
     logic [9:0] window;                    // count as seen by the counters, knee_dly counts behind
@@ -93,6 +94,14 @@ module column_ctrl #(
         if (!rst_n)            primed <= 1'b0;
         else if (window_start) primed <= 1'b1;
 
+    // ROW BOUNDARY
+    // The next row's auto-zero begins at the edge where count becomes 0. Through count 1, sync2 holds
+    // comp as sampled at or before that edge; from count 2 on, as sampled in auto-zero, where a
+    // comparator may sit high. The signal window's trailing counts take no crossing from then on.
+    logic in_az;
+
+    assign in_az = count >= AZ_SAMPLED && count < knee_dly;
+
     // COLUMNS
     logic [COLUMNS-1:0] sync1, sync2, seen;
 
@@ -113,7 +122,7 @@ module column_ctrl #(
         logic               reset_seen, signal_seen, next_signal_seen;
 
         // A comparator already high as a window opens (an input below black) counts as crossing there.
-        assign crossing = sync2[column] && (!seen[column] || window_start || signal_start);
+        assign crossing = sync2[column] && !in_az && (!seen[column] || window_start || signal_start);
         assign running  = (window_start || signal_start) ? 1'b1 : counting;
         assign base     = window_start ? 12'sd0 : total;
 

@@ -22,14 +22,18 @@ module column_ctrl_tb;
     always #5 clk = !clk;
 
     // CASES
-    // Each row gives every column a reset level and an input, both in LSB.
-    real reset_level [ROWS][4];
-    real input_level [ROWS][4];
-    real lag_ns, lead_ns;
+    // Each row gives every column a reset level and an input, both in LSB, and says whether its
+    // comparator sits high through the auto-zero that ends the row's signal window.
+    real  reset_level [ROWS][4];
+    real  input_level [ROWS][4];
+    logic high_in_az [ROWS][4];
+    real  lag_ns, lead_ns;
 
-    task automatic plan(input int row, input int column, input real reset, input real signal);
+    task automatic plan(input int row, input int column, input real reset, input real signal,
+                        input logic az_high = 1'b0);
         reset_level[row][column] = reset;
         input_level[row][column] = signal;
+        high_in_az[row][column]  = az_high;
     endtask
 
     // The input that puts the signal crossing u counts into the signal ramp.
@@ -39,9 +43,10 @@ module column_ctrl_tb;
         return -OFFSET - ramp;
     endfunction
 
-    // Ideal code: whole periods before each crossing, CDS, clamp.
+    // Ideal code: whole periods before each crossing, CDS, clamp. The next row's auto-zero begins as
+    // the ramp's 448 counts end, and a comparator edge that comes after it is not counted.
     function automatic int expected(input real reset, input real signal);
-        real u_reset, u_signal, pixel;
+        real u_signal, u_reset, pixel;
         int  down, up;
         u_reset = 16.0 - reset;
         down    = u_reset < 64.0 ? $floor(u_reset) : 64;
@@ -49,6 +54,7 @@ module column_ctrl_tb;
         u_signal = 16.0 - pixel;
         if (u_signal >= 256.0) u_signal = 256.0 + (u_signal - 256.0) / 4.0;
         if (u_signal >= 448.0) return 1023;
+        if (u_signal + (lag_ns - lead_ns) / 10.0 >= 448.0) return 1023;
         up = u_signal < 256.0 ? $floor(u_signal) : 256 + 4 * $floor(u_signal - 256.0) + knee_fine;
         if (up - down < 0) return 0;
         if (up - down > 1023) return 1023;
@@ -68,11 +74,18 @@ module column_ctrl_tb;
         else               ramp = ramp - slope * 0.05;
     end
 
-    always @(posedge ramp_rst) begin
+    // Auto-zero begins with RST, as the row before ends
+    logic [3:0] az_force = '0;
+
+    task automatic row_start();
         returns = 0;
-        for (int column = 0; column < 4; column++)
-            pixel[column] = -OFFSET + reset_level[row % ROWS][column];
-    end
+        for (int column = 0; column < 4; column++) begin
+            pixel[column]    = -OFFSET + reset_level[row % ROWS][column];
+            az_force[column] = high_in_az[(row + ROWS - 1) % ROWS][column];
+        end
+    endtask
+
+    always @(posedge ramp_rst) row_start();
 
     always @(posedge ramp_ofs) begin
         returns++;
@@ -85,28 +98,45 @@ module column_ctrl_tb;
 
     // COMPARATORS
     // A lead looks ahead on the present slope, for a lag shorter than the synchroniser's two counts.
-    logic [3:0] ahead;
+    // A column forced high in auto-zero rises with the line itself, the earliest that it can.
+    logic [3:0] ahead, delayed;
     always #0.05
         for (int column = 0; column < 4; column++)
             ahead[column] = (ramp - slope * lead_ns) < pixel[column];
 
-    always @(ahead) comp <= #(lag_ns) ahead;
+    always @(ahead) delayed <= #(lag_ns) ahead;
+
+    assign comp = delayed | (az_force & {4{az}});
 
     // CHECKS
     int passed = 0, failed = 0, rows_seen = 0;
 
     task automatic check_row(input int index, input string name);
         for (int column = 0; column < 4; column++) begin
-            int got, want;
-            got  = code[column*10 +: 10];
-            want = expected(reset_level[index][column], input_level[index][column]);
-            if (got == want && no_reset[column] == (16.0 - reset_level[index][column] >= 64.0)) passed++;
+            int   got, want;
+            logic known;
+            known = !$isunknown(code[column*10 +: 10]) && !$isunknown(no_reset[column]);
+            got   = code[column*10 +: 10];
+            want  = expected(reset_level[index][column], input_level[index][column]);
+            if (known && got == want && no_reset[column] == (16.0 - reset_level[index][column] >= 64.0)) passed++;
             else begin
                 failed++;
-                $display("FAIL %s row %0d column %0d: code %0d, expected %0d, no_reset %b",
-                         name, index, column, got, want, no_reset[column]);
+                $display("FAIL %s row %0d column %0d: code %0d (%b), expected %0d, no_reset %b",
+                         name, index, column, got, code[column*10 +: 10], want, no_reset[column]);
             end
         end
+    endtask
+
+    // Dark pixels, one count either side, mid segment 1; then every position inside one segment-2 bin
+    task automatic dark_and_bin();
+        plan(0, 0, 0.0, 0.0);
+        plan(0, 1, 0.0, -1.0);
+        plan(0, 2, 0.0, 1.0);
+        plan(0, 3, 0.0, 100.5);
+        plan(1, 0, 0.0, input_at(300.1));
+        plan(1, 1, 0.0, input_at(300.3));
+        plan(1, 2, 0.0, input_at(300.6));
+        plan(1, 3, 0.0, input_at(300.9));
     endtask
 
     // Both sides of the knee. A lead looks ahead on the present slope only, so with a lead the
@@ -118,17 +148,49 @@ module column_ctrl_tb;
         plan(2, 3, 0.0, input_at(200.5));
     endtask
 
-    task automatic run(input string name, input int delay, input real lag, input logic half);
-        knee_dly = delay;
-        lag_ns   = lag > 0.0 ? lag : 0.0;
-        lead_ns  = lag < 0.0 ? -lag : 0.0;
-        range    = half;
-        row      = 0;
-        rst_n    = 1'b0;
+    // The bin's four positions, then both sides of the knee, in rows 0 and 1
+    task automatic bin_first(input logic close);
+        plan(0, 0, 0.0, input_at(300.1));
+        plan(0, 1, 0.0, input_at(300.3));
+        plan(0, 2, 0.0, input_at(300.6));
+        plan(0, 3, 0.0, input_at(300.9));
+        plan(1, 0, 0.0, input_at(close ? 255.5 : 253.5));
+        plan(1, 1, 0.0, input_at(close ? 256.5 : 258.5));
+        plan(1, 2, 0.0, input_at(close ? 257.5 : 259.5));
+        plan(1, 3, 0.0, input_at(200.5));
+    endtask
+
+    // Last ramp count, never fires, no reset crossing, bright
+    task automatic top();
+        plan(3, 0, 0.0, input_at(447.5));
+        plan(3, 1, 0.0, 2000.0);
+        plan(3, 2, -60.0, 300.0);
+        plan(3, 3, 0.0, input_at(446.5));
+    endtask
+
+    // Row boundary for a lag of lag counts: never fires; edge in the ramp's last count, one count after
+    // it, both with the comparator high in auto-zero; a crossing in the ramp's last count.
+    task automatic boundary(input int row, input real lag);
+        plan(row, 0, 0.0, 2000.0, 1'b1);
+        plan(row, 1, 0.0, input_at(lag > 0.0 ? 447.5 - lag : 447.5), 1'b1);
+        plan(row, 2, 0.0, input_at(448.5 - lag), 1'b1);
+        plan(row, 3, 0.0, input_at(447.5));
+    endtask
+
+    task automatic run(input string name, input int delay, input real lag, input logic half,
+                       input logic [1:0] fine = 2'd2, input int rows = ROWS);
+        knee_dly  = delay;
+        knee_fine = fine;
+        lag_ns    = lag > 0.0 ? lag : 0.0;
+        lead_ns   = lag < 0.0 ? -lag : 0.0;
+        range     = half;
+        row       = 0;
+        rst_n     = 1'b0;
+        #1 row_start();                // RST may be on already, from the last run's final row
         repeat (3) @(posedge clk);
         rst_n = 1'b1;
         rows_seen = 0;
-        while (rows_seen < ROWS) begin
+        while (rows_seen < rows) begin
             @(posedge clk);
             if (valid) begin
                 check_row(rows_seen, name);
@@ -144,29 +206,32 @@ module column_ctrl_tb;
             for (int index = 0; index < ROWS; index++) plan(index, column, 0.0, 0.0);
         end
 
-        // Dark pixels, one count either side, mid segment 1
-        plan(0, 0, 0.0, 0.0);
-        plan(0, 1, 0.0, -1.0);
-        plan(0, 2, 0.0, 1.0);
-        plan(0, 3, 0.0, 100.5);
-        // Every position inside one segment-2 bin
-        plan(1, 0, 0.0, input_at(300.1));
-        plan(1, 1, 0.0, input_at(300.3));
-        plan(1, 2, 0.0, input_at(300.6));
-        plan(1, 3, 0.0, input_at(300.9));
+        dark_and_bin();
         near_knee(1'b1);
-        // Last ramp count, never fires, no reset crossing, bright
-        plan(3, 0, 0.0, input_at(447.5));
-        plan(3, 1, 0.0, 2000.0);
-        plan(3, 2, -60.0, 300.0);
-        plan(3, 3, 0.0, input_at(446.5));
-
+        top();
         run("knee_dly 2, lag 0 ns", 2, 0.0, 1'b0);
         run("knee_dly 7, lag 50 ns", 7, 50.0, 1'b0);
         near_knee(1'b0);
         run("knee_dly 0, lag -20 ns", 0, -20.0, 1'b0);
         near_knee(1'b1);
         run("knee_dly 5, lag 30 ns, 0.512 V", 5, 30.0, 1'b1);
+
+        // Every knee_fine on the bin and knee cases, in the first two rows
+        for (int fine = 0; fine < 4; fine++) begin
+            if (fine == 2) continue;
+            bin_first(1'b1);
+            run($sformatf("knee_dly 2, lag 0 ns, knee_fine %0d", fine), 2, 0.0, 1'b0, 2'(fine), 2);
+            bin_first(1'b0);
+            run($sformatf("knee_dly 7, lag 50 ns, 0.512 V, knee_fine %0d", fine), 7, 50.0, 1'b1, 2'(fine), 2);
+        end
+
+        // Row boundary at every knee_dly, its lag knee_dly - 2 counts, in the first row
+        for (int delay = 0; delay < 8; delay++) begin
+            boundary(0, delay - 2.0);
+            run($sformatf("row boundary, knee_dly %0d, lag %0d ns%s", delay, 10 * (delay - 2), delay % 2 ? ", 0.512 V" : ""),
+                delay, 10.0 * (delay - 2), delay % 2, 2'(delay % 4), 1);
+        end
+
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end

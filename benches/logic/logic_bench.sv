@@ -12,6 +12,8 @@
 // moves every segment-2 code by 4 m - m = 3 m LSB, and one above it by as much the other way. The
 // segment-2 lag is a little shorter (faster comparator), so with m1 and m2 the shift is 4 m2 - m1; the
 // log gives it for every lane (about -1.1 LSB at knee_dly 6, +16.9 at knee_dly 0).
+// The next row's auto-zero begins at the clock edge that ends the signal ramp's 448 counts, and a
+// comparator edge after it is not counted, whatever knee_dly: such a column reads 1023.
 // Here L is worked out from the model's own equations: the ramp leaves VOFS START_DELAY after its
 // enable edge, the bus follows it through a first-order lag TAU (solved exactly, so the knee's
 // transient is in it), and the comparator fires DELAY(s) = a + b / s after the bus crosses, s being the
@@ -163,7 +165,8 @@ module logic_lane #(
     endfunction
 
     // CODE
-    // From the two crossings as the counters see them, w counts into each counting window
+    // From the two crossings as the counters see them, w counts into each counting window. A signal edge
+    // comes w - 2 + knee_dly counts after the enable edge, and counts only before the ramp's 448 end.
     function automatic logic missed(input real reset_w);
         return !(reset_w >= 0.0 && reset_w < 64.0);
     endfunction
@@ -171,7 +174,7 @@ module logic_lane #(
     function automatic int code_from(input real reset_w, input real signal_w);
         int down, up, total;
         down = missed(reset_w) ? 64 : $rtoi($floor(reset_w));
-        if (!(signal_w >= 0.0 && signal_w < 448.0)) return 1023;
+        if (!(signal_w >= 0.0 && signal_w < 448.0 && signal_w - 2.0 + KNEE_DLY < 448.0)) return 1023;
         up    = $rtoi($floor(signal_w));
         if (up >= 256) up = 256 + 4 * (up - 256) + 2;
         total = up - down;
