@@ -30,7 +30,10 @@ module sevlin_model #(
     parameter real DELAY_SEG1        = 12.0,     // at SLOPE1_1V024
     parameter real DELAY_SEG2        = 10.0,     // at SLOPE2_1V024
 
-    parameter real STEP              = 5.0       // ns between comparator evaluations
+    parameter real STEP              = 5.0,      // ns between comparator evaluations
+
+    // AUTO-ZERO OUTPUT: these columns' comparators sit high while the auto-zero line is on
+    parameter logic [COLUMNS-1:0] AZ_HIGH = '0
 ) (
     input  logic                    clk,
     input  logic                    rst_n,
@@ -180,6 +183,9 @@ module sevlin_model #(
         end
     end
 
+    // AZ_HIGH columns rise with the auto-zero line, not at the next step
+    always @(posedge az_line) if (AZ_HIGH != '0) compare($realtime);
+
     task compare(input real now);
         real target, early, late, middle, slope, moment;
         logic fired;
@@ -187,7 +193,7 @@ module sevlin_model #(
         for (int column = 0; column < COLUMNS; column++) begin
             if (az_line) pixel_az[column] = pixel[column];
             target = bus_az + pixel[column] - pixel_az[column];
-            fired  = !az_line && bus < target;
+            fired  = az_line ? AZ_HIGH[column] : bus < target;
             if (fired != above[column]) begin
                 above[column] = fired;
                 early = bus_since;
@@ -200,6 +206,7 @@ module sevlin_model #(
                 slope = (bus_at(late - 0.05) - bus_at(late + 0.05)) / 0.1 * 1e3;
                 // A release can follow a fire by less than the difference of their delays: keep the order.
                 moment = late + (fired ? delay_at(slope) : DELAY_SEG1);
+                if (az_line && fired) moment = now;         // an AZ_HIGH column, from the line's edge
                 if (moment <= last_edge[column]) moment = last_edge[column] + 1e-3;
                 last_edge[column] = moment;
                 comp[column] <= #(moment > now ? moment - now : 0.0) fired;
