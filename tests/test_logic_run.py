@@ -13,35 +13,35 @@ SPEC = importlib.util.spec_from_file_location("logic_run", ROOT / "benches/logic
 logic_run = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic_run)
 
-PLAN = "logic_bench: planned 3840 checks\n"
+PLAN = "logic_bench: planned 15616 checks\n"
 RESET_PLAN = "logic_reset: planned 4812 clock edges\n"
 
 
 # LOGIC BENCH SUMMARY
 def test_bench_figures_known_answer():
-    text = PLAN + "logic_bench: 3840 checks, 7 failures, 2 near a clock edge\n$finish called\n"
-    assert logic_run.bench_figures(text) == {"failures": 7, "checks": 3840}
+    text = PLAN + "logic_bench: 15616 checks, 7 failures, 2 near a clock edge\n$finish called\n"
+    assert logic_run.bench_figures(text) == {"failures": 7, "checks": 15616}
 
 
 def test_bench_figures_keep_their_places():
-    text = PLAN + "logic_bench: 3900 checks, 12 failures, 0 near a clock edge\n"
+    text = PLAN + "logic_bench: 15700 checks, 12 failures, 0 near a clock edge\n"
     figures = logic_run.bench_figures(text)
-    assert figures["checks"] == 3900 and figures["failures"] == 12
+    assert figures["checks"] == 15700 and figures["failures"] == 12
 
 
 def test_bench_fewer_checks_than_planned_fail():
-    with pytest.raises(logic_run.BenchError, match="3839 checks ran of 3840"):
-        logic_run.bench_figures(PLAN + "logic_bench: 3839 checks, 0 failures, 0 near a clock edge\n")
+    with pytest.raises(logic_run.BenchError, match="15615 checks ran of 15616"):
+        logic_run.bench_figures(PLAN + "logic_bench: 15615 checks, 0 failures, 0 near a clock edge\n")
 
 
 @pytest.mark.parametrize("text", [
     "",
     PLAN,
-    "logic_bench: 3840 checks, 0 failures, 0 near a clock edge\n",
-    PLAN + "logic_bench: 3840 checks, no failures, 0 near a clock edge\n",
-    PLAN + "logic_bench: 3840 checks, 0 failures\n",
-    PLAN + "logic_bench: 3840 checks, 0 failures, 0 near a clock edge\n" * 2,
-    PLAN + "logic_bench: 3840 checks, 3841 failures, 0 near a clock edge\n",
+    "logic_bench: 15616 checks, 0 failures, 0 near a clock edge\n",
+    PLAN + "logic_bench: 15616 checks, no failures, 0 near a clock edge\n",
+    PLAN + "logic_bench: 15616 checks, 0 failures\n",
+    PLAN + "logic_bench: 15616 checks, 0 failures, 0 near a clock edge\n" * 2,
+    PLAN + "logic_bench: 15616 checks, 15617 failures, 0 near a clock edge\n",
 ])
 def test_bench_missing_or_garbled_summary_fails(text):
     with pytest.raises(logic_run.BenchError):

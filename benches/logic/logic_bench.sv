@@ -1,4 +1,4 @@
-// Self-checking bench of column_ctrl around the real-number model, both ranges and every knee_dly.
+// Self-checking bench of column_ctrl around the real-number model, both ranges, every knee_dly and knee_fine.
 `timescale 1ns/1ps
 
 // EXPECTATION
@@ -7,11 +7,12 @@
 // to the comparator's edge, every crossing of a ramp moves by the mismatch m = L + 2 - knee_dly:
 //   reset count   down = floor(16 + m)                        (the reset crossing lies 16 LSB deep)
 //   segment 1     up   = floor(16 + x + m),                   so code = x to the quantisation, whatever m
-//   segment 2     up   = 256 + 4 floor(w - 256) + 2,          the centre of the 4-LSB bin holding w
+//   segment 2     up   = 256 + 4 floor(w - 256) + knee_fine,  knee_fine LSB into the 4-LSB bin holding w
 // A segment-2 crossing moves 4 m LSB while the reset count moves m, so a knee_dly below the lag (m > 0)
 // moves every segment-2 code by 4 m - m = 3 m LSB, and one above it by as much the other way. The
-// segment-2 lag is a little shorter (faster comparator), so with m1 and m2 the shift is 4 m2 - m1; the
-// log gives it for every lane (about -1.1 LSB at knee_dly 6, +16.9 at knee_dly 0).
+// segment-2 lag is a little shorter (faster comparator), so with m1 and m2 the shift is 4 m2 - m1, and
+// knee_fine adds knee_fine - 2 from the bin's centre; the log gives it for every lane (about -1.1 LSB at
+// knee_dly 6 and knee_fine 2, +16.9 at knee_dly 0).
 // The next row's auto-zero begins at the clock edge that ends the signal ramp's 448 counts, and a
 // comparator edge after it is not counted, whatever knee_dly: such a column reads 1023.
 // Here L is worked out from the model's own equations: the ramp leaves VOFS START_DELAY after its
@@ -21,8 +22,9 @@
 // within EDGE of a clock edge may land on either side; such a check accepts both codes and is logged.
 
 module logic_lane #(
-    parameter int RANGE    = 0,
-    parameter int KNEE_DLY = 6
+    parameter int RANGE     = 0,
+    parameter int KNEE_DLY  = 6,
+    parameter int KNEE_FINE = 2
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -58,6 +60,7 @@ module logic_lane #(
     localparam real DELAY_SEG1        = 12.0;
     localparam real DELAY_SEG2        = 10.0;
     localparam int  TRIM              = 3;
+    localparam logic [3:0] AZ_HIGH    = 4'b1010;      // columns 1 and 3 sit high in every auto-zero
 
     localparam real SLOPE1      = RANGE != 0 ? SLOPE1_0V512 : SLOPE1_1V024;      // V/us
     localparam real SLOPE2      = RANGE != 0 ? SLOPE2_0V512 : SLOPE2_1V024;
@@ -70,8 +73,9 @@ module logic_lane #(
 
     // CASES
     // Inputs in LSB below the pixel's reset level; a dropped reset holds the pixel 100 LSB low through
-    // the reset ramp, past the reach of its 64 counts.
-    localparam int CASES = 240;
+    // the reset ramp, past the reach of its 64 counts. Columns 1 and 3 are high through every auto-zero,
+    // so their cases beyond full scale (1100 and 1007.5 LSB) must still read 1023.
+    localparam int CASES = 244;
     localparam int ROWS  = CASES / COLUMNS;
 
     real  level [CASES];
@@ -97,6 +101,12 @@ module logic_lane #(
 
         // Sweep of the range
         for (int step = 0; step < 200; step++) level[40 + step] = 0.5 + 5.0 * step;
+
+        // Edges half a count before and after the next row's auto-zero begins, low and high in it
+        level[240] = input_for(447.5);
+        level[241] = input_for(447.5);
+        level[242] = input_for(448.5);
+        level[243] = input_for(448.5);
     end
 
     // DUT
@@ -111,9 +121,10 @@ module logic_lane #(
         .SLOPE1_0V512(SLOPE1_0V512), .SLOPE2_0V512(SLOPE2_0V512),
         .START_DELAY_1V024(START_DELAY_1V024), .START_DELAY_0V512(START_DELAY_0V512),
         .KNEE_DELAY_1V024(KNEE_DELAY_1V024), .KNEE_DELAY_0V512(KNEE_DELAY_0V512),
-        .LINE_DELAY(LINE_DELAY), .TAU(TAU), .DELAY_SEG1(DELAY_SEG1), .DELAY_SEG2(DELAY_SEG2)
+        .LINE_DELAY(LINE_DELAY), .TAU(TAU), .DELAY_SEG1(DELAY_SEG1), .DELAY_SEG2(DELAY_SEG2),
+        .AZ_HIGH(AZ_HIGH)
     ) readout (
-        .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .knee_fine(2'd2),
+        .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .knee_fine(2'(KNEE_FINE)),
         .trim(3'(TRIM)), .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid), .comp(), .ramp(), .bus()
     );
 
@@ -164,6 +175,20 @@ module logic_lane #(
         return start + late + comparator_delay(bus_slope(late, knee)) / PERIOD;
     endfunction
 
+    // The input whose signal edge comes edge_at counts after the enable edge
+    function automatic real input_for(input real edge_at);
+        real early, late, middle, edge_is;
+        early = 256.0;
+        late  = 1100.0;
+        repeat (60) begin
+            middle  = 0.5 * (early + late);
+            edge_is = edge_counts(DEPTH0 + middle, 1'b1);
+            if (edge_is >= 0.0 && edge_is < edge_at) early = middle;
+            else                                     late  = middle;
+        end
+        return 0.5 * (early + late);
+    endfunction
+
     // CODE
     // From the two crossings as the counters see them, w counts into each counting window. A signal edge
     // comes w - 2 + knee_dly counts after the enable edge, and counts only before the ramp's 448 end.
@@ -176,7 +201,7 @@ module logic_lane #(
         down = missed(reset_w) ? 64 : $rtoi($floor(reset_w));
         if (!(signal_w >= 0.0 && signal_w < 448.0 && signal_w - 2.0 + KNEE_DLY < 448.0)) return 1023;
         up    = $rtoi($floor(signal_w));
-        if (up >= 256) up = 256 + 4 * (up - 256) + 2;
+        if (up >= 256) up = 256 + 4 * (up - 256) + KNEE_FINE;
         total = up - down;
         return total < 0 ? 0 : total > 1023 ? 1023 : total;
     endfunction
@@ -222,18 +247,19 @@ module logic_lane #(
         mismatch_reset  = lag_reset + 2.0 - KNEE_DLY;
         mismatch_signal = lag_signal + 2.0 - KNEE_DLY;
         #1;
-        $fdisplay(log_file, "range %0d knee_dly %0d: lag %.4f counts in segment 1 and %.4f in segment 2, mismatch %.4f and %.4f, segment-2 codes move %.4f LSB",
-                  RANGE, KNEE_DLY, lag_reset, lag_signal, mismatch_reset, mismatch_signal,
-                  4.0 * mismatch_signal - mismatch_reset);
+        $fdisplay(log_file, "range %0d knee_dly %0d knee_fine %0d: lag %.4f counts in segment 1 and %.4f in segment 2, mismatch %.4f and %.4f, segment-2 codes move %.4f LSB",
+                  RANGE, KNEE_DLY, KNEE_FINE, lag_reset, lag_signal, mismatch_reset, mismatch_signal,
+                  4.0 * mismatch_signal - mismatch_reset + KNEE_FINE - 2.0);
     end
 
     always @(negedge clk)
         if (valid && !done) begin
             for (int column = 0; column < COLUMNS; column++) begin
-                int   index, got, want;
+                int   index, want;
                 int   near [4];
                 real  reset_w, signal_w;
                 logic ok, either;
+                logic [9:0] got;
                 string verdict, note, margin;
                 index    = result_row * COLUMNS + column;
                 reset_w  = seen_at(DEPTH0 + (dropped[index] ? 100.0 : 0.0), 1'b0);
@@ -245,19 +271,21 @@ module logic_lane #(
                 near[3]  = code_from(reset_w + EDGE, signal_w + EDGE);
                 either   = 1'b0;
                 for (int corner = 0; corner < 4; corner++) either |= near[corner] != want;
+                // An unknown bit in a code or flag matches no expected value
                 got = code[column*10 +: 10];
-                ok  = got == want;
+                ok  = got === 10'(want);
                 if (either)
-                    for (int corner = 0; corner < 4; corner++) ok |= got == near[corner];
+                    for (int corner = 0; corner < 4; corner++) ok |= got === 10'(near[corner]);
                 ok &= no_reset[column] === missed(reset_w);
                 checks++;
                 if (either) unsure++;
                 if (!ok) failures++;
                 verdict = ok ? "pass" : "FAIL";
                 note    = dropped[index] ? " (reset dropped)" : "";
+                if (AZ_HIGH[column]) note = {note, " (high in auto-zero)"};
                 margin  = either ? " (near an edge)" : "";
-                $fdisplay(log_file, "%s range %0d knee_dly %0d row %0d column %0d level %.2f%s: code %0d expected %0d%s, no_reset %b expected %b, seen at %.3f and %.3f",
-                          verdict, RANGE, KNEE_DLY, result_row, column, level[index], note, got, want, margin,
+                $fdisplay(log_file, "%s range %0d knee_dly %0d knee_fine %0d row %0d column %0d level %.2f%s: code %0d expected %0d%s, no_reset %b expected %b, seen at %.3f and %.3f",
+                          verdict, RANGE, KNEE_DLY, KNEE_FINE, result_row, column, level[index], note, got, want, margin,
                           no_reset[column], missed(reset_w), reset_w, signal_w);
             end
             result_row++;
@@ -268,7 +296,7 @@ endmodule
 
 module logic_bench;
 
-    localparam int LANES = 16;
+    localparam int LANES = 64;
 
     logic clk = 1'b0, rst_n = 1'b0;
     int   log_file;
@@ -278,7 +306,7 @@ module logic_bench;
     always #5 clk = !clk;
 
     for (genvar lane = 0; lane < LANES; lane++) begin : lanes
-        logic_lane #(.RANGE(lane / 8), .KNEE_DLY(lane % 8)) bench (
+        logic_lane #(.RANGE(lane / 32), .KNEE_DLY(lane / 4 % 8), .KNEE_FINE(lane % 4)) bench (
             .clk(clk), .rst_n(rst_n), .log_file(log_file), .checks(checks[lane]),
             .failures(failures[lane]), .unsure(unsure[lane]), .done(done[lane])
         );
