@@ -25,6 +25,10 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # A spread placement and less met1 for the global router leave the detailed router fewer shorts to clear.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.45
+
+# A met4 power stripe can fall on the core's edge and reach 0.8 um past it, where the pins on met3 start
+# 0.8 um inside the die: 3 um between core and die keeps the two clear, whatever the die's size.
+export CORE_MARGIN      = 3
 export FASTROUTE_TCL    = $(DESIGN_DIR)/fastroute.tcl
 
 # TIMING REPAIR
