@@ -15,16 +15,21 @@
 // knee_dly 6 and knee_fine 2, +16.9 at knee_dly 0).
 // The next row's auto-zero begins at the clock edge that ends the signal ramp's 448 counts, and a
 // comparator edge after it is not counted, whatever knee_dly: such a column reads 1023.
-// Here L is worked out from the model's own equations: the ramp leaves VOFS START_DELAY after its
-// enable edge, the bus follows it through a first-order lag TAU (solved exactly, so the knee's
-// transient is in it), and the comparator fires DELAY(s) = a + b / s after the bus crosses, s being the
-// bus slope there. The knee window's levels are then exact too. A crossing that the counters would see
-// within EDGE of a clock edge may land on either side; such a check accepts both codes and is logged.
+// Here L is worked out from the model's own equations and figures: the ramp leaves VOFS its start delay
+// after the enable edge, the bus follows it through a first-order lag (solved exactly, so the knee's
+// transient is in it), and each comparator fires once the bus is its offset past the crossing, its delay
+// after. The knee window's levels are then exact too. A crossing that the counters would see within EDGE
+// of a clock edge may land on either side; such a check accepts both codes and is logged.
 
 module logic_lane #(
-    parameter int RANGE     = 0,
-    parameter int KNEE_DLY  = 6,
-    parameter int KNEE_FINE = 2
+    parameter int         RANGE     = 0,
+    parameter int         KNEE_DLY  = 6,
+    parameter int         KNEE_FINE = 2,
+    parameter bit         TYPICAL   = 1'b0,        // the model's figures from plusargs +typical_NAME=VALUE
+    parameter int         SWEEP     = 52,          // levels of the range's sweep
+    parameter real        SPACING   = 20.0,        // LSB between them
+    parameter real        PHASE     = 0.0,         // LSB, the first one's place past 0.5
+    parameter logic [3:0] AZ_HIGH   = 4'b1010      // columns 1 and 3 sit high in every auto-zero
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -39,43 +44,40 @@ module logic_lane #(
     localparam real PERIOD  = 10.0;
     localparam real RESET   = 1.9;             // pixel's reset level on the column line, V
     localparam real EDGE    = 0.01;            // counts
+    localparam int  TRIM    = 3;
 
-    // MODEL PARAMETERS
-    // The model's defaults, passed explicitly so that the expectation uses the same numbers. The lag
-    // is 20 + 7 + 12 ns = 3.9 counts in segment 1 and 20 + 7 + 10 ns = 3.7 in segment 2 at 1.024 V
-    // (4.17 and 3.77 at 0.512 V, where the slopes are half), so knee_dly 6 matches it within 0.3 counts.
-    localparam real VRST              = 2.45;
-    localparam real OFFSET_1V024      = 16e-3;
-    localparam real OFFSET_0V512      = 8e-3;
-    localparam real SLOPE1_1V024      = 0.1;
-    localparam real SLOPE2_1V024      = 0.4;
-    localparam real SLOPE1_0V512      = 0.05;
-    localparam real SLOPE2_0V512      = 0.2;
-    localparam real START_DELAY_1V024 = 20.0;
-    localparam real START_DELAY_0V512 = 20.0;
-    localparam real KNEE_DELAY_1V024  = 20.0;
-    localparam real KNEE_DELAY_0V512  = 20.0;
-    localparam real LINE_DELAY        = 0.0;
-    localparam real TAU               = 7.0;
-    localparam real DELAY_SEG1        = 12.0;
-    localparam real DELAY_SEG2        = 10.0;
-    localparam int  TRIM              = 3;
-    localparam logic [3:0] AZ_HIGH    = 4'b1010;      // columns 1 and 3 sit high in every auto-zero
+    // MODEL FIGURES
+    // Read from the model once it has taken them: its defaults give a lag of 20 + 7 + 12 ns = 3.9 counts
+    // in segment 1 and 20 + 7 + 10 ns = 3.7 in segment 2 at 1.024 V, so knee_dly 6 matches it within 0.3.
+    real  slope1, slope2, lsb, tau, line_delay, knee_delay;
+    real  offset [2], start_delay [2];         // reset ramp, signal ramp
+    real  lag [COLUMNS], threshold [COLUMNS];  // ns, LSB
+    logic ready = 1'b0;
 
-    localparam real SLOPE1      = RANGE != 0 ? SLOPE1_0V512 : SLOPE1_1V024;      // V/us
-    localparam real SLOPE2      = RANGE != 0 ? SLOPE2_0V512 : SLOPE2_1V024;
-    localparam real OFFSET      = RANGE != 0 ? OFFSET_0V512 : OFFSET_1V024;
-    localparam real START_DELAY = RANGE != 0 ? START_DELAY_0V512 : START_DELAY_1V024;
-    localparam real KNEE_DELAY  = RANGE != 0 ? KNEE_DELAY_0V512 : KNEE_DELAY_1V024;
-    localparam real GAIN        = 1.0 + 0.06 * (TRIM - 3);
-    localparam real LSB         = GAIN * SLOPE1 * 1e-3 * PERIOD;                  // V
-    localparam real DEPTH0      = OFFSET / LSB;                                   // VOFS to the reset level, LSB
+    initial begin
+        wait (dut.readout.configured);
+        slope1         = RANGE != 0 ? dut.readout.slope1_0v512 : dut.readout.slope1_1v024;        // V/us
+        slope2         = RANGE != 0 ? dut.readout.slope2_0v512 : dut.readout.slope2_1v024;
+        lsb            = (1.0 + dut.readout.trim_step * (TRIM - 3)) * slope1 * 1e-3 * PERIOD;   // V
+        tau            = dut.readout.tau / PERIOD;                                            // counts
+        line_delay     = dut.readout.line_delay;
+        knee_delay     = RANGE != 0 ? dut.readout.knee_delay_0v512 : dut.readout.knee_delay_1v024;
+        offset[0]      = (RANGE != 0 ? dut.readout.reset_offset_0v512 : dut.readout.reset_offset_1v024) / lsb;
+        offset[1]      = (RANGE != 0 ? dut.readout.offset_0v512 : dut.readout.offset_1v024) / lsb;
+        start_delay[0] = RANGE != 0 ? dut.readout.reset_start_delay_0v512 : dut.readout.reset_start_delay_1v024;
+        start_delay[1] = RANGE != 0 ? dut.readout.start_delay_0v512 : dut.readout.start_delay_1v024;
+        for (int column = 0; column < COLUMNS; column++) begin
+            lag[column]       = dut.readout.lag[column];
+            threshold[column] = dut.readout.threshold[column] / lsb;
+        end
+        ready = 1'b1;
+    end
 
     // CASES
     // Inputs in LSB below the pixel's reset level; a dropped reset holds the pixel 100 LSB low through
     // the reset ramp, past the reach of its 64 counts. Columns 1 and 3 are high through every auto-zero,
     // so their cases beyond full scale (1100 and 1007.5 LSB) must still read 1023.
-    localparam int CASES = 244;
+    localparam int CASES = 44 + SWEEP;
     localparam int ROWS  = CASES / COLUMNS;
 
     real  level [CASES];
@@ -83,6 +85,7 @@ module logic_lane #(
 
     initial begin
         for (int index = 0; index < CASES; index++) dropped[index] = 1'b0;
+        wait (ready);
 
         // Dark, one count either side of the reset crossing, beyond full scale
         level[0] = 0.0;
@@ -99,14 +102,14 @@ module logic_lane #(
         // Knee window, 16 LSB around the knee at 240
         for (int step = 0; step < 32; step++) level[8 + step] = 232.25 + 0.5 * step;
 
-        // Sweep of the range
-        for (int step = 0; step < 200; step++) level[40 + step] = 0.5 + 5.0 * step;
-
         // Edges half a count before and after the next row's auto-zero begins, low and high in it
-        level[240] = input_for(447.5);
-        level[241] = input_for(447.5);
-        level[242] = input_for(448.5);
-        level[243] = input_for(448.5);
+        level[40] = input_for(447.5, 0);
+        level[41] = input_for(447.5, 1);
+        level[42] = input_for(448.5, 2);
+        level[43] = input_for(448.5, 3);
+
+        // Sweep of the range
+        for (int step = 0; step < SWEEP; step++) level[44 + step] = 0.5 + PHASE + SPACING * step;
     end
 
     // DUT
@@ -115,74 +118,57 @@ module logic_lane #(
     logic [3:0]  no_reset;
     logic        valid;
 
-    sevlin_model #(
-        .COLUMNS(COLUMNS), .VRST(VRST), .OFFSET_1V024(OFFSET_1V024), .OFFSET_0V512(OFFSET_0V512),
-        .SLOPE1_1V024(SLOPE1_1V024), .SLOPE2_1V024(SLOPE2_1V024),
-        .SLOPE1_0V512(SLOPE1_0V512), .SLOPE2_0V512(SLOPE2_0V512),
-        .START_DELAY_1V024(START_DELAY_1V024), .START_DELAY_0V512(START_DELAY_0V512),
-        .KNEE_DELAY_1V024(KNEE_DELAY_1V024), .KNEE_DELAY_0V512(KNEE_DELAY_0V512),
-        .LINE_DELAY(LINE_DELAY), .TAU(TAU), .DELAY_SEG1(DELAY_SEG1), .DELAY_SEG2(DELAY_SEG2),
-        .AZ_HIGH(AZ_HIGH)
-    ) readout (
-        .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .knee_fine(2'(KNEE_FINE)),
-        .trim(3'(TRIM)), .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid), .comp(), .ramp(), .bus()
-    );
+    // Icarus binds a string parameter from a literal only, so each lane names its model's prefix outright.
+    if (TYPICAL) begin : dut
+        sevlin_model #(.COLUMNS(COLUMNS), .PREFIX("typical_"), .AZ_HIGH(AZ_HIGH)) readout (
+            .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .knee_fine(2'(KNEE_FINE)),
+            .trim(3'(TRIM)), .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid), .comp()
+        );
+    end else begin : dut
+        sevlin_model #(.COLUMNS(COLUMNS), .AZ_HIGH(AZ_HIGH)) readout (
+            .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .knee_fine(2'(KNEE_FINE)),
+            .trim(3'(TRIM)), .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid), .comp()
+        );
+    end
 
     // LAG
     // Bus depth below VOFS in LSB, t counts after the ramp leaves VOFS, the knee at t = knee
     function automatic real bus_depth(input real t, input real knee);
-        real tau, depth;
-        tau   = TAU / PERIOD;
+        real depth;
         depth = t - tau * (1.0 - $exp(-t / tau));
         if (t > knee)
-            depth += (SLOPE2 / SLOPE1 - 1.0) * ((t - knee) - tau * (1.0 - $exp(-(t - knee) / tau)));
+            depth += (slope2 / slope1 - 1.0) * ((t - knee) - tau * (1.0 - $exp(-(t - knee) / tau)));
         return depth;
     endfunction
 
-    // Bus slope in V/us
-    function automatic real bus_slope(input real t, input real knee);
-        real tau, slope;
-        tau   = TAU / PERIOD;
-        slope = 1.0 - $exp(-t / tau);
-        if (t > knee) slope += (SLOPE2 / SLOPE1 - 1.0) * (1.0 - $exp(-(t - knee) / tau));
-        return slope * GAIN * SLOPE1;
-    endfunction
-
-    function automatic real comparator_delay(input real slope);
-        real per_slope, floor_delay;
-        per_slope   = (DELAY_SEG1 - DELAY_SEG2) / (1.0 / SLOPE1_1V024 - 1.0 / SLOPE2_1V024);
-        floor_delay = DELAY_SEG1 - per_slope / SLOPE1_1V024;
-        if (slope < 0.25 * SLOPE1_1V024) slope = 0.25 * SLOPE1_1V024;
-        return floor_delay + per_slope / slope;
-    endfunction
-
-    // Counts from a ramp's enable edge to the comparator's edge for a crossing depth LSB below VOFS,
+    // Counts from a ramp's enable edge to a column's comparator edge for a crossing depth LSB below VOFS,
     // or -1 when the ramp gives no edge: the bus does not get there before the ramp stops (after 64 or
     // 448 counts of enable), or is past it before the ramp starts.
-    function automatic real edge_counts(input real depth, input logic signal);
-        real start, knee, stop, early, late, middle;
-        start = (LINE_DELAY + START_DELAY) / PERIOD;
-        knee  = signal ? 256.0 + (KNEE_DELAY - START_DELAY) / PERIOD : 1e9;
-        stop  = (signal ? 448.0 : 64.0) - START_DELAY / PERIOD;
-        if (depth <= 0.0 || bus_depth(stop, knee) < depth) return -1.0;
+    function automatic real edge_counts(input real depth, input logic signal, input int column);
+        real start, knee, stop, early, late, middle, reach;
+        start = (line_delay + start_delay[signal]) / PERIOD;
+        knee  = signal ? 256.0 + (knee_delay - start_delay[1]) / PERIOD : 1e9;
+        stop  = (signal ? 448.0 : 64.0) - start_delay[signal] / PERIOD;
+        reach = depth + threshold[column];
+        if (reach <= 0.0 || bus_depth(stop, knee) < reach) return -1.0;
         early = 0.0;
         late  = stop;
         repeat (60) begin
             middle = 0.5 * (early + late);
-            if (bus_depth(middle, knee) < depth) early = middle;
+            if (bus_depth(middle, knee) < reach) early = middle;
             else                                  late  = middle;
         end
-        return start + late + comparator_delay(bus_slope(late, knee)) / PERIOD;
+        return start + late + lag[column] / PERIOD;
     endfunction
 
     // The input whose signal edge comes edge_at counts after the enable edge
-    function automatic real input_for(input real edge_at);
+    function automatic real input_for(input real edge_at, input int column);
         real early, late, middle, edge_is;
         early = 256.0;
         late  = 1100.0;
         repeat (60) begin
             middle  = 0.5 * (early + late);
-            edge_is = edge_counts(DEPTH0 + middle, 1'b1);
+            edge_is = edge_counts(offset[1] + middle, 1'b1, column);
             if (edge_is >= 0.0 && edge_is < edge_at) early = middle;
             else                                     late  = middle;
         end
@@ -206,9 +192,9 @@ module logic_lane #(
         return total < 0 ? 0 : total > 1023 ? 1023 : total;
     endfunction
 
-    function automatic real seen_at(input real depth, input logic signal);
+    function automatic real seen_at(input real depth, input logic signal, input int column);
         real edge_at;
-        edge_at = edge_counts(depth, signal);
+        edge_at = edge_counts(depth, signal, column);
         return edge_at < 0.0 ? -1e9 : edge_at + 2.0 - KNEE_DLY;
     endfunction
 
@@ -225,10 +211,10 @@ module logic_lane #(
             end
             if (tick % 550 == 25 && row < ROWS)
                 for (int column = 0; column < COLUMNS; column++)
-                    if (dropped[row * COLUMNS + column]) pixel[column] = RESET - 100.0 * LSB;
+                    if (dropped[row * COLUMNS + column]) pixel[column] = RESET - 100.0 * lsb;
             if (tick % 550 == 95 && row < ROWS)
                 for (int column = 0; column < COLUMNS; column++)
-                    pixel[column] = RESET - level[row * COLUMNS + column] * LSB;
+                    pixel[column] = RESET - level[row * COLUMNS + column] * lsb;
         end
 
     initial for (int column = 0; column < COLUMNS; column++) pixel[column] = RESET;
@@ -242,13 +228,14 @@ module logic_lane #(
         failures = 0;
         unsure   = 0;
         done     = 1'b0;
-        lag_reset       = edge_counts(DEPTH0, 1'b0) - DEPTH0;
-        lag_signal      = edge_counts(400.0, 1'b1) - (256.0 + (400.0 - 256.0) * SLOPE1 / SLOPE2);
+        wait (ready);
+        lag_reset       = edge_counts(offset[0], 1'b0, 0) - offset[0];
+        lag_signal      = edge_counts(400.0, 1'b1, 0) - (256.0 + (400.0 - 256.0) * slope1 / slope2);
         mismatch_reset  = lag_reset + 2.0 - KNEE_DLY;
         mismatch_signal = lag_signal + 2.0 - KNEE_DLY;
         #1;
-        $fdisplay(log_file, "range %0d knee_dly %0d knee_fine %0d: lag %.4f counts in segment 1 and %.4f in segment 2, mismatch %.4f and %.4f, segment-2 codes move %.4f LSB",
-                  RANGE, KNEE_DLY, KNEE_FINE, lag_reset, lag_signal, mismatch_reset, mismatch_signal,
+        $fdisplay(log_file, "%srange %0d knee_dly %0d knee_fine %0d: column 0's lag %.4f counts in segment 1 and %.4f in segment 2, mismatch %.4f and %.4f, segment-2 codes move %.4f LSB",
+                  TYPICAL ? "typical " : "", RANGE, KNEE_DLY, KNEE_FINE, lag_reset, lag_signal, mismatch_reset, mismatch_signal,
                   4.0 * mismatch_signal - mismatch_reset + KNEE_FINE - 2.0);
     end
 
@@ -262,8 +249,8 @@ module logic_lane #(
                 logic [9:0] got;
                 string verdict, note, margin;
                 index    = result_row * COLUMNS + column;
-                reset_w  = seen_at(DEPTH0 + (dropped[index] ? 100.0 : 0.0), 1'b0);
-                signal_w = seen_at(DEPTH0 + level[index], 1'b1);
+                reset_w  = seen_at(offset[0] + (dropped[index] ? 100.0 : 0.0), 1'b0, column);
+                signal_w = seen_at(offset[1] + level[index], 1'b1, column);
                 want     = code_from(reset_w, signal_w);
                 near[0]  = code_from(reset_w - EDGE, signal_w - EDGE);
                 near[1]  = code_from(reset_w - EDGE, signal_w + EDGE);
@@ -282,10 +269,10 @@ module logic_lane #(
                 if (!ok) failures++;
                 verdict = ok ? "pass" : "FAIL";
                 note    = dropped[index] ? " (reset dropped)" : "";
-                if (AZ_HIGH[column]) note = {note, " (high in auto-zero)"};
+                if (dut.readout.az_high[column]) note = {note, " (high in auto-zero)"};
                 margin  = either ? " (near an edge)" : "";
-                $fdisplay(log_file, "%s range %0d knee_dly %0d knee_fine %0d row %0d column %0d level %.2f%s: code %0d expected %0d%s, no_reset %b expected %b, seen at %.3f and %.3f",
-                          verdict, RANGE, KNEE_DLY, KNEE_FINE, result_row, column, level[index], note, got, want, margin,
+                $fdisplay(log_file, "%s %srange %0d knee_dly %0d knee_fine %0d row %0d column %0d level %.2f%s: code %0d expected %0d%s, no_reset %b expected %b, seen at %.3f and %.3f",
+                          verdict, TYPICAL ? "typical " : "", RANGE, KNEE_DLY, KNEE_FINE, result_row, column, level[index], note, got, want, margin,
                           no_reset[column], missed(reset_w), reset_w, signal_w);
             end
             result_row++;
@@ -296,21 +283,28 @@ endmodule
 
 module logic_bench;
 
-    localparam int LANES = 64;
+    localparam int LANES = 64;                 // both ranges at every knee_dly and knee_fine, then the typical lane
 
     logic clk = 1'b0, rst_n = 1'b0;
     int   log_file;
-    int   checks [LANES], failures [LANES], unsure [LANES];
-    logic [LANES-1:0] done;
+    int   checks [LANES + 1], failures [LANES + 1], unsure [LANES + 1];
+    logic [LANES:0] done;
 
     always #5 clk = !clk;
 
+    // The four knee_fine lanes of a knee_dly share its sweep, 5 LSB apart between them and 20 LSB in each.
     for (genvar lane = 0; lane < LANES; lane++) begin : lanes
-        logic_lane #(.RANGE(lane / 32), .KNEE_DLY(lane / 4 % 8), .KNEE_FINE(lane % 4)) bench (
+        logic_lane #(.RANGE(lane / 32), .KNEE_DLY(lane / 4 % 8), .KNEE_FINE(lane % 4), .PHASE(5.0 * (lane % 4))) bench (
             .clk(clk), .rst_n(rst_n), .log_file(log_file), .checks(checks[lane]),
             .failures(failures[lane]), .unsure(unsure[lane]), .done(done[lane])
         );
     end
+
+    // The block runs' figures at tt, nominal sample, at the knee settings chosen from them
+    logic_lane #(.RANGE(0), .KNEE_DLY(6), .KNEE_FINE(3), .TYPICAL(1'b1)) typical (
+        .clk(clk), .rst_n(rst_n), .log_file(log_file), .checks(checks[LANES]),
+        .failures(failures[LANES]), .unsure(unsure[LANES]), .done(done[LANES])
+    );
 
     initial begin
         string path;
@@ -321,19 +315,19 @@ module logic_bench;
             $display("logic_bench: cannot open %s", path);
             $fatal(1);
         end
-        planned = LANES * lanes[0].bench.CASES;
+        planned = LANES * lanes[0].bench.CASES + typical.CASES;
         $display("logic_bench: planned %0d checks", planned);
 
         #25 rst_n = 1'b1;
         fork
             wait (&done);
-            #((lanes[0].bench.ROWS + 3) * 550 * 10.0);
+            #((typical.ROWS + 3) * 550 * 10.0);
         join_any
 
         total  = 0;
         failed = 0;
         edges  = 0;
-        for (int lane = 0; lane < LANES; lane++) begin
+        for (int lane = 0; lane <= LANES; lane++) begin
             total  += checks[lane];
             failed += failures[lane];
             edges  += unsure[lane];

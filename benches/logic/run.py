@@ -15,6 +15,10 @@ BENCHES = {
     "logic_reset": (["benches/logic/logic_reset.sv"], 60),
 }
 
+# The logic bench's typical lane takes the model's figures from the block runs at tt (benches/logic/typical.py)
+TYPICAL = ROOT / "benches/logic/typical_figures.txt"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
 
 class BenchError(Exception):
     pass
@@ -50,6 +54,25 @@ def reset_figures(text):
 FIGURES = {"logic_bench": bench_figures, "logic_reset": reset_figures}
 
 
+def typical_arguments(path=TYPICAL):
+    """Plusargs +typical_NAME=VALUE from the typical figures' file."""
+    arguments = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise BenchError(f"can't read '{line.strip()}' in {path}")
+        try:
+            float(match[2])
+        except ValueError:
+            raise BenchError(f"{match[1]} has no number in {path}") from None
+        arguments.append(f"+typical_{match[1]}={match[2]}")
+    if not arguments:
+        raise BenchError(f"{path} holds no figures")
+    return arguments
+
+
 def run(bench, out, rtl=RTL):
     sources, timeout = BENCHES[bench]
     files = [pathlib.Path(rtl)] + [ROOT / source for source in sources]
@@ -67,7 +90,8 @@ def run(bench, out, rtl=RTL):
         raise BenchError(f"iverilog failed, see {out / (bench + '.compile.log')}")
 
     try:
-        simulated = subprocess.run(["vvp", "-n", str(image), f"+log={out / (bench + '.log')}"],
+        arguments = typical_arguments() if bench == "logic_bench" else []
+        simulated = subprocess.run(["vvp", "-n", str(image), f"+log={out / (bench + '.log')}", *arguments],
                                    capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"vvp ran past {timeout} s")

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 TARGET = ROOT / "benches/logic/typical_figures.txt"
 MODEL = ROOT / "model/sevlin_model.sv"
+DEFAULTED = {"vrst", "trim_step"}        # no block run gives them: the model keeps its own
 
 
 def model_figures():
@@ -32,7 +33,7 @@ def main(run):
     chosen = {name: value for name, value in values.items()
               if name in wanted or re.sub(r"\d+$", "", name) in wanted}
     missing = [name for name in wanted if name not in chosen and not any(key.startswith(name) for key in chosen)]
-    missing = [name for name in missing if name != "trim_step"]
+    missing = [name for name in missing if name not in DEFAULTED]
     if missing:
         raise SystemExit(f"typical: {log} has no value for {', '.join(missing)}")
     revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,

@@ -28,7 +28,7 @@ module negative_inputs_tb;
 
     sevlin_model #(.COLUMNS(COLUMNS)) readout (
         .clk(clk), .rst_n(rst_n), .range(1'b0), .knee_dly(3'd6), .knee_fine(2'd2), .trim(3'd3), .pixel(pixel),
-        .code(code), .no_reset(no_reset), .valid(valid), .comp(comp), .ramp(), .bus()
+        .code(code), .no_reset(no_reset), .valid(valid), .comp(comp)
     );
 
     int tick = 0;
