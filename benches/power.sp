@@ -18,6 +18,46 @@ Sevlin analog power: AVDD and references over one row, after a first row from th
 
 .control
 set num_threads=1
+
+* BLOCK CURRENTS
+* .probe reaches top-level instances only, so a block's supply current is the sum of its own devices'
+* currents, saved by name: id and isub of each PMOS with source and bulk on the rail (id reads positive
+* from the source; isub enters by the bulk), each poly load's head resistor, the MIM plates on AVDD. Left
+* out: junction leakage and the drawn sink array's 16 enable inverters. Hazard: a drawn block's devices
+* are renumbered, and their names here must follow (tests/test_power_bench.py checks the lists).
+set pfet = msky130_fd_pr__pfet_g5v0d10v5
+set shifters = ( rst ofs az az2 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 trim2 trim1 trim0 )
+set bias_pfets = ( xmf1 xmf2 xmf3 xmf4 xmf5 xmf6 xmf7 xmf8 xmf9 xmf10 xm11 xm10 xm15 xm16 xm18 )
+set core_pfets = ( xm3 xm7 )
+set buffer_pfets = ( xm8 xm3 xm4 xm6 )
+set column_pfets = ( xmazp xmaz2p xm3diode_pix xm3diode_ramp xm3copy_ramp xm3up )
+set column_loads = ( xr1pix xr1ramp xr2pix xr2ramp )
+set shifter_pfets = ( xm5 xm6 xm8 xm10 )
+save i(vlogic) @iref[current]
+foreach d $bias_pfets
+  save @m.xreadout.xgen.xbias.{$d}.{$pfet}[id] @m.xreadout.xgen.xbias.{$d}.{$pfet}[isub]
+end
+save @c.xreadout.xgen.xbias.xc1.c1[i] @c.xreadout.xgen.xbias.xc2.c1[i]
+foreach d $core_pfets
+  save @m.xreadout.xgen.xcore.{$d}.{$pfet}[id] @m.xreadout.xgen.xcore.{$d}.{$pfet}[isub]
+end
+foreach d $buffer_pfets
+  save @m.xreadout.xbuf.{$d}.{$pfet}[id] @m.xreadout.xbuf.{$d}.{$pfet}[isub]
+end
+foreach n 0 1 2 3
+  foreach d $column_pfets
+    save @m.xreadout.xcol{$n}.{$d}.{$pfet}[id] @m.xreadout.xcol{$n}.{$d}.{$pfet}[isub]
+  end
+  foreach r $column_loads
+    save @r.xreadout.xcol{$n}.{$r}.x0.rhead[i]
+  end
+end
+foreach l $shifters
+  foreach d $shifter_pfets
+    save @m.xreadout.xls_{$l}.{$d}.{$pfet}[id] @m.xreadout.xls_{$l}.{$d}.{$pfet}[isub]
+  end
+end
+
 run
 
 * The second row, from one auto-zero to the next
@@ -36,5 +76,58 @@ meas tran reference_mw avg reference_power from=$&row_start to=$&row_end
 let analog_mw = (avdd_mw + reference_mw) * 1000
 let avdd_ua = avdd_mw / v(avdd)[0] * 1e6
 print analog_mw avdd_ua
+
+* POWER BY BLOCK
+* Over the same row. A MIM plate's current reads positive into the plate on AVDD.
+let gen_i = -@c.xreadout.xgen.xbias.xc1.c1[i] - @c.xreadout.xgen.xbias.xc2.c1[i]
+foreach d $bias_pfets
+  let gen_i = gen_i + @m.xreadout.xgen.xbias.{$d}.{$pfet}[id] + @m.xreadout.xgen.xbias.{$d}.{$pfet}[isub]
+end
+foreach d $core_pfets
+  let gen_i = gen_i + @m.xreadout.xgen.xcore.{$d}.{$pfet}[id] + @m.xreadout.xgen.xcore.{$d}.{$pfet}[isub]
+end
+let buf_i = 0 * gen_i
+foreach d $buffer_pfets
+  let buf_i = buf_i + @m.xreadout.xbuf.{$d}.{$pfet}[id] + @m.xreadout.xbuf.{$d}.{$pfet}[isub]
+end
+let ls_i = 0 * gen_i
+foreach l $shifters
+  foreach d $shifter_pfets
+    let ls_i = ls_i + @m.xreadout.xls_{$l}.{$d}.{$pfet}[id] + @m.xreadout.xls_{$l}.{$d}.{$pfet}[isub]
+  end
+end
+let gen_p = v(avdd) * gen_i * 1e6
+let buf_p = v(avdd) * buf_i * 1e6
+let ls_p = v(avdd) * ls_i * 1e6
+meas tran generator_uw avg gen_p from=$&row_start to=$&row_end
+meas tran buffer_uw avg buf_p from=$&row_start to=$&row_end
+meas tran level_shifters_uw avg ls_p from=$&row_start to=$&row_end
+foreach n 0 1 2 3
+  let col_i = 0 * gen_i
+  foreach d $column_pfets
+    let col_i = col_i + @m.xreadout.xcol{$n}.{$d}.{$pfet}[id] + @m.xreadout.xcol{$n}.{$d}.{$pfet}[isub]
+  end
+  foreach r $column_loads
+    let col_i = col_i + @r.xreadout.xcol{$n}.{$r}.x0.rhead[i]
+  end
+  let col_p = v(avdd) * col_i * 1e6
+  meas tran comparator_col{$n}_uw avg col_p from=$&row_start to=$&row_end
+end
+* IREF's 10 uA comes from AVDD on this bench.
+let iref_p = v(avdd) * @iref[current] * 1e6
+meas tran iref_uw avg iref_p from=$&row_start to=$&row_end
+* VLOGIC feeds the comparators' output stages, the level shifters' low side and the four load inverters;
+* the logic runs in d_cosim and draws nothing from it.
+let vlogic_p = -v(vlogic) * i(vlogic) * 1e6
+meas tran vlogic_uw avg vlogic_p from=$&row_start to=$&row_end
+let references_uw = reference_mw * 1e6
+print references_uw
+
+* SUM CHECK
+* The parts against AVDD's total: what is left out stays under 1 uW at every corner.
+let comparators_uw = comparator_col0_uw + comparator_col1_uw + comparator_col2_uw + comparator_col3_uw
+let block_sum_uw = generator_uw + buffer_uw + comparators_uw + level_shifters_uw + iref_uw
+let block_residual_uw = avdd_mw * 1e6 - block_sum_uw
+print block_sum_uw block_residual_uw
 .endc
 .end
