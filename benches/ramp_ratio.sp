@@ -66,6 +66,7 @@ xwire bus 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
 set num_threads=1
 * The buffer's tail (XM5) and output PMOS (XM6), each with its own saturation voltage
 save v(bus) v(xbuf.tail) @m.xbuf.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xbuf.xm6.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save v(iref)
 let logic_high = @vvlogic[dc]
 set high = "$&logic_high"
 
@@ -99,6 +100,9 @@ set bus_top_v = "$&bus_top"
 set bus_bottom_v = "$&bus_bottom"
 set buffer_pair_margin_mv = "$&pair_margin"
 set buffer_output_margin_mv = "$&output_margin"
+* The IREF pin at the operating point, the compliance that an IREF source needs
+let iref_pin = v(iref)[0]
+set iref_pin_v = "$&iref_pin"
 
 * 0.512 V RANGE
 * Units 2 and 3 join at the knee, units 8 to 15 stay on the dump, VOFS is 8 mV above VRST
@@ -164,6 +168,7 @@ echo "bus_top_v = $bus_top_v"
 echo "bus_bottom_v = $bus_bottom_v"
 echo "buffer_pair_margin_mv = $buffer_pair_margin_mv"
 echo "buffer_output_margin_mv = $buffer_output_margin_mv"
+echo "iref_pin_v = $iref_pin_v"
 rusage totalcputime
 .endc
 .end
