@@ -104,6 +104,25 @@ set buffer_output_margin_mv = "$&output_margin"
 let iref_pin = v(iref)[0]
 set iref_pin_v = "$&iref_pin"
 
+* CODE GAIN
+* At TRIM 3 against the nominal 0.1 V/us; code 1008 is 256 counts of segment 1 and 188 of segment 2.
+* Each trim step scales the slope by 0.06 of its TRIM 3 value.
+let gain = 0.1 / first
+let full_scale = 1008 / gain
+let best_trim = 3
+let best_gain = gain
+foreach code 0 1 2 4 5 6 7
+  let trim_gain = gain / (1 + 0.06 * ($code - 3))
+  if abs(trim_gain - 1) < abs(best_gain - 1)
+    let best_trim = $code
+    let best_gain = trim_gain
+  end
+end
+set code_gain_trim3 = "$&gain"
+set full_scale_trim3_mv = "$&full_scale"
+set unity_trim = "$&best_trim"
+set unity_trim_gain = "$&best_gain"
+
 * 0.512 V RANGE
 * Units 2 and 3 join at the knee, units 8 to 15 stay on the dump, VOFS is 8 mV above VRST
 alter @vsecond[pwl] = [ 0 0 2.86e-6 0 2.8605e-6 $high ]
@@ -169,6 +188,11 @@ echo "bus_bottom_v = $bus_bottom_v"
 echo "buffer_pair_margin_mv = $buffer_pair_margin_mv"
 echo "buffer_output_margin_mv = $buffer_output_margin_mv"
 echo "iref_pin_v = $iref_pin_v"
+echo "code_gain_trim3 = $code_gain_trim3"
+echo "full_scale_trim3_mv = $full_scale_trim3_mv"
+* The TRIM code that brings the code gain nearest 1, and the gain there
+echo "unity_trim = $unity_trim"
+echo "unity_trim_gain = $unity_trim_gain"
 rusage totalcputime
 .endc
 .end
