@@ -195,13 +195,11 @@ module sevlin_model #(
     real  bus_az, pixel_az [COLUMNS];
     real  due [COLUMNS];                         // next crossing on the present piece, or -1
     logic decided [COLUMNS];                     // output level before its delay
-    real  last_edge [COLUMNS];
 
     initial
         for (int column = 0; column < COLUMNS; column++) begin
             due[column]       = -1.0;
             decided[column]   = 1'b0;
-            last_edge[column] = 0.0;
             pixel_az[column]  = 0.0;
         end
 
@@ -271,7 +269,7 @@ module sevlin_model #(
     always @(timer) ->alarm;
 `endif
 
-    // Output edges leave in order: a release can follow a fire by less than the difference of their delays.
+    // Output edges follow their decisions by the column's delay, so a release can be queued behind a fire.
     localparam int PENDING = 4;
     real  edge_at [COLUMNS][PENDING];
     logic edge_to [COLUMNS][PENDING];
@@ -284,13 +282,9 @@ module sevlin_model #(
         end
 
     task automatic decide(input int column, input logic value, input real delay);
-        real moment;
         decided[column] = value;
-        moment = $realtime + delay;
-        if (moment <= last_edge[column]) moment = last_edge[column] + 1e-3;
-        last_edge[column] = moment;
         if (queued[column] - sent[column] == PENDING) $fatal(1, "sevlin_model: column %0d has too many edges pending", column);
-        edge_at[column][queued[column] % PENDING] = moment;
+        edge_at[column][queued[column] % PENDING] = $realtime + delay;
         edge_to[column][queued[column] % PENDING] = value;
         queued[column]++;
         ->pushed;
