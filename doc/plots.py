@@ -112,7 +112,7 @@ def plot_transfer(run):
     inl.axhline(-3.5, color="red", linewidth=0.7)
     inl.set_xlabel("input (LSB)")
     inl.set_ylabel("INL (LSB)")
-    inl.set_title(f"Endpoint INL, 1/8-LSB sweep, worst {values['inl_lsb']:.2f} LSB")
+    inl.set_title(f"INL, 1/8-LSB sweep, worst {values['inl_lsb']:.2f} LSB")
     inl.legend(fontsize=6, ncol=2)
     figure.suptitle(f"Real-number model, parameters from the block runs of the bench model at tt, nominal sample, "
                     f"{revision()}; knee_dly {values['knee_dly']:.0f}, knee_fine {values['knee_fine']:.0f}",
