@@ -92,28 +92,16 @@ module sevlin_model #(
         .code(code), .no_reset(no_reset), .valid(valid)
     );
 
-    // Switch lines as the analog blocks see them. A line moves once a clock at most, well after its delay.
+    // Switch lines as the analog blocks see them, a flip-flop's delay after the clock edge that sets them
     logic        rst_line = 1'b1, ofs_line = 1'b0, az_line = 1'b1;
     logic [15:0] en_line = '0;
 
-    always @(ramp_rst) begin
+    always @(ramp_rst, ramp_ofs, az, en) begin
         if (line_delay > 0.0) #(line_delay);
         rst_line = ramp_rst;
-    end
-
-    always @(ramp_ofs) begin
-        if (line_delay > 0.0) #(line_delay);
         ofs_line = ramp_ofs;
-    end
-
-    always @(az) begin
-        if (line_delay > 0.0) #(line_delay);
-        az_line = az;
-    end
-
-    always @(en) begin
-        if (line_delay > 0.0) #(line_delay);
-        en_line = en;
+        az_line  = az;
+        en_line  = en;
     end
 
     // RAMP

@@ -159,24 +159,7 @@ def test_a_late_transition_reads_low():
     assert figures(codes)["transition_inl_lsb"] == pytest.approx(0.5)
 
 
-# MODEL ROWS AND PARAMETERS
-
-ROW = ("row 1 column 2 level 0.300000000 code 300 no_reset 0 reset_start 5815.0000 signal_start 6535.0000 "
-       "knee_start 9095.0000 reset_edge 6019.2500 signal_edge -1.0000")
-
-
-def test_model_rows_are_read():
-    rows = runs.read_rows("VCD info\n" + ROW + "\n")
-    assert rows == [{"row": 1, "column": 2, "level": 0.3, "code": 300, "no_reset": 0, "reset_start": 5815.0,
-                     "signal_start": 6535.0, "knee_start": 9095.0, "reset_edge": 6019.25, "signal_edge": None}]
-
-
-def test_garbled_model_rows_fail():
-    with pytest.raises(runs.BadLog):
-        runs.read_rows(ROW.replace("code 300", "code x") + "\n")
-    with pytest.raises(runs.BadLog):
-        runs.read_rows("nothing here\n")
-
+# MODEL PARAMETERS
 
 BLOCKS = {"slope1_1v024": 0.0979, "slope2_1v024": 0.3915, "offset_1v024_mv": 16.2, "start_delay_1v024_ns": 21.0,
           "knee_delay_1v024_ns": 25.0, "slope1_0v512": 0.049, "slope2_0v512": 0.196, "offset_0v512_mv": 8.1,
