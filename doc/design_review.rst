@@ -24,8 +24,11 @@ First review
      - high
      - Every counting window (reset, signal, knee) trails its ramp phase by knee_dly counts, and the
        signal window runs into the next row.
-     - Logic testbench (tests/column_ctrl_tb.sv): a crossing in the last ramp count at knee_dly 0, 2, 5
-       and 7 gives 1022 - N_reset (1020 plus the bin-centre correction of DR-3). Passes.
+     - Logic testbench (tests/column_ctrl_tb.sv): a crossing in the last ramp count at knee_dly 0 and 2
+       gives 1022 - N_reset (1020 plus the bin-centre correction of DR-3). At knee_dly 5 and 7 (lags of
+       30 and 50 ns) its comparator edge comes after the next row's auto-zero begins, so it reads 1023
+       (DR-22); the last crossing that still counts gives 993 (knee_dly 5, knee_fine 1) and 987
+       (knee_dly 7, knee_fine 3). Passes.
    * - DR-2
      - A dark pixel one count below zero wraps to 1023, and a comparator tripped at the ramp start wraps
        a bright pixel to 0.
@@ -37,19 +40,20 @@ First review
    * - DR-3
      - Segment-2 codes truncate to the bottom of a 4-LSB bin, a bias of 1.5 LSB.
      - medium
-     - A segment-2 crossing reads the centre of its bin (+2 LSB at the crossing).
-     - Logic testbench, a crossing at four positions inside one bin; the conversion bench prints each
-       code's edge-time error. Passes (edge-time errors within -0.1 to +2.7 LSB at all three corners,
-       inside the -2 to +3 LSB that bin centres and the reset count's truncation allow).
+     - A segment-2 crossing reads the centre of its bin (+2 LSB at the crossing); knee_fine now sets
+       that correction to 0 to 3 LSB (DR-20).
+     - Logic testbench, a crossing at four positions inside one bin at every knee_fine; the conversion
+       bench prints each code's edge-time error, less knee_fine - 2 past the knee. Passes (edge-time
+       errors within -0.75 to +1.24 LSB at all three corners at knee_fine 3).
    * - DR-4
      - The knee is not at code 256: the input at the knee is 240 LSB in both ranges.
      - medium
      - VOFS - VRST is 16 LSB in each range (16 mV and 8 mV); the model's knee window is centred on
        240 LSB.
      - The ramp bench prints the knee's position in both ranges, and the model bench the knee's input
-       from its block runs: 240.2 LSB (1.024 V) and 240.1 LSB (0.512 V) at tt, 239.8 to 240.5 and
-       239.6 to 240.3 over 20 samples. The model's INL leaves out 232 to 248 LSB; the error inside
-       that window is -2.12 LSB at tt (model_knee_error, stretch). Passes.
+       from its block runs: 240.16 LSB (1.024 V) and 240.03 LSB (0.512 V) at tt. The model's INL leaves
+       out 232 to 248 LSB; the error inside that window is -2.83 LSB at tt on the 1/8-LSB sweep
+       (model_knee_error, stretch). Passes.
    * - DR-5
      - At ss_cold with the MIM high the slope is 10.4 % low, beyond a 1 + k/64 trim.
      - medium
@@ -82,10 +86,10 @@ First review
      - medium
      - Buffer tau at most 10 ns, comparator delay at most 20 ns, a 2-flop synchroniser; knee_dly set at
        typical and kept at every corner.
-     - knee_dly is 6 at every corner, set from the typical run. conversion prints the lag of each column
-       and the segment-2 edge-time errors at each corner. The model takes the lag from block runs at
-       each corner and agrees with the transistors within 0.51 LSB on the four crossings
-       (model_agreement). Passes.
+     - knee_dly is 6 and knee_fine 3 at every corner, set from the typical run (DR-20). conversion
+       prints the lag of each column (15.6 to 22.8 ns over the corners) and the segment-2 edge-time
+       errors at each corner. The model takes each column's delays from block runs at each corner and
+       agrees with the transistors within 0.66 LSB on the four crossings (model_agreement). Passes.
    * - DR-10
      - Three mismatch benches at 30 s a run take 29 minutes before anything else.
      - medium
@@ -214,3 +218,157 @@ that covers it now.
      - Every dummy device has drain, gate and source on AVSS.
      - signoff/sink_array.toml: lvs matches 208 devices and 22 ports, with the dummies dropped; the
        planted layout fault (a cascode drain on DUMP) is caught by lvs. Met.
+
+Fourth review
+-------------
+
+The fourth review read the landing that met every row, as netlists, layout, benches, model and logic,
+and reran the model and the logic in Icarus on a copy. One more reader then worked cases through the
+revised plan (DR-33 to DR-37). The figures in the last column are from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR-19
+     - The model's INL was sampled one level per LSB, which aliases against segment 2's 3.99-LSB bins:
+       the same parameters read -2.31 to -3.13 LSB with the grid's phase alone.
+     - high
+     - The INL is code minus input on a sweep of 1/8 LSB in every column, with the endpoint fit over
+       16 LSB at each end. The transition-level INL is printed beside it.
+     - model (model_inl, 20 samples at tt): 20 values from -2.05 to -2.74 LSB (sample 2); -2.47 LSB at the nominal sample, whose
+       transition-level INL is -0.53 LSB. tests/test_model_bench.py holds a transfer
+       of 3.99-LSB bins whose worst error of -2.21 LSB the 1/8-LSB sweep finds within its step and one
+       level per code misses by half an LSB. Met.
+   * - DR-20
+     - knee_dly sets segment 2 only in 3-LSB steps, with half an LSB built in by the bin centre.
+     - high
+     - A 2-bit knee_fine pin adds 0 to 3 LSB to a segment-2 crossing in place of the fixed 2. knee_dly and
+       knee_fine are chosen together at tt, nominal sample (make knee): 6 and 3, the pair with the
+       smallest worst INL, kept at every corner and sample.
+     - logic_bench (every knee_dly and knee_fine in both ranges, and a lane at the typical block runs'
+       figures), tests/column_ctrl_tb.sv (every knee_fine on a segment-2 bin). model_inl's worst of 20
+       samples is -2.74 LSB against the aim of 2.5 LSB: the slope ratio near 3.991 bows segment 2 by
+       more than knee_fine can take out. Met; the aim stays listed in signoff/pending.
+   * - DR-21
+     - The model's comparator delay was fitted through two different columns, so their offsets entered
+       d(s) = a + b / s.
+     - high
+     - The block runs give each column's delay at slope 1 from its reset crossing and at slope 2 from
+       its signal crossing, with all four signal levels in segment 2. The model fits each column's
+       offset b and delay a through its own two points; the offset moves the column's threshold.
+     - model and model_agreement, per column: every column within -0.11 to -0.36 LSB at tt, -0.10 to -0.23 at ss_cold
+       and -0.14 to -0.66 at ff_hot, against 1.5. The lumped delays had also carried
+       numerical errors of up to 2.65 ns from long simulator steps (doc/failures.md). Met.
+   * - DR-22
+     - With knee_dly above 0 the signal window ran into the next row's auto-zero, where a comparator can
+       sit high: a column above full scale read 994 at knee_dly 6.
+     - high
+     - In the window's trailing counts a crossing counts at counts 0 and 1 of the next row, whose
+       synchroniser samples were taken before auto-zero began, and not from count 2 on. The model's
+       comparators take each column's auto-zero level from the block runs.
+     - tests/column_ctrl_tb.sv (a column high through auto-zero reads 1023 at knee_dly 0 to 7, and an
+       edge sampled before auto-zero still counts); logic_bench (columns 1 and 3 high in every
+       auto-zero, edges half a count either side of the boundary). The block runs read the outputs high
+       in auto-zero at tt and ss_cold and low at ff_hot. The ramp's last comparator delay no longer
+       converts (datasheet, Codes). Met.
+   * - DR-23
+     - The logic bench read an unknown code as 0 and ran the model only at its defaults.
+     - medium
+     - Every code and flag bit is compared with ===, so an X or Z fails. One lane runs at the block
+       runs' figures at tt, nominal sample (benches/logic/typical_figures.txt, written by
+       benches/logic/typical.py).
+     - logic_bench: 6,240 checks over 65 lanes, 0 failures. The planted fault bin_centre_dropped, re-aimed as the segment-2
+       correction left out, fails it. Met.
+   * - DR-24
+     - VOFS is sampled at each ramp's start and CDS does not cancel it; nothing bounds its noise.
+     - high
+     - Filter VOFS on chip; ramp_noise includes the pin's noise.
+     - Open: the row-noise work. ramp_noise still drives VOFS from a bench source.
+   * - DR-25
+     - ramp_noise counts the buffer's noise once, and the sinks over segment 1 only.
+     - medium
+     - Weight the bus spectrum by CDS's transfer; take the sinks at full scale.
+     - Open: the row-noise work.
+   * - DR-26
+     - The buffer's Miller capacitor sets the row noise.
+     - high
+     - Raise Cc and the input pair's gm together, keeping the phase margin.
+     - Open: the row-noise work. ramp_noise stays missed (stretch, listed).
+   * - DR-27
+     - VBT droops with the scene once a real group hangs on it; the benches carry four columns on VBT,
+       AZ and AZ2.
+     - high
+     - A stiff VBT for each group, and the rest of the group lumped on VBT, AZ and AZ2 in the benches.
+     - Open: the row-noise work. The datasheet states the group a buffer serves.
+   * - DR-28
+     - EN and its complement coupled 0.234 and 0.136 fF to RAMP in each slice, a 0.38 LSB step at the
+       knee.
+     - medium
+     - The complement rises as EN's mirror image about the RAMP cascode and riser, and EN reaches the
+       inverter in poly between its devices.
+     - tests/test_layout.py extracts the array and holds each slice's difference within 0.01 fF
+       (0.04 LSB at the knee): 0.2044 and 0.2002 fF, 0.0042 fF worst, from signoff extract on the drawn
+       array. sink_array stays SIGNOFF PASS. Met.
+   * - DR-29
+     - Nothing checked the common centroid; the plot labelled its columns from its own copy of the order.
+     - medium
+     - A test reads the EN labels from the GDS and holds every switched group's centroid at the array's
+       centre; the plot takes its labels from the GDS.
+     - tests/test_layout.py: every group within 0.01 um of the centre on the drawn array, and the check
+       fails on a sequential copy (tests/cases/sink_array_sequential.patch), off by 46 to 80 um. Met.
+   * - DR-30
+     - The datasheet lacked what an integrator needs.
+     - high for users
+     - The datasheet gives code gain and trim per corner, IREF's requirements, the knee settings, the
+       codes below black and with no_reset, the row timing and valid's latency, power by part, the group
+       a buffer serves, and plots from a clean revision, each with its run.
+     - doc/datasheet.md. The noise figures are the row-noise work's. Done.
+   * - DR-31
+     - model_knee_error and model_agreement were locked one-sided.
+     - medium
+     - min = -4 and min = -1.5 in the lock.
+     - signoff/sevlin.limits.toml equals the lock (signoff lock passes). Met.
+   * - DR-32
+     - The level shifter is not run slow and cold at VLOGIC 1.62 V and AVDD 3.6 V; VBN's settling is not
+       run; the VBN feed's copy moves the slope about 1 % a volt.
+     - low
+     - A crossing run of the level shifter, a settling run, and a matched or cascoded copy.
+     - Open: the row-noise work. The datasheet states that VBN's settling is not simulated.
+   * - DR-33
+     - Every group's buffer would load the one ramp node in a wider row.
+     - high (wider row)
+     - This slice is one group; a wider row needs a master follower on RAMP.
+     - Open: the row-noise work. The datasheet says that the follower is not built or simulated.
+   * - DR-34
+     - An on-chip VOFS reservoir sags differently at the two ramp starts.
+     - high
+     - The return goes through VRST first, so both starts draw the same charge.
+     - Open: the row-noise work.
+   * - DR-35
+     - A single-stage buffer is out, and a real group loads the bus far less during the ramps.
+     - high
+     - Keep the two-stage Miller buffer; describe the group by both loads.
+     - Open: the row-noise work. The datasheet gives both loads and says that the lighter one is not
+       simulated.
+   * - DR-36
+     - An end span counted in levels costs 0.8 LSB on a dense sweep, and a dense sweep costs CPU time.
+     - medium
+     - The end span is 16 LSB; the model's comparators solve each crossing on each piece of the bus, and
+       the sweep runs in Verilator, built once.
+     - tests/test_model_bench.py (an end span whose answer changes when counted in levels). A sweep of
+       32,256 conversions takes about 2 s; a model sample takes 22 to 33 s in CI against 30 s, listed in
+       signoff/pending with its attempts. Met, the time budget open.
+   * - DR-37
+     - The sinks and VBN limit the full-scale row noise; the row-boundary rule must keep edges that the
+       synchroniser saw before auto-zero.
+     - medium
+     - ramp_noise at a dark, a knee and a full-scale crossing; degenerated units if the cascodes allow.
+       The boundary keeps counts 0 and 1 (DR-22).
+     - The boundary part is met (DR-22) and the conversion's top level stays at 0.83 V. The noise part is
+       open: the row-noise work.

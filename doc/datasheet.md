@@ -19,7 +19,7 @@ buffer, four columns and the control logic.
    v                    RAMP                          BUS                     |
  bias_mirror --VBN--> sink_array ----+----> ramp_buffer ---+--> comparator x4 --OUT[3:0]
    ^ IREF 10 uA       16 x 250 nA    |      two-stage       |   (VPIX from the columns)
-                      RAMP or DUMP   |      Miller          +--> 10 pF of the rest of the row
+                      RAMP or DUMP   |      Miller          +--> 10 pF of the rest of the group
                                      |
                       ramp_core: 10 pF MIM, RST to VRST, OFS to VOFS
 ```
@@ -27,9 +27,23 @@ buffer, four columns and the control logic.
 The sixteen unit sinks are steered, never switched off: a unit that is not ramping sinks into DUMP, so
 the array's current is settled when segment 2 starts. In the 1.024 V range units 0 to 3 run segment 1
 and all sixteen run segment 2; in the 0.512 V range units 0 and 1, then 0 to 7. The sink array is drawn
-common-centroid with dummy columns at both ends.
+common-centroid with dummy columns at both ends, and each unit's enable and its complement pass the RAMP
+strap as mirror images, so their couplings to RAMP cancel at the knee.
 
 ![Drawn sink array](sink_array_layout.png)
+
+### Columns a buffer serves
+
+One ramp buffer drives a group of columns. A comparator loads the bus by 0.27 to 0.5 pF while auto-zero
+holds its gate and by about 46 fF once its gate floats during the ramps. The benches load the bus with
+four real columns and 10 pF of kit capacitor, which stands for about 20 more comparators in auto-zero, so
+one buffer serves a group of about 24 columns. The 10 pF stays on the bus through the ramps in every
+bench, while a real group of 24 loads it by only about 1.1 to 1.4 pF then; the buffer's lag and phase
+margin at that lighter load are not simulated in this release.
+
+A row wider than one group hangs every group's buffer input (16 to 18 fF each, more with a wider pair)
+on the one ramp capacitor, which moves the slope and the ratio. Such a row needs a master follower on RAMP
+ahead of the groups' buffers. That follower is not built or simulated here.
 
 ## Pins
 
@@ -37,16 +51,17 @@ common-centroid with dummy columns at both ends.
 |---|---|---|---|
 | AVDD, AVSS | supply | analog | 3.0 to 3.6 V |
 | VLOGIC | supply | logic | 1.62 to 1.98 V, the logic and the comparators' output inverters |
-| IREF | input | analog | 10 uA reference current into the bias mirror |
+| IREF | input | analog | 10 uA reference current into the bias mirror, sunk from AVDD (see below) |
 | VRST | input | analog | ramp reset level, 2.45 V |
 | VOFS | input | analog | ramp start level, VRST + 16 mV (1.024 V range) or VRST + 8 mV (0.512 V range) |
 | VDMP | input | analog | dump level for steered units, 1.95 V, near mid-ramp |
 | VPIX0 to VPIX3 | input | analog | column lines from the pixel source followers |
-| BUS | output | analog | buffered ramp, for observation; loaded by the rest of the row (10 pF) |
+| BUS | output | analog | buffered ramp, for observation; loaded by the rest of the group (10 pF) |
 | clk | input | logic | 100 MHz counter clock |
 | rst_n | input | logic | asynchronous reset, active low |
 | range | input | logic | 0: 1.024 V, 1: 0.512 V |
 | knee_dly[2:0] | input | logic | counting windows trail the ramp by this many counts; 6 at every corner |
+| knee_fine[1:0] | input | logic | LSB added to a segment-2 crossing, 0 to 3 (2 reads the centre of its 4-LSB bin); 3 at every corner |
 | TRIM[2:0] | input | logic | slope trim, gain 1 + 0.06 (TRIM - 3); 3 is untrimmed |
 | code[39:0] | output | logic | four 10-bit codes, column 0 in bits 9:0 |
 | no_reset[3:0] | output | logic | a column saw no crossing in the reset ramp |
@@ -60,43 +75,154 @@ common-centroid with dummy columns at both ends.
 | VLOGIC | 1.62 to 1.98 V |
 | Temperature | -40 to 125 C |
 | Clock | 100 MHz; one row is 550 counts |
-| knee_dly | 6 (set at typical, kept at every corner) |
+| IREF | 10 uA; the pin sits at 0.84 V (ff_hot) to 1.03 V (ss_cold) |
+| knee_dly, knee_fine | 6 and 3, set at typical and kept at every corner |
 | TRIM | 3 in every result below |
-| range, knee_dly, TRIM | static: written only between frames, while no code is read |
+| range, knee_dly, knee_fine, TRIM | static: written only between frames, while no code is read |
 | Column line | settled at its reset level through auto-zero (counts 0 to 17) and at its signal level before count 102; it must move to the next row's reset level only once auto-zero is on (count 1 or later) |
-| Input range | 0 to about 990 LSB converts; the ramp's depth is 1024 LSB below VOFS, less VOFS - VRST (16 LSB) and its start delay, and an input beyond that reads 1023 |
+| Input range | 0 to about 990 LSB converts at knee_dly 6 (see Codes) |
+
+## Row timing
+
+Counts are clock edges after rst_n rises. rst_n low holds the row at count 0, with RST and both auto-zero
+switches on and every unit on DUMP, and rows then run back to back, 550 counts each. The lines change
+at the clock edge that starts their count.
+
+| Counts | Phase | Lines |
+|---|---|---|
+| 0 to 17 | reset and auto-zero: ramp and bus back at VRST | RST, AZ and AZ2 on |
+| 18, 20 | auto-zero released, stage 1 then stage 2 | AZ off at 18, AZ2 off at 20 |
+| 22 to 29 | ramp to VOFS | RST off, OFS on |
+| 30 to 93 | reset ramp, counters count down | segment-1 units on RAMP |
+| 94 to 101 | return to VOFS; the column line steps to its signal level | units to DUMP, OFS on |
+| 102 to 357 | signal ramp, segment 1, counters up by 1 | segment-1 units on RAMP |
+| 358 to 549 | segment 2, counters up by 4 | all segment-2 units on RAMP |
+
+Every counting window trails its ramp phase by knee_dly counts, so the signal window closes at count
+knee_dly - 1 of the next row. valid rises at the clock edge that starts count knee_dly of the next row and
+lasts one clock: the first valid comes at edge 550 + knee_dly after rst_n rises (edge 556 at knee_dly 6),
+then every 550 edges, knee_dly + 1 counts after the ramp ends. These counts were checked in one Icarus
+run of column_ctrl alone at knee_dly 6, outside CI.
+
+## Setting up
+
+### Slope trim
+
+The slope follows IREF and the ramp capacitor, so the code gain (codes per LSB of input) moves with the
+MIM's spread over corners. At TRIM 3 the segment-1 slope, from ramp_ratio on the extracted sink array
+(`signoff sim signoff/sevlin.toml ramp_ratio --corner C --samples 0`, nominal sample), is:
+
+| Corner | Slope at TRIM 3 | Code gain | Input reading 1008 | TRIM nearest unity | Gain there |
+|---|---|---|---|---|---|
+| tt | 0.09792 V/us | 1.021 | 987 mV | 3 | 1.021 |
+| ss_cold | 0.08621 V/us | 1.160 | 869 mV | 6 | 0.983 |
+| ff_hot | 0.11197 V/us | 0.893 | 1129 mV | 1 | 1.015 |
+
+To trim, convert a known input near full scale, take the gain as code over input, and set
+TRIM = 3 + round((gain - 1) / 0.06). Each step moves the slope by 6 %, so the gain lands within 3 %. Over
+20 mismatch samples at every corner TRIM 7 still reaches at least 4.26 % above the nominal slope and TRIM 0
+at least 6.20 % below it (trim_reaches_low_slope and trim_reaches_high_slope), which is the room left for
+IREF. VBN's settling after a trim write is not simulated in this release (the plan estimates about
+40 us from its 72 pF of gate on 1 uA), so write TRIM between frames and allow a frame for it.
+
+### IREF
+
+The sink current is a fixed ratio of IREF (the segment-1 current sits within 3 % of IREF / 10 at every
+corner, the project row segment1_current), so the slope and the code gain follow IREF one to one:
+
+- accuracy: the trim absorbs IREF's error with the MIM's spread, as long as IREF stays within about
+  -4 % and +6 % of 10 uA (the trim reach above at its worst corners);
+- temperature coefficient: IREF's drift is the code gain's drift after trim; every 100 ppm/K costs 1.65 %
+  of gain over -40 to 125 C, which the 3 % trim step does not correct;
+- pin voltage: the IREF pin sits at 0.95 V at tt, 1.03 V at ss_cold and 0.84 V at ff_hot (ramp_ratio's
+  operating point), so a source sinking IREF from AVDD must comply down to about 1.0 V.
+
+### Knee settings
+
+knee_dly moves every segment-2 code by 3 LSB a step (four counts of the knee less one of the reset) and
+knee_fine by 1 LSB, so together they set segment 2 against segment 1 to the nearest LSB. They are chosen
+once from the typical run: `make knee` runs the model at tt, nominal sample, over knee_dly 4 to 7 and
+knee_fine 0 to 3 on the dense sweep, and takes the pair with the smallest worst INL. That is 6 and 3. At
+6 and 2 segment 2's mean offset is nearer zero (-0.2 LSB against +0.8), but the slope ratio near 3.991
+bows segment 2 against the endpoint line, and knee_fine 3 splits that bow: -2.47 LSB worst against -3.22.
+
+The lag they match (buffer, level shifters, comparator and the synchroniser's two counts) varies over
+corners by under one count, so they keep the typical setting at every corner. They must be set again when
+the lag changes: a different clock, a different group size on the bus, or another buffer.
+
+## Codes
+
+- Black reads 0. An input below black (more than VOFS - VRST, 16 LSB, below the reset level) also reads 0:
+  a comparator already high as a window opens counts as crossing there.
+- A column that never fires, an input beyond the ramp's reach, reads 1023.
+- A missing reset crossing sets no_reset. The code is then the signal count less the whole 64-count reset
+  window, about 48 LSB below the input, and should be discarded.
+- The top of the range: no crossing counts once the next row's auto-zero has begun (a comparator can sit
+  high in auto-zero), so a comparator edge that comes after the clock edge ending the ramp is lost. A
+  crossing in the ramp's last lag L (start delay, buffer lag and comparator delay, about knee_dly - 2
+  counts) reads 1023, which costs about 4 L LSB at the top of segment 2. The top code is
+  1028 - 4 knee_dly + knee_fine - N_reset for knee_dly of 2 or more (N_reset, the reset count, about 16),
+  and the model converts up to 992 LSB at tt.
+- The first row after reset reads about 1 LSB low. Its sink units have sat on DUMP since power-up, so its
+  reset ramp starts about 9 ns late (8.7 ns at tt, 0.87 count) and its reset count is one higher. At tt
+  the conversion bench's first row reads 51, 208, 314 and 862 against 52, 208, 315 and 863 in the second;
+  later rows agree within 0.2 ns. Discard the first row after reset.
+
+## Power
+
+From the bench power (`signoff sim signoff/sevlin.toml power --corner C --samples 0`), averaged over the
+second row, extracted sink array and the other blocks' schematics:
+
+| Part | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 125 C) |
+|---|---|---|---|
+| Ramp generator: bias, sinks and ramp core | 115 uW | 105 uW | 125 uW |
+| Ramp buffer | 1109 uW | 1016 uW | 1231 uW |
+| Level shifters, together | 5.6 uW | 4.4 uW | 7.8 uW |
+| IREF (10 uA from AVDD) | 33 uW | 30 uW | 36 uW |
+| References VRST, VOFS, VDMP | 8.8 uW | 8.7 uW | 9.0 uW |
+| One column (comparator), of the four | 81 to 99 uW | 76 to 93 uW | 86 to 104 uW |
+| VLOGIC: comparator outputs and level shifters' low side | 0.4 uW | 0.3 uW | 1.4 uW |
+| Analog total, AVDD and references | 1.63 mW | 1.50 mW | 1.79 mW |
+
+The worst corner is ff_hot for every part. A ramp generator with its buffer and references draws about
+1.27 mW at tt (1.41 mW at ff_hot), shared by the columns of its group; a column adds 81 to 99 uW. The
+control logic runs in co-simulation and draws nothing from the bench's VLOGIC source, so its own power is
+not in the table.
 
 ## Results
 
 Every figure below is from the CI run of `make test` (`signoff run` on both configurations) on a clean
-clone of revision 5a5acfc. Corners: tt (3.3 V, 27 C),
-ss_cold (3.0 V, -40 C, passives high) and ff_hot (3.6 V, 125 C, passives low). "Extracted" means the
-sink array from its drawn layout with wiring capacitance and the other blocks from their schematics;
-"schematic" means schematics with estimated wire loads; "model" means the real-number SystemVerilog model
-with its parameters from block runs at the same corner and sample, the block runs themselves on the
-extracted array.
+clone of revision 999d51b. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot
+(3.6 V, 125 C, passives low). "Extracted" means the sink array from its drawn layout with wiring
+capacitance and the other blocks from their schematics; "schematic" means schematics with estimated wire
+loads; "model" means the real-number SystemVerilog model with its figures from block runs at the same
+corner and sample, the block runs themselves on the extracted array. knee_dly is 6 and knee_fine 3.
 
 | Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | Slope ratio, 1.024 V range (20 samples) | 3.96 to 4.04 | 3.9881 worst | ss_cold, sample 1 | extracted |
 | Slope ratio, 0.512 V range (20 samples) | 3.96 to 4.04 | 3.9868 worst | ff_hot, sample 2 | extracted |
 | Sink array ratio, 16/4 and 8/2, DC (20 samples) | 3.96 to 4.04 | 3.9883 to 4.0149 | all | extracted |
-| Column offset after CDS, segment 1, from each column's mean (20 samples) | within 0.5 mV (1 mV p-p) | 0.190 mV | ff_hot, sample 7 | extracted |
-| Column offset after CDS, segment 2, three levels (20 samples) | within 1 mV (2 mV p-p) | 0.219 mV | ff_hot, sample 7 | extracted |
+| Column offset after CDS, segment 1, from each column's mean (20 samples) | within 0.5 mV (1 mV p-p) | -0.243 mV | ff_hot, sample 20 | extracted |
+| Column offset after CDS, segment 2, three levels (20 samples) | within 1 mV (2 mV p-p) | -0.231 mV | ff_hot, sample 6 | extracted |
 | Four levels converted | 4 of 4 | 4 | all | extracted |
-| Endpoint error of four levels | within 4 LSB (tt), 7 LSB | 0.45 LSB (tt), -0.95 LSB | tt, ff_hot | extracted |
+| Endpoint error of four levels | within 4 LSB (tt), 7 LSB | -1.29 LSB (tt), -0.56 to -1.29 LSB | tt | extracted |
 | Buffer phase margin | at least 60 deg | 72.1 deg | ff_hot | schematic |
 | Comparator auto-zero loop phase margin | at least 45 deg | 63.6 deg | ss_cold | schematic |
 | Analog power, AVDD and references | at most 2.4 mW | 1.63 mW | tt | extracted |
-| Ramp noise on the bus, .noise estimate (stretch) | at most 80 uV rms | 114 uV (tt), 134 uV | tt, ff_hot | extracted, missed |
-| Model INL, 1.024 V range, outside 16 LSB around the knee (20 samples) | within 3.5 LSB | -3.42 LSB | tt, sample 16 | model |
-| Model error inside the knee window (stretch) | at most 4 LSB | -2.12 LSB | tt | model |
-| Model against transistors, four crossings from edge times | within 1.5 LSB | -0.51 LSB | ff_hot | model and extracted |
-| Knee's input from the block runs, 1.024 V and 0.512 V ranges | | 240.2 and 240.1 LSB | tt | extracted |
-| Logic bench failures (3,840 checks) | 0 | 0 | tt | model and RTL |
+| Ramp noise on the bus, .noise estimate (stretch) | at most 80 uV rms | 99 to 134 uV | ff_hot worst | extracted, missed |
+| Model INL, 1.024 V range, 1/8-LSB sweep of every column, outside 16 LSB around the knee (20 samples) | within 3.5 LSB | -2.74 LSB (20 samples -2.74 to -2.05) | tt, sample 2 | model |
+| Model transition-level INL, the same sweep, nominal sample | | -0.53 LSB | tt | model |
+| Model error inside the knee window (stretch) | within 4 LSB | -2.83 LSB | tt | model |
+| Model against transistors, four crossings from edge times, per column | within 1.5 LSB | -0.66 LSB | ff_hot, column 3 | model and extracted |
+| Knee's input from the block runs, 1.024 V and 0.512 V ranges | | 240.16 and 240.03 LSB | tt | extracted |
+| Logic bench failures (6,240 checks) | 0 | 0 | tt | model and RTL |
 | Output bits unknown after reset | 0 | 0 | tt | RTL |
 | Route violations, stock flow on sky130hd | 0 | 0 | flow | routed logic |
-| Setup and hold slack, 100 MHz, 5 % derate | at least 0 | 0.745 and 0.192 ns (slow), 6.382 and 0.142 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed logic |
+| Setup and hold slack, 100 MHz, 5 % derate | at least 0 | 0.759 and 0.225 ns (slow), 6.384 and 0.145 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed logic |
+
+The codes of the conversion bench's second row at tt are 52, 208, 315 and 863 for inputs of 51, 205, 307
+and 843 mV.
 
 ## Main curves
 
@@ -104,16 +230,14 @@ extracted array.
 
 One row's ramp node and bus in the 1.024 V range, from the transient of the model bench's block runs at
 tt (extracted sink array). The knee follows the count-358 edge by the level shifters' and the switches'
-delay; the ramp node steps up by a fraction of a millivolt as the segment-2 units steer onto it.
+delay.
 
 ![Transfer curve and INL](model_transfer.png)
 
-Transfer curve and endpoint INL of the 1.024 V range from the real-number model at tt (nominal sample),
-one input at the centre of every code. The INL band is the 4-LSB quantisation of segment 2: a code past
-the knee reads the centre of its bin. The band moves by one level where the segment-2 bins, 3.991 LSB
-wide at this sample's slope ratio, slip past the input grid. Inputs beyond the ramp's reach read 1023 and
-are left out of the fit.
+Transfer curve and endpoint INL of the 1.024 V range from the real-number model at tt (nominal sample), on
+the 1/8-LSB sweep of every column, at knee_dly 6 and knee_fine 3. The INL band is the 4-LSB quantisation
+of segment 2, whose codes read one LSB past their bin's centre, tilted by the slope ratio's bow. Inputs
+beyond the ramp's reach read 1023 and are left out of the fit.
 
 Both plots are made by doc/plots.py (`make plots`) from one run of `signoff sim signoff/sevlin.toml
-model --corner tt --samples 0`, and each caption names the revision of that run. Its figures equal
-those of the CI run's nominal sample at tt.
+model --corner tt --samples 0`, and each caption names the clean revision of that run.

@@ -176,3 +176,79 @@ adder cells sat on the counter path (count, window subtraction, decode, column a
 knee_dly are static pins, written only between frames, so the constraints now take them as false paths,
 and synthesis builds the adders from plain gates (ADDER_MAP_FILE empty). With a wider placement the
 slow-corner setup slack is 0.74 ns on the current logic.
+
+## Model INL read from an aliasing grid
+The model bench fed one level per LSB, at the centre of each code, while segment 2's bins are 3.99 LSB
+wide, so the grid slipped 0.009 LSB a bin and the worst INL moved by 0.8 LSB with the grid's phase alone.
+The INL is now code minus input on a 1/8-LSB sweep of every column, with 16-LSB end spans. That sweep is
+32,256 conversions a sample, about 32 s in Icarus (16,384 took 16 s). The model now runs in Verilator, built once
+with its figures read from plusargs, and takes about 2 s.
+
+## Comparator delays fitted through two columns
+The block runs gave one delay at slope 1 (columns 0 and 1) and one at slope 2 (columns 2 and 3), so the
+columns' offsets entered d(s) = a + b / s. Each column now gives both delays from its own edges: its
+reset crossing at slope 1 and its signal crossing in segment 2, with all four signal levels there. In
+mismatch samples a column's delay reads 0.85 to 17.6 ns at slope 1 and below zero in the 0.512 V range,
+because b is its input offset (1 mV is 10 ns at 0.1 V/us). The model now moves the column's threshold by
+b and fires a after the crossing, which gives the same edge on a straight ramp and stays causal.
+
+## Comparator delays set by the simulator's steps
+A slow segment-1 crossing, reached after a quiet stretch in steps of up to 40 ns, took a charge error onto
+the comparator's floating input nodes: one slope-1 delay at ff_hot read 2.65 ns short, and up to 0.7 ns
+in tt samples. Taking slope 1 from the reset crossings, soon after the ramp starts, and slope 2 from
+segment-2 crossings brought every delay within 0.25 ns of runs in steps of at most 2 ns.
+
+## Model timers in two simulators
+Three constructs of the model behaved differently in Icarus and Verilator. Verilator dropped some
+delayed nonblocking assignments, so comparator edges went missing. Its killed waits (fork, join_any and
+disable fork) were never freed, and a 1,024-row sweep took 32 s, growing as the square of its length.
+Icarus gave every timer forked in one time step the last one's time, so all four columns fired at the
+last column's crossing. The model now solves each crossing on its piece of the bus and wakes on a timer
+that each simulator keeps: a forked block in Verilator, a delayed assignment in Icarus. A test holds both
+simulators to the same lines for the same figures.
+
+## Knee settings nearest zero offset were not the best
+At knee_dly 6 and knee_fine 2 segment 2's mean offset was -0.2 LSB, yet the worst INL was -3.22 LSB. The
+slope ratio near 3.991 bows segment 2 against the endpoint line by about 1.7 LSB across the segment, so
+the worst lies just past the knee. The rule is now the pair with the smallest worst INL at tt, nominal
+sample: knee_dly 6 and knee_fine 3, -2.47 LSB.
+
+## Row boundary: a column high in the next row's auto-zero counted as a crossing
+The signal window's trailing counts took samples from after the next row's auto-zero began. In the
+testbench a column that never fired read 991 to 1007 at knee_dly 4 to 7 instead of 1023. Those counts now
+take a crossing only through count 1, while the synchroniser still holds the sample from the auto-zero
+edge. The ramp's last comparator delay, about 4 LSB, no longer converts.
+
+## First row after reset 1 LSB low
+Row 1's reset crossing came 8.7 ns later than row 2's at tt, so its reset count was one higher: its sink
+units had sat on DUMP since the operating point, and the node between each unit's RAMP switch and cascode
+sat 0.25 V higher than after a row. Holding the units on RAMP through reset matched the rows, but the
+model's knee then took effect after the enables had already fallen in a two-edge reset, and model_inl
+went to 10.5 LSB. That change was not kept; the datasheet states the first row's 1 LSB.
+
+## Logic bench over its time with the knee_fine lanes
+With 64 lanes of 244 cases the bench took 196 s on the stepping model and 79 s on the event model,
+against 60 s, because every lane simulates for as long as the longest. The four knee_fine lanes of a
+knee_dly now share its 200-level sweep, 52 levels each at 20 LSB, so every lane still spans the range and
+the knee_dly keeps every level: 49 s alone.
+
+## Flow: met3 pins against a power stripe on the core's edge
+After knee_fine was added the die grew to 165.66 um, and the last met4 VDD stripe fell on the core's
+right edge, 0.16 um from the met3 pins there. The router kept 29 spacing violations after 16 iterations.
+CORE_MARGIN is now 3 um, and the flow routes clean in 8 minutes.
+
+## EN and its complement coupled unequally to RAMP
+EN ran 0.25 um from the RAMP cascode's drain and 1 um from its riser, and its met1 branch to the inverter
+passed just below the straps, while the complement passed the DUMP cascode. The complement now rises as
+EN's mirror image about the RAMP cascode and riser, and EN reaches the inverter in poly between its two
+devices. An AVSS shield over the branch did not help (0.035 fF): the coupling came from the riser's side.
+Running the cascode poly past EN as well kept the complement from coupling 0.14 fF more to VBNC. The
+difference to RAMP fell from 0.097 to 0.004 fF a slice.
+
+## Block currents for the power table
+ngspice's .probe finds only top-level instances, so it cannot meter the readout's blocks, and
+savecurrents gives no source, bulk or gate current for the kit's transistors. The power bench sums each
+block's own device currents, saved by name: drain current and substrate current of every PMOS on the
+rail, the poly loads' head currents and the bias mirror's two MIM plates. Without the substrate current
+the sum fell 2.3 uW short of AVDD's total at ss_cold; with it the parts agree within 0.13 uW at every
+corner.
