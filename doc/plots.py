@@ -30,6 +30,10 @@ def revision():
     return done.stdout.strip() or "unknown revision"
 
 
+# Taken before the first plot is written, which would make the tree dirty for the second
+REVISION = revision()
+
+
 def model_run(reuse):
     if not (reuse and (RUN / "sweep.log").is_file()):
         subprocess.run(["signoff", "sim", "signoff/sevlin.toml", "model", "--corner", "tt", "--samples", "0", "-j", "1"],
@@ -86,7 +90,7 @@ def plot_ramp(run, values):
     zoom.plot([point[0] for point in near], [point[2] for point in near], linestyle="--", label="bus")
     zoom.set_xlabel("time (us)")
     zoom.set_title("At the knee")
-    figure.suptitle(f"Block runs of the bench model at tt, nominal sample, {revision()} "
+    figure.suptitle(f"Block runs of the bench model at tt, nominal sample, {REVISION} "
                     f"(extracted sink array, other blocks schematic); ratio {values['ratio_1v024']:.4f}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/ramp_knee.png", dpi=110)
@@ -115,7 +119,7 @@ def plot_transfer(run):
     inl.set_title(f"INL, 1/8-LSB sweep, worst {values['inl_lsb']:.2f} LSB")
     inl.legend(fontsize=6, ncol=2)
     figure.suptitle(f"Real-number model, parameters from the block runs of the bench model at tt, nominal sample, "
-                    f"{revision()}; knee_dly {values['knee_dly']:.0f}, knee_fine {values['knee_fine']:.0f}",
+                    f"{REVISION}; knee_dly {values['knee_dly']:.0f}, knee_fine {values['knee_fine']:.0f}",
                     fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/model_transfer.png", dpi=110)
