@@ -135,7 +135,8 @@ range) and 3.9863 to 4.0082 (0.512 V range), and array_ratio 3.9883 to 4.0149, a
 That run was not repeated on the present drawing, whose CI figures above are unchanged.
 
 `make crossings` runs each block's shortest bench once at the ten crossings of the specification's
-ranges, outside CI; doc/crossings.md holds its figures from an earlier revision.
+ranges, outside CI; doc/crossings.md holds its figures from the run of d4d9d44, in which no row was missed
+at any crossing.
 
 ### The real-number model
 
