@@ -22,6 +22,8 @@ XRDMP vdmp_source vdmp sky130_fd_pr__res_generic_po w=1 l=4.2
 IREF avdd iref 10u
 
 * CLOCK AND LOGIC
+* Pedestal 0 unless a bench sets another after its include of this file
+.param pedestal=0
 VRSTN rstn_a 0 pwl(0 0 12n 0 12.2n {vlogic})
 VRANGE range_a 0 {vlogic * range}
 VKD2 kd2_a 0 {vlogic * floor(knee_dly / 4)}
@@ -29,6 +31,8 @@ VKD1 kd1_a 0 {vlogic * (floor(knee_dly / 2) - 2 * floor(knee_dly / 4))}
 VKD0 kd0_a 0 {vlogic * (knee_dly - 2 * floor(knee_dly / 2))}
 VKF1 kf1_a 0 {vlogic * floor(knee_fine / 2)}
 VKF0 kf0_a 0 {vlogic * (knee_fine - 2 * floor(knee_fine / 2))}
+VPD1 pd1_a 0 {vlogic * floor(pedestal / 2)}
+VPD0 pd0_a 0 {vlogic * (pedestal - 2 * floor(pedestal / 2))}
 * Slope trim at 3, untrimmed
 VTRIM2 trim2_source 0 0
 VTRIM1 trim1_source 0 {vlogic}
@@ -37,14 +41,14 @@ XRTRIM2 trim2_source trim2 sky130_fd_pr__res_generic_po w=1 l=21
 XRTRIM1 trim1_source trim1 sky130_fd_pr__res_generic_po w=1 l=21
 XRTRIM0 trim0_source trim0 sky130_fd_pr__res_generic_po w=1 l=21
 
-AIN [rstn_a range_a kd2_a kd1_a kd0_a kf1_a kf0_a out3 out2 out1 out0]
-+ [d_rstn d_range d_kd2 d_kd1 d_kd0 d_kf1 d_kf0 d_c3 d_c2 d_c1 d_c0] logic_in
+AIN [rstn_a range_a kd2_a kd1_a kd0_a kf1_a kf0_a pd1_a pd0_a out3 out2 out1 out0]
++ [d_rstn d_range d_kd2 d_kd1 d_kd0 d_kf1 d_kf0 d_pd1 d_pd0 d_c3 d_c2 d_c1 d_c0] logic_in
 * The 100 MHz clock stays digital: as an analog pulse its 2200 edges set the simulator's steps.
 ACLOCK clock_control d_clk clock
 .model clock d_osc cntl_array=[0 1] freq_array=[100meg 100meg] init_phase=180
 VCLOCK clock_control 0 0.5
 .model logic_in adc_bridge in_low={vlogic / 2} in_high={vlogic / 2}
-ALOGIC [d_clk d_rstn d_range d_kd2 d_kd1 d_kd0 d_kf1 d_kf0 d_c3 d_c2 d_c1 d_c0]
+ALOGIC [d_clk d_rstn d_range d_kd2 d_kd1 d_kd0 d_kf1 d_kf0 d_pd1 d_pd0 d_c3 d_c2 d_c1 d_c0]
 + [d_rst_n d_ofs d_az_n d_az2_n d_en15 d_en14 d_en13 d_en12 d_en11 d_en10 d_en9 d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0] control
 * Outputs follow each clock edge by 5 ns, no less than the longest time step (5 ns). A shorter delay
 * makes d_cosim cut an accepted step, and Icarus cannot go back in time.

@@ -23,9 +23,9 @@ set_input_delay -clock clk -min 0.25 [get_ports rst_n]
 # metastable sample is resolved by the second stage, so there is no path to time.
 set_false_path -from [get_ports {comp[*]}]
 
-# range, knee_dly and knee_fine are static. They are written only between frames, when no code is read,
-# so no path from them is single-cycle.
-set_false_path -from [get_ports {range knee_dly[*] knee_fine[*]}]
+# range, knee_dly, knee_fine and pedestal are static. They are written only between frames, when no code
+# is read, so no path from them is single-cycle.
+set_false_path -from [get_ports {range knee_dly[*] knee_fine[*] pedestal[*]}]
 
 # OUTPUTS
 # Every output is taken by a register of the chip on the same edge of clk.

@@ -11,6 +11,7 @@ module sevlin_model #(
     input  logic                    range,       // 0: 1.024 V, 1: 0.512 V
     input  logic [2:0]              knee_dly,
     input  logic [1:0]              knee_fine,
+    input  logic [1:0]              pedestal = 2'd0,    // column_ctrl's black level, 0 where left out
     input  logic [2:0]              trim,
     input  real                     pixel [COLUMNS],     // column lines, V
 
@@ -87,8 +88,8 @@ module sevlin_model #(
     logic [15:0] en;
 
     column_ctrl #(.COLUMNS(COLUMNS)) control (
-        .clk(clk), .rst_n(rst_n), .range(range), .knee_dly(knee_dly), .knee_fine(knee_fine), .comp(comp),
-        .ramp_rst(ramp_rst), .ramp_ofs(ramp_ofs), .az(az), .az2(az2), .en(en),
+        .clk(clk), .rst_n(rst_n), .range(range), .knee_dly(knee_dly), .knee_fine(knee_fine), .pedestal(pedestal),
+        .comp(comp), .ramp_rst(ramp_rst), .ramp_ofs(ramp_ofs), .az(az), .az2(az2), .en(en),
         .code(code), .no_reset(no_reset), .valid(valid)
     );
 
@@ -130,19 +131,51 @@ module sevlin_model #(
 
     assign first_units = range ? 16'h0003 : 16'h000F;
 
-    always @(en_line)
+    // The start and the knee come their delays after the enable edge, unless the enables change again
+    // first: each waiting action carries the count of enable changes at its edge, and a later change
+    // cancels it (a reset within the delay, or units on and off again).
+    int changes = 0;
+
+    always @(en_line) begin
+        changes++;
         if (en_line == '0) begin
             if (falling && !rst_line) reset_ramp = 1'b0;
             falling = 1'b0;
             knee    = 1'b0;
         end else if ((en_line & ~first_units) != '0) begin
-            if (knee_delay > 0.0) #(knee_delay);
-            knee = 1'b1;
+            if (knee_delay > 0.0) after(1'b1, knee_delay, changes);
+            else                  knee = 1'b1;
         end else begin
             fall_edge = $realtime;
-            if (start_delay > 0.0) #(start_delay);
-            falling = 1'b1;
+            if (start_delay > 0.0) after(1'b0, start_delay, changes);
+            else                   falling = 1'b1;
         end
+    end
+
+    // Each simulator takes the timer that it keeps, as wake_at below.
+`ifdef VERILATOR
+    task automatic after(input logic to_knee, input real delay, input int change);
+        fork
+            begin
+                #(delay);
+                if (change == changes) begin
+                    if (to_knee) knee    = 1'b1;
+                    else         falling = 1'b1;
+                end
+            end
+        join_none
+    endtask
+`else
+    int knee_due = -1, fall_due = -1;            // change count of the last action to come due
+
+    task automatic after(input logic to_knee, input real delay, input int change);
+        if (to_knee) knee_due <= #(delay) change;
+        else         fall_due <= #(delay) change;
+    endtask
+
+    always @(knee_due) if (knee_due == changes) knee = 1'b1;
+    always @(fall_due) if (fall_due == changes) falling = 1'b1;
+`endif
 
     always @(rst_line, ofs_line, falling, knee)
         if (configured) begin

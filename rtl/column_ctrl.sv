@@ -9,6 +9,7 @@ module column_ctrl #(
     input  logic                    range,        // 0: 1.024 V, 1: 0.512 V
     input  logic [2:0]              knee_dly,     // counting windows trail the ramp by this many counts
     input  logic [1:0]              knee_fine,    // LSB that a segment-2 crossing adds, 2 the bin's centre
+    input  logic [1:0]              pedestal,     // black level: 0, 4, 8 or 16 LSB added to every code
     input  logic [COLUMNS-1:0]      comp,         // asynchronous, high once the ramp has crossed
 
     output logic                    ramp_rst,
@@ -80,8 +81,14 @@ module column_ctrl #(
         end
 
     // COUNTING WINDOWS
-    logic in_reset, in_signal, window_start, signal_start, latch;
+    logic in_reset, in_signal, window_start, signal_start, latch, preload;
     logic [11:0] step;
+    logic [4:0]  black;
+
+    // Each accumulator is loaded with the pedestal the count before its reset window opens, so the window
+    // starts from it with no adder or select in the latch path.
+    assign black        = pedestal == 2'd3 ? 5'd16 : {1'b0, pedestal, 2'b00};
+    assign preload      = window == RESET_RAMP - 1;
 
     assign in_reset     = window >= RESET_RAMP && window <= RESET_END;
     assign in_signal    = window >= SIGNAL_RAMP;
@@ -124,7 +131,7 @@ module column_ctrl #(
         // A comparator already high as a window opens (an input below black) counts as crossing there.
         assign crossing = sync2[column] && !in_az && (!seen[column] || window_start || signal_start);
         assign running  = (window_start || signal_start) ? 1'b1 : counting;
-        assign base     = window_start ? 12'sd0 : total;
+        assign base     = total;                         // the pedestal at window_start
 
         always_comb begin
             next_total       = base;
@@ -157,7 +164,8 @@ module column_ctrl #(
                         reset_seen <= in_reset && crossing;
                     else if (in_reset && running && crossing)
                         reset_seen <= 1'b1;
-                end
+                end else if (preload)
+                    total <= $signed({7'd0, black});
 
                 // Output latch with clamp: a column that never fired reads full scale.
                 if (latch && primed) begin

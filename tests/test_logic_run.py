@@ -129,3 +129,44 @@ def test_inputs_below_black_read_zero(negative_inputs):
 def test_model_comparator_is_low_before_the_signal_ramp(negative_inputs):
     codes, comparator = negative_inputs
     assert comparator == "0" and codes[-10.0] == 0
+
+
+# THE MODEL'S DELAYED ACTIONS
+# A reset 5 ns after the knee's enable edge, then one 5 ns after the reset ramp's, each inside the model's
+# 20 ns delays: neither delayed action may come once the enables have fallen, and the row after the resets
+# converts as the first row did (a knee left over would run its reset ramp at slope 2).
+@pytest.fixture(scope="module")
+def enable_changes(tmp_path_factory):
+    out = tmp_path_factory.mktemp("enable_changes")
+    image = out / "logic_enable_change_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "logic_enable_change_tb", "-o", str(image),
+                    str(ROOT / "rtl/column_ctrl.sv"), str(ROOT / "model/sevlin_model.sv"),
+                    str(HERE / "cases/logic_enable_change_tb.sv")], check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120, check=True)
+    return result.stdout
+
+
+def action_after_fall(text, action):
+    found = re.findall(rf"^{action} after the enables fell: ([01])$", text, re.MULTILINE)
+    assert len(found) == 1, text
+    return found[0]
+
+
+def row_codes(text, name):
+    found = re.findall(rf"^{name} column (\d) input \S+ code (\d+) no_reset ([01])$", text, re.MULTILINE)
+    assert [int(column) for column, _, _ in found] == [0, 1, 2, 3], text
+    return [(int(code), int(flag)) for _, code, flag in found]
+
+
+def test_knee_is_not_taken_after_the_enables_fell(enable_changes):
+    assert action_after_fall(enable_changes, "knee") == "0"
+
+
+def test_start_is_not_taken_after_the_enables_fell(enable_changes):
+    assert action_after_fall(enable_changes, "start") == "0"
+
+
+def test_row_after_the_resets_converts_as_the_first(enable_changes):
+    first = row_codes(enable_changes, "first row")
+    assert [code for code, _ in first[:3]] == [0, 51, 151] and not any(flag for _, flag in first)
+    assert row_codes(enable_changes, "row after the resets") == first

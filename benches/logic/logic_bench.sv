@@ -1,4 +1,4 @@
-// Self-checking bench of column_ctrl around the real-number model, both ranges, every knee_dly and knee_fine.
+// Self-checking bench of column_ctrl around the real-number model, both ranges, every knee_dly, knee_fine and pedestal.
 `timescale 1ns/1ps
 
 // EXPECTATION
@@ -15,6 +15,9 @@
 // knee_dly 6 and knee_fine 2, +16.9 at knee_dly 0).
 // The next row's auto-zero begins at the clock edge that ends the signal ramp's 448 counts, and a
 // comparator edge after it is not counted, whatever knee_dly: such a column reads 1023.
+// A comparator already past its level as a window opens (an input beyond the ramp's reach below black,
+// or a pixel raised through the reset ramp) counts there, at w = 0. The pedestal P (0, 4, 8 or 16 LSB)
+// is added before the clamp: code = up - down + P, clamped to 0..1023.
 // Here L is worked out from the model's own equations and figures: the ramp leaves VOFS its start delay
 // after the enable edge, the bus follows it through a first-order lag (solved exactly, so the knee's
 // transient is in it), and each comparator fires once the bus is its offset past the crossing, its delay
@@ -26,6 +29,7 @@ module logic_lane #(
     parameter int         KNEE_DLY  = 6,
     parameter int         KNEE_FINE = 2,
     parameter bit         TYPICAL   = 1'b0,        // the model's figures from plusargs +typical_NAME=VALUE
+    parameter int         PEDESTAL  = 0,           // the pin, 0 to 3; a lane with one adds its cases below black
     parameter int         SWEEP     = 52,          // levels of the range's sweep
     parameter real        SPACING   = 20.0,        // LSB between them
     parameter real        PHASE     = 0.0,         // LSB, the first one's place past 0.5
@@ -45,6 +49,7 @@ module logic_lane #(
     localparam real RESET   = 1.9;             // pixel's reset level on the column line, V
     localparam real EDGE    = 0.01;            // counts
     localparam int  TRIM    = 3;
+    localparam int  BLACK   = PEDESTAL == 3 ? 16 : 4 * PEDESTAL;    // LSB
 
     // MODEL FIGURES
     // Read from the model once it has taken them: its defaults give a lag of 20 + 7 + 12 ns = 3.9 counts
@@ -74,17 +79,19 @@ module logic_lane #(
     end
 
     // CASES
-    // Inputs in LSB below the pixel's reset level; a dropped reset holds the pixel 100 LSB low through
-    // the reset ramp, past the reach of its 64 counts. Columns 1 and 3 are high through every auto-zero,
-    // so their cases beyond full scale (1100 and 1007.5 LSB) must still read 1023.
-    localparam int CASES = 44 + SWEEP;
+    // Inputs in LSB below the pixel's reset level. Through the reset ramp a dropped reset holds the pixel
+    // 100 LSB low, past the reach of its 64 counts, and a raised one 20 LSB high, above the ramp's start,
+    // so that the reset window opens on a crossing. Columns 1 and 3 are high through every auto-zero, so
+    // their cases beyond full scale (1100 and 1007.5 LSB) must still read 1023.
+    localparam int BELOW = PEDESTAL != 0 ? 8 : 0;
+    localparam int CASES = 44 + BELOW + SWEEP;
     localparam int ROWS  = CASES / COLUMNS;
 
     real  level [CASES];
-    logic dropped [CASES];
+    real  held [CASES];                        // LSB below the reset level through the reset ramp
 
     initial begin
-        for (int index = 0; index < CASES; index++) dropped[index] = 1'b0;
+        for (int index = 0; index < CASES; index++) held[index] = 0.0;
         wait (ready);
 
         // Dark, one count either side of the reset crossing, beyond full scale
@@ -94,8 +101,8 @@ module logic_lane #(
         level[3] = 1100.0;
 
         // No reset crossing, then the top of the range
-        level[4] = 0.0;     dropped[4] = 1'b1;
-        level[5] = 500.5;   dropped[5] = 1'b1;
+        level[4] = 0.0;     held[4] = 100.0;
+        level[5] = 500.5;   held[5] = 100.0;
         level[6] = 999.5;
         level[7] = 1007.5;
 
@@ -108,8 +115,21 @@ module logic_lane #(
         level[42] = input_for(448.5, 2);
         level[43] = input_for(448.5, 3);
 
+        // Below black, down to beyond the ramp's reach, which reads P less the reset count, clamped at 0;
+        // the top's crossings after a raised reset, P past 1023; no reset crossing near P.
+        if (BELOW != 0) begin
+            level[44] = -2.0;
+            level[45] = -8.0;
+            level[46] = -15.5;
+            level[47] = -40.0;
+            level[48] = input_for(447.5, 0);    held[48] = -20.0;
+            level[49] = input_for(447.5, 1);    held[49] = -20.0;
+            level[50] = 48.5;                   held[50] = 100.0;
+            level[51] = 40.5;                   held[51] = 100.0;
+        end
+
         // Sweep of the range
-        for (int step = 0; step < SWEEP; step++) level[44 + step] = 0.5 + PHASE + SPACING * step;
+        for (int step = 0; step < SWEEP; step++) level[44 + BELOW + step] = 0.5 + PHASE + SPACING * step;
     end
 
     // DUT
@@ -122,12 +142,14 @@ module logic_lane #(
     if (TYPICAL) begin : dut
         sevlin_model #(.COLUMNS(COLUMNS), .PREFIX("typical_"), .AZ_HIGH(AZ_HIGH)) readout (
             .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .knee_fine(2'(KNEE_FINE)),
-            .trim(3'(TRIM)), .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid), .comp()
+            .pedestal(2'(PEDESTAL)), .trim(3'(TRIM)), .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid),
+            .comp()
         );
     end else begin : dut
         sevlin_model #(.COLUMNS(COLUMNS), .AZ_HIGH(AZ_HIGH)) readout (
             .clk(clk), .rst_n(rst_n), .range(RANGE != 0), .knee_dly(3'(KNEE_DLY)), .knee_fine(2'(KNEE_FINE)),
-            .trim(3'(TRIM)), .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid), .comp()
+            .pedestal(2'(PEDESTAL)), .trim(3'(TRIM)), .pixel(pixel), .code(code), .no_reset(no_reset), .valid(valid),
+            .comp()
         );
     end
 
@@ -178,24 +200,36 @@ module logic_lane #(
     // CODE
     // From the two crossings as the counters see them, w counts into each counting window. A signal edge
     // comes w - 2 + knee_dly counts after the enable edge, and counts only before the ramp's 448 end.
+    // NEVER marks a ramp that gives no edge, AHEAD a comparator past its level before the ramp starts;
+    // a check's EDGE margins leave each where it is.
+    localparam real NEVER = -1e9;
+    localparam real AHEAD = -1e6;
+
+    function automatic real counted(input real w);
+        return w > 0.5 * AHEAD ? w : w > 0.5 * NEVER ? 0.0 : NEVER;
+    endfunction
+
     function automatic logic missed(input real reset_w);
-        return !(reset_w >= 0.0 && reset_w < 64.0);
+        return !(counted(reset_w) >= 0.0 && counted(reset_w) < 64.0);
     endfunction
 
     function automatic int code_from(input real reset_w, input real signal_w);
-        int down, up, total;
-        down = missed(reset_w) ? 64 : $rtoi($floor(reset_w));
-        if (!(signal_w >= 0.0 && signal_w < 448.0 && signal_w - 2.0 + KNEE_DLY < 448.0)) return 1023;
-        up    = $rtoi($floor(signal_w));
+        int  down, up, total;
+        real w;
+        down = missed(reset_w) ? 64 : $rtoi($floor(counted(reset_w)));
+        w    = counted(signal_w);
+        if (!(w >= 0.0 && w < 448.0 && w - 2.0 + KNEE_DLY < 448.0)) return 1023;
+        up    = $rtoi($floor(w));
         if (up >= 256) up = 256 + 4 * (up - 256) + KNEE_FINE;
-        total = up - down;
+        total = up - down + BLACK;
         return total < 0 ? 0 : total > 1023 ? 1023 : total;
     endfunction
 
     function automatic real seen_at(input real depth, input logic signal, input int column);
         real edge_at;
+        if (depth + threshold[column] <= 0.0) return AHEAD;
         edge_at = edge_counts(depth, signal, column);
-        return edge_at < 0.0 ? -1e9 : edge_at + 2.0 - KNEE_DLY;
+        return edge_at < 0.0 ? NEVER : edge_at + 2.0 - KNEE_DLY;
     endfunction
 
     // STIMULUS
@@ -211,7 +245,7 @@ module logic_lane #(
             end
             if (tick % 550 == 25 && row < ROWS)
                 for (int column = 0; column < COLUMNS; column++)
-                    if (dropped[row * COLUMNS + column]) pixel[column] = RESET - 100.0 * lsb;
+                    if (held[row * COLUMNS + column] != 0.0) pixel[column] = RESET - held[row * COLUMNS + column] * lsb;
             if (tick % 550 == 95 && row < ROWS)
                 for (int column = 0; column < COLUMNS; column++)
                     pixel[column] = RESET - level[row * COLUMNS + column] * lsb;
@@ -220,7 +254,15 @@ module logic_lane #(
     initial for (int column = 0; column < COLUMNS; column++) pixel[column] = RESET;
 
     // CHECKS
-    int result_row = 0;
+    int    result_row = 0;
+    string name;
+
+    // Icarus pads the shorter of two string literals in a conditional, so the lane's name is built in steps.
+    initial begin
+        name = $sformatf("range %0d knee_dly %0d knee_fine %0d", RANGE, KNEE_DLY, KNEE_FINE);
+        if (PEDESTAL != 0) name = $sformatf("%s pedestal %0d", name, PEDESTAL);
+        if (TYPICAL)       name = {"typical ", name};
+    end
 
     initial begin
         real lag_reset, lag_signal, mismatch_reset, mismatch_signal;
@@ -234,9 +276,8 @@ module logic_lane #(
         mismatch_reset  = lag_reset + 2.0 - KNEE_DLY;
         mismatch_signal = lag_signal + 2.0 - KNEE_DLY;
         #1;
-        $fdisplay(log_file, "%srange %0d knee_dly %0d knee_fine %0d: column 0's lag %.4f counts in segment 1 and %.4f in segment 2, mismatch %.4f and %.4f, segment-2 codes move %.4f LSB",
-                  TYPICAL ? "typical " : "", RANGE, KNEE_DLY, KNEE_FINE, lag_reset, lag_signal, mismatch_reset, mismatch_signal,
-                  4.0 * mismatch_signal - mismatch_reset + KNEE_FINE - 2.0);
+        $fdisplay(log_file, "%s: column 0's lag %.4f counts in segment 1 and %.4f in segment 2, mismatch %.4f and %.4f, segment-2 codes move %.4f LSB",
+                  name, lag_reset, lag_signal, mismatch_reset, mismatch_signal, 4.0 * mismatch_signal - mismatch_reset + KNEE_FINE - 2.0);
     end
 
     always @(negedge clk)
@@ -249,7 +290,7 @@ module logic_lane #(
                 logic [9:0] got;
                 string verdict, note, margin;
                 index    = result_row * COLUMNS + column;
-                reset_w  = seen_at(offset[0] + (dropped[index] ? 100.0 : 0.0), 1'b0, column);
+                reset_w  = seen_at(offset[0] + held[index], 1'b0, column);
                 signal_w = seen_at(offset[1] + level[index], 1'b1, column);
                 want     = code_from(reset_w, signal_w);
                 near[0]  = code_from(reset_w - EDGE, signal_w - EDGE);
@@ -268,11 +309,11 @@ module logic_lane #(
                 if (either) unsure++;
                 if (!ok) failures++;
                 verdict = ok ? "pass" : "FAIL";
-                note    = dropped[index] ? " (reset dropped)" : "";
+                note    = held[index] > 0.0 ? " (reset dropped)" : held[index] < 0.0 ? " (reset raised)" : "";
                 if (dut.readout.az_high[column]) note = {note, " (high in auto-zero)"};
                 margin  = either ? " (near an edge)" : "";
-                $fdisplay(log_file, "%s %srange %0d knee_dly %0d knee_fine %0d row %0d column %0d level %.2f%s: code %0d expected %0d%s, no_reset %b expected %b, seen at %.3f and %.3f",
-                          verdict, TYPICAL ? "typical " : "", RANGE, KNEE_DLY, KNEE_FINE, result_row, column, level[index], note, got, want, margin,
+                $fdisplay(log_file, "%s %s row %0d column %0d level %.2f%s: code %0d expected %0d%s, no_reset %b expected %b, seen at %.3f and %.3f",
+                          verdict, name, result_row, column, level[index], note, got, want, margin,
                           no_reset[column], missed(reset_w), reset_w, signal_w);
             end
             result_row++;
@@ -283,12 +324,13 @@ endmodule
 
 module logic_bench;
 
-    localparam int LANES = 64;                 // both ranges at every knee_dly and knee_fine, then the typical lane
+    localparam int LANES = 64;                 // both ranges at every knee_dly and knee_fine
+    localparam int ALL   = LANES + 4;          // then a lane at each pedestal and the typical lane
 
     logic clk = 1'b0, rst_n = 1'b0;
     int   log_file;
-    int   checks [LANES + 1], failures [LANES + 1], unsure [LANES + 1];
-    logic [LANES:0] done;
+    int   checks [ALL], failures [ALL], unsure [ALL];
+    logic [ALL-1:0] done;
 
     always #5 clk = !clk;
 
@@ -300,10 +342,28 @@ module logic_bench;
         );
     end
 
-    // The block runs' figures at tt, nominal sample, at the knee settings chosen from them
-    logic_lane #(.RANGE(0), .KNEE_DLY(6), .KNEE_FINE(3), .TYPICAL(1'b1)) typical (
+    // Each pedestal on a lane of its own: below black, the top's clamp and no reset crossing beside the
+    // cases of every lane, with a sweep of 44 levels 22 LSB apart. Pedestal 3 takes the typical figures.
+    logic_lane #(.RANGE(0), .KNEE_DLY(2), .KNEE_FINE(3), .PEDESTAL(1), .SWEEP(44), .SPACING(22.0), .PHASE(2.5)) pedestal_4 (
         .clk(clk), .rst_n(rst_n), .log_file(log_file), .checks(checks[LANES]),
         .failures(failures[LANES]), .unsure(unsure[LANES]), .done(done[LANES])
+    );
+
+    logic_lane #(.RANGE(1), .KNEE_DLY(3), .KNEE_FINE(1), .PEDESTAL(2), .SWEEP(44), .SPACING(22.0), .PHASE(7.5)) pedestal_8 (
+        .clk(clk), .rst_n(rst_n), .log_file(log_file), .checks(checks[LANES + 1]),
+        .failures(failures[LANES + 1]), .unsure(unsure[LANES + 1]), .done(done[LANES + 1])
+    );
+
+    logic_lane #(.RANGE(0), .KNEE_DLY(5), .KNEE_FINE(1), .TYPICAL(1'b1), .PEDESTAL(3), .SWEEP(44), .SPACING(22.0),
+                 .PHASE(12.5)) pedestal_16 (
+        .clk(clk), .rst_n(rst_n), .log_file(log_file), .checks(checks[LANES + 2]),
+        .failures(failures[LANES + 2]), .unsure(unsure[LANES + 2]), .done(done[LANES + 2])
+    );
+
+    // The block runs' figures at tt, nominal sample, at the knee settings chosen from them
+    logic_lane #(.RANGE(0), .KNEE_DLY(5), .KNEE_FINE(1), .TYPICAL(1'b1)) typical (
+        .clk(clk), .rst_n(rst_n), .log_file(log_file), .checks(checks[LANES + 3]),
+        .failures(failures[LANES + 3]), .unsure(unsure[LANES + 3]), .done(done[LANES + 3])
     );
 
     initial begin
@@ -315,7 +375,7 @@ module logic_bench;
             $display("logic_bench: cannot open %s", path);
             $fatal(1);
         end
-        planned = LANES * lanes[0].bench.CASES + typical.CASES;
+        planned = LANES * lanes[0].bench.CASES + pedestal_4.CASES + pedestal_8.CASES + pedestal_16.CASES + typical.CASES;
         $display("logic_bench: planned %0d checks", planned);
 
         #25 rst_n = 1'b1;
@@ -327,7 +387,7 @@ module logic_bench;
         total  = 0;
         failed = 0;
         edges  = 0;
-        for (int lane = 0; lane <= LANES; lane++) begin
+        for (int lane = 0; lane < ALL; lane++) begin
             total  += checks[lane];
             failed += failures[lane];
             edges  += unsure[lane];

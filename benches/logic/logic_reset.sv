@@ -14,6 +14,7 @@ module logic_reset;
     logic                 range = 1'b0;
     logic [2:0]           knee_dly = 3'd6;
     logic [1:0]           knee_fine = 2'd2;
+    logic [1:0]           pedestal = 2'd0;
     logic [COLUMNS-1:0]   comp = '0;
     logic                 ramp_rst, ramp_ofs, az, az2, valid;
     logic [15:0]          en;
@@ -65,10 +66,12 @@ module logic_reset;
                 if ($urandom(seed) % 8 == 0) comp[column] = !comp[column];
         end
 
-    task automatic part(input logic half, input logic [2:0] delay, input logic [1:0] fine, input logic toggle);
+    task automatic part(input logic half, input logic [2:0] delay, input logic [1:0] fine, input logic [1:0] black,
+                        input logic toggle);
         range     = half;
         knee_dly  = delay;
         knee_fine = fine;
+        pedestal  = black;
         toggling  = 1'b0;
         comp      = '0;
         @(negedge clk);
@@ -91,8 +94,8 @@ module logic_reset;
         end
         $display("logic_reset: planned %0d clock edges", PARTS * 2 * (CLOCKS + 3));
 
-        part(1'b0, 3'd6, 2'd2, 1'b0);
-        part(1'b1, 3'd3, 2'd1, 1'b1);
+        part(1'b0, 3'd6, 2'd2, 2'd0, 1'b0);
+        part(1'b1, 3'd3, 2'd1, 2'd3, 1'b1);
         armed = 1'b0;
         #2;
 

@@ -11,10 +11,11 @@ module model_rows;
     localparam real RESET   = 1.9;               // pixel's reset level on the column line
 
     // SETTINGS
-    // From plusargs, beside the model's own figures: +range=0 +knee_dly=6 +knee_fine=2 +trim=3, then
-    // either +sweep_step=LSB +sweep_top=LSB (every measured column at each level) or +rows=N
+    // From plusargs, beside the model's own figures: +range=0 +knee_dly=6 +knee_fine=2 +pedestal=0 +trim=3,
+    // then either +sweep_step=LSB +sweep_top=LSB (every measured column at each level) or +rows=N
     // +level0=V .. +level3=V.
-    int  range_setting = 0, knee_dly_setting = 6, knee_fine_setting = 2, trim_setting = 3, rows = 2;
+    int  range_setting = 0, knee_dly_setting = 6, knee_fine_setting = 2, pedestal_setting = 0, trim_setting = 3;
+    int  rows = 2;
     real sweep_step = 0.0, sweep_top = 1008.0;
     real fixed_level [MEASURED];
 
@@ -23,6 +24,7 @@ module model_rows;
         void'($value$plusargs("range=%d", range_setting));
         void'($value$plusargs("knee_dly=%d", knee_dly_setting));
         void'($value$plusargs("knee_fine=%d", knee_fine_setting));
+        void'($value$plusargs("pedestal=%d", pedestal_setting));
         void'($value$plusargs("trim=%d", trim_setting));
         void'($value$plusargs("rows=%d", rows));
         void'($value$plusargs("sweep_step=%f", sweep_step));
@@ -46,7 +48,7 @@ module model_rows;
 
     sevlin_model #(.COLUMNS(COLUMNS)) readout (
         .clk(clk), .rst_n(rst_n), .range(range_setting != 0), .knee_dly(3'(knee_dly_setting)),
-        .knee_fine(2'(knee_fine_setting)), .trim(3'(trim_setting)), .pixel(pixel),
+        .knee_fine(2'(knee_fine_setting)), .pedestal(2'(pedestal_setting)), .trim(3'(trim_setting)), .pixel(pixel),
         .code(), .no_reset(), .valid(), .comp()
     );
 
