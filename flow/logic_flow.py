@@ -11,14 +11,21 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "column_ctrl.sdc"
 SLACK_SCRIPT = ROOT / "flow" / "slack.tcl"
+POWER_SCRIPT = ROOT / "flow" / "power.tcl"
 DESIGN = "column_ctrl"
 PLATFORM = "sky130hd"
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
+# Power at the typical Liberty too, beside the flow's two corners
+POWER_CORNERS = {"tt": "tt_025C_1v80", **CORNERS}
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 TOOL_MESSAGE = re.compile(r"^(\[(WARNING|ERROR|CRITICAL)\b|Error:|Warning:)", re.IGNORECASE)
 ROUTE_COUNTS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_UNIT = re.compile(r"^Power\s+Power\s+Power\s+Power\s+\(Watts\)$")
+# The rows add up to within the rounding of -digits 6 (seven figures)
+POWER_TOLERANCE = 1e-5
 
 
 class FlowError(Exception):
@@ -70,6 +77,52 @@ def read_route_violations(text):
     return total
 
 
+def read_power(text):
+    """Total power in uW from OpenROAD's report_power. Any tool warning or error fails, and so does a report
+    that is not in watts, lacks a group or the total, or whose rows do not add up."""
+    rows = {}
+    unit = False
+    for line in text.splitlines():
+        line = line.strip()
+        if TOOL_MESSAGE.match(line):
+            raise FlowError(f"the power run reported: {line}")
+        if POWER_UNIT.match(line):
+            unit = True
+            continue
+        words = line.split()
+        if not words or words[0] not in POWER_GROUPS + ("Total",):
+            continue
+        name = words[0]
+        if name in rows:
+            raise FlowError(f"the power report has two {name} rows")
+        # internal, switching, leakage, total and the share of the whole in per cent
+        if len(words) != 6 or not words[5].endswith("%"):
+            raise FlowError(f"the power report's {name} row is not read: {line}")
+        try:
+            values = [float(word) for word in words[1:5]]
+        except ValueError:
+            raise FlowError(f"the power report's {name} row is not numbers: {line}") from None
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise FlowError(f"the power report's {name} row is not a power: {line}")
+        rows[name] = values
+    if not unit:
+        raise FlowError("the power report does not give its unit as watts")
+    for name in POWER_GROUPS + ("Total",):
+        if name not in rows:
+            raise FlowError(f"the power report has no {name} row")
+    total = rows["Total"][3]
+    if total <= 0:
+        raise FlowError("the power report's total is zero: nothing was powered")
+    for name, values in rows.items():
+        if abs(sum(values[:3]) - values[3]) > POWER_TOLERANCE * total:
+            raise FlowError(f"the power report's {name} row does not add up")
+    for column in range(4):
+        parts = sum(rows[name][column] for name in POWER_GROUPS)
+        if abs(parts - rows["Total"][column]) > POWER_TOLERANCE * total:
+            raise FlowError("the power report's groups do not add up to its total")
+    return total * 1e6
+
+
 def run(command, log, **options):
     with open(log, "w") as stream:
         done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, **options)
@@ -102,15 +155,24 @@ def main():
     # SLACK
     # One corner's Liberty a session, on the final database and its extracted parasitics
     liberty = pathlib.Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-    for name, corner in CORNERS.items():
+
+    def session(script, corner, log):
         environment = dict(os.environ, LOGIC_LIBERTY=str(liberty / f"sky130_fd_sc_hd__{corner}.lib"),
                            LOGIC_ODB=str(results / "6_final.odb"), LOGIC_SPEF=str(results / "6_final.spef"),
                            LOGIC_SDC=str(SDC))
-        log = work / f"slack_{name}.log"
-        run(["openroad", "-no_init", "-no_splash", "-exit", str(SLACK_SCRIPT)], log, cwd=work, env=environment)
-        setup, hold = read_slack(log.read_text())
+        run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], log, cwd=work, env=environment)
+        return log.read_text()
+
+    for name, corner in CORNERS.items():
+        setup, hold = read_slack(session(SLACK_SCRIPT, corner, work / f"slack_{name}.log"))
         figures[f"setup_slack_{name}_ns"] = setup
         figures[f"hold_slack_{name}_ns"] = hold
+
+    # POWER
+    # The total at each corner's Liberty, at the activity stated in power.tcl
+    for name, corner in POWER_CORNERS.items():
+        power = read_power(session(POWER_SCRIPT, corner, work / f"power_{name}.log"))
+        figures[f"logic_power_{name}_uw"] = round(power, 3)
 
     for name, value in figures.items():
         print(f"{name} = {value}")

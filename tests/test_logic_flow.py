@@ -13,6 +13,7 @@ SPEC.loader.exec_module(logic_flow)
 SLOW = (CASES / "logic_flow_slack_slow.log").read_text()
 FAST = (CASES / "logic_flow_slack_fast.log").read_text()
 ROUTE = (CASES / "logic_flow_route.json").read_text()
+POWER = (CASES / "logic_flow_power_tt.log").read_text()
 
 
 # SLACK
@@ -98,3 +99,54 @@ def test_missing_or_garbled_route_count_fails(change):
 def test_unreadable_route_metrics_fail(text):
     with pytest.raises(logic_flow.FlowError):
         logic_flow.read_route_violations(text)
+
+
+# POWER
+
+def test_power_is_the_total_in_microwatts():
+    # Total 1.982144e-03 W, against 6.8e-04 W for the largest group
+    assert logic_flow.read_power(POWER) == pytest.approx(1982.144, abs=1e-3)
+
+
+def test_power_reads_the_total_column_of_the_total_row():
+    # A report whose groups and total are all halved reads half
+    halved = POWER
+    for word in set(POWER.split()):
+        if "e-" in word:
+            halved = halved.replace(word, f"{float(word) / 2:.6e}")
+    assert logic_flow.read_power(halved) == pytest.approx(991.072, abs=1e-3)
+
+
+def lines_without(name):
+    return "\n".join(line for line in POWER.splitlines() if not line.startswith(name))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    lines_without("Total"),
+    lines_without("Clock"),
+    POWER.replace("Power (Watts)", "Power (mW)"),
+    POWER.replace("1.982144e-03 100.0%", "nan 100.0%"),
+    POWER.replace("1.982144e-03 100.0%", "1.982144e-03W 100.0%"),
+    POWER.replace("1.982144e-03 100.0%", "100.0%"),
+    POWER.replace("1.205819e-03 7.763202e-04 4.867892e-09 1.982144e-03",
+                  "-1.205819e-03 -7.763202e-04 -4.867892e-09 -1.982144e-03"),
+    POWER.replace("1.982144e-03 100.0%", "1.962144e-03 100.0%"),
+    POWER.replace("6.172977e-04  31.1%", "6.272977e-04  31.1%").replace("3.631597e-04", "3.731597e-04"),
+    POWER + POWER,
+])
+def test_missing_or_garbled_power_report_fails(text):
+    with pytest.raises(logic_flow.FlowError):
+        logic_flow.read_power(text)
+
+
+def test_a_report_of_no_power_fails():
+    zero = "\n".join(line if not line.split() or line.split()[0] not in logic_flow.POWER_GROUPS + ("Total",)
+                     else f"{line.split()[0]:<20} 0 0 0 0 0.0%" for line in POWER.splitlines())
+    with pytest.raises(logic_flow.FlowError):
+        logic_flow.read_power(zero)
+
+
+def test_a_tool_message_fails_the_power_run():
+    with pytest.raises(logic_flow.FlowError):
+        logic_flow.read_power("[WARNING STA-1554] no liberty for cell sky130_fd_sc_hd__dfrtp_1.\n" + POWER)
