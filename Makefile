@@ -9,7 +9,7 @@ COSIM    := build/cosim/logic_cosim.vvp
 MODEL    := build/model/obj/Vmodel_rows
 MODEL_SOURCES := model/sevlin_model.sv benches/model/model_rows.sv $(RTL)
 
-.PHONY: all cosim model convert test logic-test unit-test signoff crossings clean layout plots knee
+.PHONY: all cosim model convert test logic-test unit-test signoff crossings clean layout plots knee gain
 
 all: cosim model
 
@@ -81,6 +81,14 @@ crossings: $(COSIM) $(MODEL) layout
 knee: $(COSIM) $(MODEL) layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j 1
 	$(PYTHON) benches/model/knee.py build/signoff/sevlin.sim.model/spec/model/tt
+
+# The code gain's supply and temperature coefficients at TRIM 3: ramp_ratio at tt, nominal sample, at 3.3 V and
+# 27 C, at AVDD 3.0 and 3.6 V and at -40 and 125 C; outside CI. GAIN_DIR=FOLDER puts the runs elsewhere.
+gain: layout
+	$(SIGNOFF) sim $(CONFIG) ramp_ratio --corner tt --samples 0 -j 1 --out $(or $(GAIN_DIR),build/gain)/tt
+	$(SIGNOFF) sim $(CONFIG) ramp_ratio --corner tt --samples 0 -j 1 --at vdd=3.0,3.6 --out $(or $(GAIN_DIR),build/gain)/vdd
+	$(SIGNOFF) sim $(CONFIG) ramp_ratio --corner tt --samples 0 -j 1 --at temp=-40,125 --out $(or $(GAIN_DIR),build/gain)/temp
+	$(PYTHON) doc/gain.py $(or $(GAIN_DIR),build/gain)
 
 # The datasheet's curves, from one run of the bench model at tt; outside CI
 plots: $(MODEL) layout
