@@ -79,6 +79,13 @@ vpixel3 source3 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel
 xcolumns avdd vlogic bus az az2 vbt source0 source1 source2 source3 pixel0 pixel1 pixel2 pixel3
 + out0 out1 out2 out3 column_levels
 
+* AGREEMENT ROW
+* Set to 1 by the bench model_columns: one 1.024 V row at the conversion bench's four levels, two on
+* each side of the knee, runs before the block runs on the same circuit and mismatch sample.
+.param agreement_row=0 row_level0=0.05 row_level1=0.20 row_level2=0.30 row_level3=0.83
+.csparam agreement_row={agreement_row} row_level0={row_level0} row_level1={row_level1}
++ row_level2={row_level2} row_level3={row_level3}
+
 * BUS LOAD
 * Rest of the row, 10 pF in six plates, and 500 um of bus wire
 xrow1 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
@@ -90,8 +97,12 @@ xrow6 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xwire bus 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
 
 * SOLVER
-* KLU gives Sparse's figures within 0.01 ns, in some 10 % less time.
-.options klu
+* KLU gives Sparse's figures within 0.01 ns, in some 10 % less time. The comparator delays need reltol
+* 1e-4, which signoff also sets: at the default 1e-3 they read 38 ns at slope 1 and -25 to 23 ns at
+* slope 2. At 1e-4 alone they still move by up to 0.12 ns with the start-up file (the kit's HSPICE
+* compatibility) and scatter 0.11 ns between identical columns; trtol 2 holds them within 0.02 ns of
+* each other and of reltol 1e-5, for about a third more time.
+.options klu reltol=1e-4 trtol=2
 
 .control
 set num_threads=1
@@ -128,8 +139,44 @@ let first_late = first_b + span
 let second_early = second_a - span
 let second_late = second_a + span
 
+* AGREEMENT ROW
+* Each column's reset and signal edges and the input that its pixel line holds at the signal edge,
+* with the row's clock edges and the control lines' delay after them (their 50 % point). The reset
+* that follows gives the block runs their own sources back, and they keep their vectors in the
+* constant plot as without the row.
+if agreement_row > 0
+  let row_stop = 550 * count
+  foreach column 0 1 2 3
+    let row_low = pixel_reset - row_level{$column}
+    alter @vpixel{$column}[pwl] = [ 0 $&pixel_reset $&t_step $&pixel_reset $&t_step_end $&row_low ]
+  end
+  tran 1n $&row_stop 0 100n
+  echo "reset_ramp_start = $&t_reset"
+  echo "signal_ramp_start = $&t_signal"
+  echo "knee_start = $&t_knee"
+  let line_delay_ns = edge / 2 * 1e9
+  echo "row_line_delay_ns = $&line_delay_ns"
+  foreach column 0 1 2 3
+    meas tran row_pixel_az_{$column} find v(pixel{$column}) at=$&held_az
+    meas tran reset_edge_col{$column} when v(out{$column})=$half rise=1 from=$&t_reset
+    meas tran signal_edge_col{$column} when v(out{$column})=$half rise=1 from=$&t_signal
+    let signal_edge = signal_edge_col{$column}
+    meas tran row_pixel_{$column} find v(pixel{$column}) at=$&signal_edge
+    let vin_mv = (row_pixel_az_{$column} - row_pixel_{$column}) * 1000
+    echo "vin_mv_col{$column} = $&vin_mv"
+  end
+  reset
+  setplot const
+  destroy all
+end
+
+* The agreement row's model converts in the 1.024 V range alone, so its run leaves the 0.512 V row out.
+set ranges = ( "1v024" "0v512" )
+if agreement_row > 0
+  set ranges = ( "1v024" )
+end
 let range_index = 1
-foreach range 1v024 0v512
+foreach range $ranges
 
 * 0.512 V RANGE
 * Units 2 and 3 join at the knee, units 8 to 15 stay on the dump, VOFS is 8 mV above VRST. The

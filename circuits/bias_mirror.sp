@@ -27,7 +27,7 @@ XMF7 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 p
 XMF8 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 8 of 10
 XMF9 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 9 of 10
 XMF10 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 10 of 10
-XM11 VBN feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA copy, same shape; its Vsd within 0.2 V of the diode's
+XM11 VBN feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA copy, same shape; its Vsd 0.66 V above the diode's at tt, so the slope moves about 1 % a volt of AVDD
 
 * VBN
 * Four unit-sink stacks under four unit cascodes, diode-connected at the cascodes' drain, so each

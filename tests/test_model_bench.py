@@ -9,6 +9,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "benches/model"))
 
 import agreement  # noqa: E402
+import columns  # noqa: E402
 import linearity  # noqa: E402
 import runs  # noqa: E402
 
@@ -196,11 +197,26 @@ def test_missing_or_unphysical_block_figure_fails():
         runs.model_parameters({key: value for key, value in BLOCKS.items() if key != "delay_seg2_col3_ns"}, 5.25, 1.8)
     with pytest.raises(runs.BadLog):
         runs.model_parameters(BLOCKS | {"tau_ns": -7.1}, 5.25, 1.8)
-    assert runs.model_parameters(BLOCKS | {"delay_seg1_col0_ns": -2.0}, 5.25, 1.8)["delay_seg1_col0"] == -2.0
     with pytest.raises(runs.BadLog):
         runs.model_parameters(BLOCKS | {"slope1_1v024": math.nan}, 5.25, 1.8)
     with pytest.raises(runs.BadLog):
         runs.model_parameters(BLOCKS | {"az_out_col2_v": 3.3}, 5.25, 1.8)
+
+
+def test_delay_outside_0_to_30_ns_is_refused_with_its_column_and_slope():
+    with pytest.raises(runs.BadLog, match=r"column 2 .*-2\.0 ns .*segment 1"):
+        runs.model_parameters(BLOCKS | {"delay_seg1_col2_ns": -2.0}, 5.25, 1.8)
+    with pytest.raises(runs.BadLog, match=r"column 1 .*37\.6 ns .*segment 2"):
+        runs.model_parameters(BLOCKS | {"delay_seg2_col1_ns": 37.6}, 5.25, 1.8)
+    # Both at once, in either order of the columns: the first column's is named
+    with pytest.raises(runs.BadLog, match=r"column 0 .*segment 2"):
+        runs.model_parameters(BLOCKS | {"delay_seg2_col0_ns": -24.8, "delay_seg1_col3_ns": 30.5}, 5.25, 1.8)
+    with pytest.raises(runs.BadLog, match=r"column 0 .*segment 1"):
+        runs.model_parameters(BLOCKS | {"delay_seg1_col0_ns": 30.5, "delay_seg2_col3_ns": -24.8}, 5.25, 1.8)
+    with pytest.raises(runs.BadLog, match=r"delay_seg1_col3_ns"):
+        runs.model_parameters(BLOCKS | {"delay_seg1_col3_ns": math.nan}, 5.25, 1.8)
+    inside = runs.model_parameters(BLOCKS | {"delay_seg1_col2_ns": 29.99, "delay_seg2_col2_ns": 0.01}, 5.25, 1.8)
+    assert (inside["delay_seg1_col2"], inside["delay_seg2_col2"]) == (29.99, 0.01)
 
 
 def test_each_copy_of_a_measured_column_takes_its_figures():
@@ -332,3 +348,76 @@ def test_crossing_past_the_knee_counts_four():
     later = agreement.crossing_lsb(0.0, 1e-6, 1e-6 + 256 * period, (16 + lead) * period,
                                    1e-6 + (266 + lead) * period + 1e-9, 6)
     assert later - crossing == pytest.approx(0.4)
+
+
+# EACH EDGE ALONE
+
+PERIOD, LEAD = 10e-9, 4      # edges seen knee_dly - 2 counts late at knee_dly 6
+
+
+def column_times(reset_counts, signal_counts):
+    """A column's ramp starts and edges (s) with its reset edge and signal edge the given counts into their ramps."""
+    return (0.0, 1e-6, 1e-6 + 256 * PERIOD, (reset_counts + LEAD) * PERIOD, 1e-6 + (signal_counts + LEAD) * PERIOD)
+
+
+def test_edge_levels_read_each_edge_and_their_difference_is_the_crossing():
+    times = column_times(16, 266)
+    assert columns.edge_levels(*times, 6) == pytest.approx((16, 256 + 40))
+    reset, signal = columns.edge_levels(*times, 6)
+    assert signal - reset == pytest.approx(agreement.crossing_lsb(*times, 6))
+
+
+def test_edge_errors_are_model_minus_transistors():
+    # Model edges: column 2's reset edge 2 ns late (+0.2 LSB) and column 3's segment-2 signal edge 1 ns early
+    # (-0.4 LSB: four LSB a count); the CDS crossing of column 0, both edges 3 ns late, moves by nothing.
+    measured = [column_times(16, 66), column_times(17, 130), column_times(15, 200), column_times(16, 300)]
+    modelled = [column_times(16.3, 66.3), column_times(17, 130), column_times(15.2, 200), column_times(16, 299.9)]
+    found = columns.edge_errors(modelled, measured, 6)
+    assert found["reset_edge_error_lsb_col2"] == pytest.approx(0.2)
+    assert found["signal_edge_error_lsb_col3"] == pytest.approx(-0.4)
+    assert found["reset_edge_error_lsb_col0"] == pytest.approx(0.3)
+    assert found["signal_edge_error_lsb_col0"] == pytest.approx(0.3)
+    assert found["signal_edge_error_lsb_col1"] == pytest.approx(0)
+    assert found["max_edge_error_lsb"] == pytest.approx(-0.4)
+    swapped = columns.edge_errors(measured, modelled, 6)
+    assert swapped["max_edge_error_lsb"] == pytest.approx(0.4)
+
+
+def test_worst_edge_error_is_found_in_either_order():
+    # +0.5 LSB on a reset edge and -0.7 LSB on a signal edge, in two columns either way about; then -0.8 on
+    # a reset edge against +0.6 on a signal edge, and +0.8 on a reset edge against -0.6 on a signal edge
+    measured = [column_times(16, 100)] * 4
+    high, low = column_times(16.5, 100), column_times(16, 99.3)
+    for first, second in ((high, low), (low, high)):
+        assert columns.edge_errors([first, second, *measured[2:]], measured, 6)["max_edge_error_lsb"] == \
+            pytest.approx(-0.7)
+    for times, expected in ((column_times(15.2, 100.6), -0.8), (column_times(16.8, 99.4), 0.8)):
+        assert columns.edge_errors([*measured[:3], times], measured, 6)["max_edge_error_lsb"] == \
+            pytest.approx(expected)
+
+
+def test_garbled_edge_times_fail():
+    measured = [column_times(16, 100)] * 4
+    with pytest.raises(runs.BadLog):
+        columns.edge_errors(measured[:3], measured, 6)                      # a column short
+    with pytest.raises(runs.BadLog):
+        columns.edge_errors(measured, [measured[0][:4]] + measured[1:], 6)  # an edge short
+    with pytest.raises(runs.BadLog):
+        columns.edge_errors([measured[0][:4] + (None,)] + measured[1:], measured, 6)   # an edge not seen
+    with pytest.raises(runs.BadLog):
+        columns.edge_errors(measured, [measured[0][:3] + (math.nan, measured[0][4])] + measured[1:], 6)
+
+
+def test_model_and_transistor_times_are_read_per_column():
+    values = {"reset_ramp_start": 3e-7, "signal_ramp_start": 1.02e-6, "knee_start": 3.58e-6}
+    values |= {f"reset_edge_col{column}": 5e-7 + column * 1e-9 for column in range(4)}
+    values |= {f"signal_edge_col{column}": 2e-6 + column * 1e-9 for column in range(4)}
+    assert agreement.transistor_times(values)[2] == pytest.approx((3e-7, 1.02e-6, 3.58e-6, 5.02e-7, 2.002e-6))
+    with pytest.raises(runs.BadLog):
+        agreement.transistor_times({key: value for key, value in values.items() if key != "signal_edge_col3"})
+    rows = runs.read_rows("".join(ROW.replace("column 2", f"column {column}").replace("signal_edge -1.0000",
+                                                                                     "signal_edge 7000.0000") + "\n"
+                                  for column in range(4)))
+    assert agreement.model_times(rows, 1)[2] == pytest.approx((5.815e-6, 6.535e-6, 9.095e-6, 6.01925e-6, 7e-6))
+    with pytest.raises(runs.BadLog):
+        agreement.model_times(runs.read_rows(ROW + "\n"), 1)               # columns 0, 1 and 3 missing, no edge

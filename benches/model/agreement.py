@@ -16,22 +16,32 @@ def crossing_lsb(reset_start, signal_start, knee_start, reset_edge, signal_edge,
             - position(reset_edge, reset_start, knee_dly))
 
 
-def transistor_crossings(values):
-    knee_dly = need(values, "knee_dly")
+def transistor_times(values):
+    """Each column's ramp starts and edges in seconds, in crossing_lsb's order, from a transistor run's log."""
     starts = [need(values, name) for name in ("reset_ramp_start", "signal_ramp_start", "knee_start")]
-    return [crossing_lsb(*starts, need(values, f"reset_edge_col{column}"), need(values, f"signal_edge_col{column}"),
-                         knee_dly) for column in range(COLUMNS)]
+    return [(*starts, need(values, f"reset_edge_col{column}"), need(values, f"signal_edge_col{column}"))
+            for column in range(COLUMNS)]
 
 
-def model_crossings(rows, row, knee_dly):
+def model_times(rows, row):
+    """The same from the model's rows (in ns there)."""
     found = []
     for column in range(COLUMNS):
         entry = next((entry for entry in rows if entry["row"] == row and entry["column"] == column), None)
         if entry is None or entry["reset_edge"] is None or entry["signal_edge"] is None:
             raise runs.BadLog(f"the model gives no edges for column {column} in row {row}")
-        times = [entry[name] * 1e-9 for name in ("reset_start", "signal_start", "knee_start", "reset_edge", "signal_edge")]
-        found.append(crossing_lsb(*times, knee_dly))
+        found.append(tuple(entry[name] * 1e-9
+                           for name in ("reset_start", "signal_start", "knee_start", "reset_edge", "signal_edge")))
     return found
+
+
+def transistor_crossings(values):
+    knee_dly = need(values, "knee_dly")
+    return [crossing_lsb(*times, knee_dly) for times in transistor_times(values)]
+
+
+def model_crossings(rows, row, knee_dly):
+    return [crossing_lsb(*times, knee_dly) for times in model_times(rows, row)]
 
 
 def main():

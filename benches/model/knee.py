@@ -2,6 +2,9 @@
 knee_dly and knee_fine around the lag, each pair's segment-2 offset (mean code less input over segment 2 less
 that over segment 1) and its worst INL, and the pair with the smallest worst INL. The offset alone is not the
 rule: a slope ratio under 4 bows segment 2 against the endpoint line, and the best pair splits that bow.
+One knee_dly step moves a segment-2 code by 3 LSB and three knee_fine steps by as much, so pairs tie with
+identical codes; of those the knee_dly nearest 2 + L (the synchroniser and the lag) is kept, then the smallest
+knee_fine, which also keeps the most of the range's top.
 Outside CI: python3 benches/model/knee.py build/signoff/sevlin.sim.model/spec/model/tt"""
 
 import argparse
@@ -14,6 +17,8 @@ from conversion import read_values
 
 DELAYS = range(4, 8)
 FINES = range(4)
+SYNCHRONISER = 2             # counts
+TIE = 1e-9                   # LSB; tied pairs give identical codes
 
 
 def segment_offset(levels, codes):
@@ -22,6 +27,26 @@ def segment_offset(levels, codes):
     first = [code - level for level, code in zip(levels, codes) if level < linearity.KNEE_LSB - linearity.KNEE_WINDOW / 2]
     second = [code - level for level, code in zip(levels, codes) if level > linearity.KNEE_LSB + linearity.KNEE_WINDOW / 2]
     return sum(second) / len(second) - sum(first) / len(first)
+
+
+def lag_counts(parameters):
+    """L in counts for a segment-1 crossing of the reset ramp: the lines' delay, the ramp's start delay, the
+    buffer's lag and the columns' mean comparator delay at slope 1."""
+    delays = [parameters[f"delay_seg1_col{column}"] for column in range(runs.MEASURED)]
+    lag_ns = (parameters["line_delay"] + parameters["reset_start_delay_1v024"] + parameters["tau"]
+              + sum(delays) / len(delays))
+    return lag_ns / runs.PERIOD_NS
+
+
+def choose(found, lag):
+    """The pairs tied on the smallest worst INL, and the one kept: knee_dly nearest 2 + L, then the smallest
+    knee_fine. found holds (worst INL, knee_dly, knee_fine)."""
+    if not found:
+        raise runs.BadLog("no knee pair was swept")
+    best = min(abs(inl) for inl, _, _ in found)
+    tied = sorted((knee_dly, knee_fine) for inl, knee_dly, knee_fine in found if abs(inl) - best <= TIE)
+    kept = min(tied, key=lambda pair: (abs(pair[0] - (SYNCHRONISER + lag)), pair[1]))
+    return best, tied, kept
 
 
 def main(argv=None):
@@ -43,12 +68,16 @@ def main(argv=None):
             columns = {column: ([level / lsb for level in levels], codes) for column, (levels, codes) in sweep.items()}
             offsets = [segment_offset(*columns[column]) for column in sorted(columns)]
             figures = linearity.figures(columns)
-            found.append((abs(figures["inl_lsb"]), knee_dly, knee_fine))
+            found.append((figures["inl_lsb"], knee_dly, knee_fine))
             print(f"knee_dly {knee_dly} knee_fine {knee_fine}: segment-2 offset "
                   f"{' '.join(f'{offset:+.3f}' for offset in offsets)} LSB, inl {figures['inl_lsb']:+.3f}, "
                   f"transition inl {figures['transition_inl_lsb']:+.3f}, knee {figures['knee_error_lsb']:+.3f}")
-    _, knee_dly, knee_fine = min(found)
-    print(f"smallest worst INL: knee_dly {knee_dly} knee_fine {knee_fine}")
+    lag = lag_counts(parameters)
+    best, tied, (knee_dly, knee_fine) = choose(found, lag)
+    print(f"lag L {lag:.3f} counts, 2 + L = {SYNCHRONISER + lag:.3f}")
+    print(f"tied on the smallest worst INL, {best:.3f} LSB: "
+          + ", ".join(f"knee_dly {delay} knee_fine {fine}" for delay, fine in tied))
+    print(f"kept, knee_dly nearest 2 + L, then the smallest knee_fine: knee_dly {knee_dly} knee_fine {knee_fine}")
     return 0
 
 

@@ -11,9 +11,9 @@ BLOCKS = runs.ROOT / "benches/model_blocks.sp"
 # model_agreement measures and gives the model there.)
 LINE_DELAY_NS = 0.38
 
-# Knee alignment, chosen once from the typical run (tt, nominal sample) and kept at every corner and sample
-KNEE_DLY = 6
-KNEE_FINE = 3
+# Knee alignment as make knee prints it from the typical run (tt, nominal sample), kept at every corner and sample
+KNEE_DLY = 5
+KNEE_FINE = 1
 
 
 def knee_code(parameters, suffix):
@@ -21,6 +21,20 @@ def knee_code(parameters, suffix):
     lsb = parameters[f"slope1_{suffix}"] * 1e-3 * runs.PERIOD_NS
     counts = 256 + (parameters[f"knee_delay_{suffix}"] - parameters[f"start_delay_{suffix}"]) / runs.PERIOD_NS
     return counts - parameters[f"offset_{suffix}"] / lsb
+
+
+def comparator_fit(parameters, column):
+    """A column's own delay a in ns and input offset b in mV, from d(s) = a + b / s through its two 1.024 V
+    delays (slopes in V/us)."""
+    first, second = parameters["slope1_1v024"], parameters["slope2_1v024"]
+    offset = ((parameters[f"delay_seg1_col{column}"] - parameters[f"delay_seg2_col{column}"])
+              / (1 / first - 1 / second))
+    return parameters[f"delay_seg1_col{column}"] - offset / first, offset
+
+
+def fitted_delay(parameters, column, slope):
+    own, offset = comparator_fit(parameters, column)
+    return own + offset / slope
 
 
 def main():
@@ -43,6 +57,11 @@ def main():
     print(f"knee_fine = {KNEE_FINE}")
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
+    # The fit's delay at the 0.512 V reset ramp beside the delay measured there, for the record
+    for column in range(runs.MEASURED):
+        print(f"delay_reset_0v512_col{column}_ns = {runs.need(blocks, f'delay_reset_0v512_col{column}_ns'):.6g}")
+        print(f"delay_reset_0v512_fit_col{column}_ns = "
+              f"{fitted_delay(parameters, column, parameters['slope1_0v512']):.6g}")
     return 0
 
 

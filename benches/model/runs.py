@@ -15,7 +15,8 @@ MODEL_SOURCES = ["model/sevlin_model.sv", "benches/model/model_rows.sv", "rtl/co
 
 # ngspice lines that void a run; a failed measure is caught where its figure is missing
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|timestep too small|simulation\(s\) aborted|"
-                         r"no such command|unable to open input file|undefined parameter|too (few|many) parameters", re.I)
+                         r"no such command|unable to open input file|undefined parameter|too (few|many) parameters|"
+                         r"mismatched XSPICE/co-simulator", re.I)
 
 
 # ngspice can lose one of the last parameters that are defined twice (vdd, vlogic) unless others follow
@@ -59,9 +60,9 @@ def deck_body(path, cells, seen=()):
     return body
 
 
-def write_deck(deck, folder, name):
+def write_deck(deck, folder, name, settings=None):
     """The deck at this run's corner and sample: signoff's header and cells, then the bench, then the corner's
-    supplies, which override the deck's defaults for hand runs."""
+    supplies and any settings of the bench's own parameters, which override the deck's defaults for hand runs."""
     cells = cell_names(os.environ["SIGNOFF_NETLIST"])
     body = "\n".join(deck_body(deck, cells))
     if "$ROOT" in body:
@@ -70,7 +71,8 @@ def write_deck(deck, folder, name):
         link.unlink(missing_ok=True)
         link.symlink_to(ROOT / "build/cosim/logic_cosim.vvp")
         body = body.replace("$ROOT/build/cosim/logic_cosim.vvp", "./cosim.vvp")
-    supplies = " ".join(f"{name.lower()}={value}" for name, value in corner_parameters().items())
+    values = {**corner_parameters(), **(settings or {})}
+    supplies = " ".join(f"{name.lower()}={value}" for name, value in values.items())
     text = (f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}\n"
             f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
             f"{body}\n.param {supplies}\n{SPARE}\n.end\n")
@@ -95,9 +97,9 @@ def corner_parameters():
     return found
 
 
-def spice(deck, folder, name, minutes=10):
+def spice(deck, folder, name, minutes=10, settings=None):
     """Run one deck in ngspice; its log's figures, or RunFailed."""
-    path = write_deck(deck, folder, name)
+    path = write_deck(deck, folder, name, settings)
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
@@ -118,12 +120,14 @@ MEASURED = 4                 # columns of the block runs
 COPIES = 4                   # model columns that carry each measured one (benches/model/model_rows.sv)
 MODEL = ROOT / "build/model/obj/Vmodel_rows"
 MODEL_DIGEST = ROOT / "build/model/sources.sha256"
+DELAY_RANGE_NS = (0.0, 30.0)   # comparator delays the model takes
 
 
-def model_parameters(blocks, line_delay_ns, vlogic):
-    """The model's figures, under its own names, from the block runs' figures."""
+def model_parameters(blocks, line_delay_ns, vlogic, ranges=("1v024", "0v512")):
+    """The model's figures, under its own names, from the block runs' figures of the given ranges; a range left
+    out keeps the model's own round figures and must not be converted."""
     parameters = {"line_delay": line_delay_ns}
-    for suffix in ("1v024", "0v512"):
+    for suffix in ranges:
         parameters[f"slope1_{suffix}"] = need(blocks, f"slope1_{suffix}")
         parameters[f"slope2_{suffix}"] = need(blocks, f"slope2_{suffix}")
         parameters[f"offset_{suffix}"] = need(blocks, f"offset_{suffix}_mv") * 1e-3
@@ -132,14 +136,17 @@ def model_parameters(blocks, line_delay_ns, vlogic):
         parameters[f"reset_start_delay_{suffix}"] = need(blocks, f"reset_start_delay_{suffix}_ns")
         parameters[f"knee_delay_{suffix}"] = need(blocks, f"knee_delay_{suffix}_ns")
     parameters["tau"] = need(blocks, "tau_ns")
-    for column in range(MEASURED):
-        parameters[f"delay_seg1_col{column}"] = need(blocks, f"delay_seg1_col{column}_ns")
-        parameters[f"delay_seg2_col{column}"] = need(blocks, f"delay_seg2_col{column}_ns")
-    # A column's delay can read below zero where its offset fires it early; the model holds what is left of
-    # the delay once the offset is fitted out above zero.
     for name, value in parameters.items():
-        if name != "line_delay" and not name.startswith("delay_seg") and not value > 0:
+        if name != "line_delay" and not value > 0:
             raise BadLog(f"the block runs give the model {name} = {value}, which must be positive")
+    # A solver too loose for the edges gave 38 ns at slope 1 and -25 ns at slope 2 (ngspice's default reltol)
+    for column in range(MEASURED):
+        for segment in (1, 2):
+            delay = need(blocks, f"delay_seg{segment}_col{column}_ns")
+            if not DELAY_RANGE_NS[0] <= delay <= DELAY_RANGE_NS[1]:
+                raise BadLog(f"the block runs give column {column} a comparator delay of {delay} ns at the slope of "
+                             f"segment {segment}, outside {DELAY_RANGE_NS[0]} to {DELAY_RANGE_NS[1]} ns")
+            parameters[f"delay_seg{segment}_col{column}"] = delay
     for column in range(MEASURED):
         output = need(blocks, f"az_out_col{column}_v")
         if not -0.1 < output < vlogic + 0.1:
