@@ -25,7 +25,11 @@ IREF avdd iref 10u
 * Pedestal 0 unless a bench sets another after its include of this file
 .param pedestal=0
 VRSTN rstn_a 0 pwl(0 0 12n 0 12.2n {vlogic})
-VRANGE range_a 0 {vlogic * range}
+* range_change = 1 runs the first row in the other range and switches in the second row's auto-zero,
+* while every unit is on DUMP, as a range written between frames.
+.param range_change=0
+VRANGE range_a 0 pwl(0 {vlogic * abs(range - range_change)} {start + row + 60n} {vlogic * abs(range - range_change)}
++ {start + row + 60.5n} {vlogic * range})
 VKD2 kd2_a 0 {vlogic * floor(knee_dly / 4)}
 VKD1 kd1_a 0 {vlogic * (floor(knee_dly / 2) - 2 * floor(knee_dly / 4))}
 VKD0 kd0_a 0 {vlogic * (knee_dly - 2 * floor(knee_dly / 2))}
