@@ -86,7 +86,8 @@ First review
      - medium
      - Buffer tau at most 10 ns, comparator delay at most 20 ns, a 2-flop synchroniser; knee_dly set at
        typical and kept at every corner.
-     - knee_dly is 6 and knee_fine 3 at every corner, set from the typical run (DR-20). conversion
+     - knee_dly is 5 and knee_fine 1 at every corner, as make knee prints them from the typical run (DR-20,
+       DR-38). conversion
        prints the lag of each column (15.6 to 22.8 ns over the corners) and the segment-2 edge-time
        errors at each corner. The model takes each column's delays from block runs at each corner and
        agrees with the transistors within 0.66 LSB on the four crossings (model_agreement). Passes.
@@ -249,8 +250,8 @@ revised plan (DR-33 to DR-37). The figures in the last column are from the CI ru
      - knee_dly sets segment 2 only in 3-LSB steps, with half an LSB built in by the bin centre.
      - high
      - A 2-bit knee_fine pin adds 0 to 3 LSB to a segment-2 crossing in place of the fixed 2. knee_dly and
-       knee_fine are chosen together at tt, nominal sample (make knee): 6 and 3, the pair with the
-       smallest worst INL, kept at every corner and sample.
+       knee_fine are chosen together at tt, nominal sample (make knee): 5 and 1, the pair with the
+       smallest worst INL, kept at every corner and sample (DR-38).
      - logic_bench (every knee_dly and knee_fine in both ranges, and a lane at the typical block runs'
        figures), tests/column_ctrl_tb.sv (every knee_fine on a segment-2 bin). model_inl's worst of 20
        samples is -2.74 LSB against the aim of 2.5 LSB: the slope ratio near 3.991 bows segment 2 by
@@ -372,3 +373,135 @@ revised plan (DR-33 to DR-37). The figures in the last column are from the CI ru
        The boundary keeps counts 0 and 1 (DR-22).
      - The boundary part is met (DR-22) and the conversion's top level stays at 0.83 V. The noise part is
        open: the row-noise work.
+
+Fifth review
+------------
+
+The fifth review read the landing that made the INL honest, and reran its model and logic on a copy.
+One more reader then worked the fifth revision of the plan through by hand and by script (DR-48 to
+DR-52). DR-46 to DR-52 belong to the modes and the column's power that are not built yet, and stay open
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR-38
+     - knee_dly 6 with knee_fine 3 and knee_dly 5 with knee_fine 0 give identical codes; the documents
+       named a pair that the tool did not print.
+     - high
+     - make knee prints every pair tied on the smallest worst INL and keeps the knee_dly nearest 2 + L,
+       then the smallest knee_fine. Every bench, the logic bench's typical lane and the documents use
+       what it prints.
+     - make knee on the block runs with trtol 2 (tt, nominal sample): L is 3.385 counts, and the
+       smallest worst INL, +2.305 LSB, belongs to knee_dly 5 with knee_fine 1 alone (5 and 0, tied with
+       6 and 3, read -2.465 LSB). conversion, power, model, model_agreement, model_columns and the
+       typical lane run at 5 and 1; tests/test_knee.py holds the tie-break. Done.
+   * - DR-39
+     - model_agreement is judged per column only at nominal samples, where the four columns are the same.
+     - high
+     - A project row judges the model per column over 5 mismatch samples at tt, on the bench
+       model_columns, whose transistor row and block runs are one ngspice run, so every column keeps its
+       own mismatch draw. The conversion bench cannot serve: its netlist gives its comparators other draws
+       than the block runs', and it takes about 2 minutes a sample.
+     - model_agreement_columns (CDS crossings, within 1.5 LSB) and model_edges_columns (each edge alone,
+       within 0.45 LSB). CDS cancels a column's offset b when segment 2 is four times segment 1, and the
+       columns' own delays a lie within 0.4 ns, so the planted fault column0_delays moves a CDS crossing
+       by under 0.1 LSB and is not caught there; each edge moves by the offsets' difference, and
+       model_edges_columns catches it (1.35, -0.64 and -0.78 LSB in samples 1 to 3). Met; the bench's
+       run time is open.
+   * - DR-40
+     - The model's blocking start and knee delays miss an enable change that comes within them; the first
+       row after reset is explained for reset only.
+     - medium
+     - Each delayed start or knee carries the count of enable changes at its edge and is applied only if
+       no change came since. The first row is kept and stated from runs of both cases.
+     - tests/cases/logic_enable_change_tb.sv (a reset 5 ns after a knee's and a reset ramp's enable edge:
+       neither delayed action is taken, and the next row reads as the first). The conversion bench at tt
+       reads its first row 51, 208, 315, 863 against 52, 208, 316, 864; with range_change = 1 the first
+       1.024 V row after a 0.512 V row reads 52, 209, 316, 864, its segment-2 crossings 0.75 LSB high
+       from edge times. The datasheet states both. Done.
+   * - DR-41
+     - Run by hand, the block runs gave a slope-1 delay of 37.6 ns and slope-2 delays of -24.8 to
+       22.5 ns; at reltol 1e-4 identical columns still scattered by 0.13 ns.
+     - medium
+     - The deck carries reltol 1e-4 and trtol 2; the reader refuses a delay outside 0 to 30 ns and names
+       its column and segment; the bench model prints the fit's 0.512 V reset delay beside its
+       measurement.
+     - A hand run and the signoff run agree within 0.015 ns (9.978 and 9.983 ns at slope 1), and the
+       four identical columns within 0.02 ns. The fit predicts 12.60 to 12.62 ns at the 0.512 V reset
+       against 11.12 ns measured at tt (1.2 to 1.8 ns high over 20 samples). Tests of the reader in
+       tests/test_model_bench.py. Done; the model's run time is open.
+   * - DR-42
+     - The datasheet's full scale left out the offset and the lag at the top; computed columns looked
+       run; the logic's power was missing; the gain's coefficients had no run; the VBN feed's comment
+       was false.
+     - high for users
+     - Full scale from the model's top code over the gain at each corner; computed columns marked; the
+       logic's power from report_power on the routed database; make gain for the coefficients; the
+       comment states 0.66 V.
+     - The datasheet's trim table (model at each corner), its power table (logic_flow's
+       logic_power_tt_uw, slow and fast, at an activity of 0.2) and make gain (-0.93 % a volt of AVDD,
+       -51 ppm/K). Done; the copy device itself is the row-noise work's.
+   * - DR-43
+     - The row timing and valid's latency were held by no test.
+     - medium
+     - column_ctrl_tb asserts each line's edge after every clock edge from rst_n to the second valid, at
+       every knee_dly.
+     - make logic-test (224 cases). A copy with AZ_END 18 fails 8 of them, one at each knee_dly, and a
+       valid one count early fails 17. Done.
+   * - DR-44
+     - The power bench's sum was unasserted; every input below black read 0, so dark data was one-sided.
+     - low
+     - A project row on the sum; the pedestal mode.
+     - power_block_sum (within 1 uW at every corner); pedestal[1:0] with a logic-bench lane at each
+       pedestal (below black, the top's clamp, no_reset) and column_ctrl_tb at every pedestal. Done.
+   * - DR-45
+     - No planted fault kept the row-boundary rule.
+     - low
+     - A fault that drops the rule.
+     - row_boundary_dropped, caught by logic_bench (185 failures: columns high in auto-zero that never
+       fired read 991 to 1012 at knee_dly 3 and up). Done.
+   * - DR-46
+     - A comparator of about 27 uA does not scale to a sensor's row.
+     - high for users
+     - 12 uA a comparator at tt, aim 8, its delay kept.
+     - Open: the column's power work. The routed logic reads 2.06 mW at tt at an activity of 0.2, which
+       that work takes up too.
+   * - DR-47
+     - Each count of lag costs 4 LSB at the top of the range.
+     - medium
+     - L at most 5 counts at tt with every stage of the row; the top code from the model at each corner.
+     - The datasheet gives the model's top input at each corner. The budget with the master follower is
+       open until the follower is built.
+   * - DR-48
+     - The lag budget and the comparator's budget contradicted each other.
+     - high
+     - The comparator's a at most 14 ns at tt; current shared to balance the stages.
+     - Open: the column's power work.
+   * - DR-49
+     - Range 2's short row loses its top codes.
+     - high
+     - Segment 3 runs knee_dly - 1 counts longer.
+     - Open: the third segment.
+   * - DR-50
+     - The calibration's dither is not uniform and too coarse.
+     - high
+     - Unit 0 runs ahead of slope 2 in sixteen rows, R kept in quarter LSB.
+     - Open: the calibration.
+   * - DR-51
+     - A segment-3 calibration would measure a start transient.
+     - medium
+     - Segment 3's term is five times the calibrated segment-2 term.
+     - Open: the third segment.
+   * - DR-52
+     - The modes would take CI to about 46 minutes.
+     - high, budget
+     - One nominal transistor run a mode in CI, sweeps as make targets, each run counted in the README.
+     - Open: the modes. This landing adds model_columns (5 samples), its fault and a logic-bench fault;
+       the README states CI's time.

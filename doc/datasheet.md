@@ -60,8 +60,9 @@ ahead of the groups' buffers. That follower is not built or simulated here.
 | clk | input | logic | 100 MHz counter clock |
 | rst_n | input | logic | asynchronous reset, active low |
 | range | input | logic | 0: 1.024 V, 1: 0.512 V |
-| knee_dly[2:0] | input | logic | counting windows trail the ramp by this many counts; 6 at every corner |
-| knee_fine[1:0] | input | logic | LSB added to a segment-2 crossing, 0 to 3 (2 reads the centre of its 4-LSB bin); 3 at every corner |
+| knee_dly[2:0] | input | logic | counting windows trail the ramp by this many counts; 5 at every corner |
+| knee_fine[1:0] | input | logic | LSB added to a segment-2 crossing, 0 to 3 (2 reads the centre of its 4-LSB bin); 1 at every corner |
+| pedestal[1:0] | input | logic | black level added to every code: 0, 4, 8 or 16 LSB for 0 to 3 (see Codes) |
 | TRIM[2:0] | input | logic | slope trim, gain 1 + 0.06 (TRIM - 3); 3 is untrimmed |
 | code[39:0] | output | logic | four 10-bit codes, column 0 in bits 9:0 |
 | no_reset[3:0] | output | logic | a column saw no crossing in the reset ramp |
@@ -76,11 +77,11 @@ ahead of the groups' buffers. That follower is not built or simulated here.
 | Temperature | -40 to 125 C |
 | Clock | 100 MHz; one row is 550 counts |
 | IREF | 10 uA; the pin sits at 0.84 V (ff_hot) to 1.03 V (ss_cold) |
-| knee_dly, knee_fine | 6 and 3, set at typical and kept at every corner |
+| knee_dly, knee_fine | 5 and 1, set at typical and kept at every corner |
 | TRIM | 3 in every result below |
-| range, knee_dly, knee_fine, TRIM | static: written only between frames, while no code is read |
+| range, knee_dly, knee_fine, pedestal, TRIM | static: written only between frames, while no code is read |
 | Column line | settled at its reset level through auto-zero (counts 0 to 17) and at its signal level before count 102; it must move to the next row's reset level only once auto-zero is on (count 1 or later) |
-| Input range | 0 to about 990 LSB converts at knee_dly 6 (see Codes) |
+| Input range | 0 to about 990 LSB converts at knee_dly 5, knee_fine 1 and pedestal 0 (see Codes) |
 
 ## Row timing
 
@@ -100,23 +101,30 @@ at the clock edge that starts their count.
 
 Every counting window trails its ramp phase by knee_dly counts, so the signal window closes at count
 knee_dly - 1 of the next row. valid rises at the clock edge that starts count knee_dly of the next row and
-lasts one clock: the first valid comes at edge 550 + knee_dly after rst_n rises (edge 556 at knee_dly 6),
-then every 550 edges, knee_dly + 1 counts after the ramp ends. These counts were checked in one Icarus
-run of column_ctrl alone at knee_dly 6, outside CI.
+lasts one clock: the first valid comes at edge 550 + knee_dly after rst_n rises (edge 555 at knee_dly 5),
+then every 550 edges, knee_dly + 1 counts after the ramp ends. tests/column_ctrl_tb.sv asserts every line
+of this table after every clock edge from rst_n to the second valid, and valid's first edge and period, at
+each knee_dly 0 to 7 (`make logic-test`, part of CI).
 
 ## Setting up
 
 ### Slope trim
 
 The slope follows IREF and the ramp capacitor, so the code gain (codes per LSB of input) moves with the
-MIM's spread over corners. At TRIM 3 the segment-1 slope, from ramp_ratio on the extracted sink array
-(`signoff sim signoff/sevlin.toml ramp_ratio --corner C --samples 0`, nominal sample), is:
+MIM's spread over corners. At TRIM 3 the segment-1 slope comes from ramp_ratio on the extracted sink array
+(`signoff sim signoff/sevlin.toml ramp_ratio --corner C --samples 0`, nominal sample; tt from `make gain`
+at 7b12f8b, ss_cold and ff_hot from the same bench at 999d51b, whose circuits are unchanged since). Full
+scale is the highest input that still converts, which is the top code over the gain: it comes from the
+model bench at each corner (`signoff sim signoff/sevlin.toml model --corner C --samples 0` at 7b12f8b,
+nominal sample, knee_dly 5 and knee_fine 1), as the last level of its dense sweep that converts, in LSB of
+the block runs' own segment-1 step. Every input above it reads 1023. The code gain and both TRIM columns
+are computed from the slope (gain = 0.1 V/us over the slope, and the TRIM rule below), not run.
 
-| Corner | Slope at TRIM 3 | Code gain | Input reading 1008 | TRIM nearest unity | Gain there |
+| Corner | Slope at TRIM 3 | Code gain (computed) | Full scale (model) | TRIM nearest unity (computed) | Gain there (computed) |
 |---|---|---|---|---|---|
-| tt | 0.09792 V/us | 1.021 | 987 mV | 3 | 1.021 |
-| ss_cold | 0.08621 V/us | 1.160 | 869 mV | 6 | 0.983 |
-| ff_hot | 0.11197 V/us | 0.893 | 1129 mV | 1 | 1.015 |
+| tt | 0.09792 V/us | 1.021 | 973 mV (992.2 steps of 0.981 mV) | 3 | 1.021 |
+| ss_cold | 0.08621 V/us | 1.160 | 855 mV (990.7 steps of 0.863 mV) | 6 | 0.983 |
+| ff_hot | 0.11197 V/us | 0.893 | 1114 mV (992.9 steps of 1.122 mV) | 1 | 1.015 |
 
 To trim, convert a known input near full scale, take the gain as code over input, and set
 TRIM = 3 + round((gain - 1) / 0.06). Each step moves the slope by 6 %, so the gain lands within 3 %. Over
@@ -124,6 +132,21 @@ TRIM = 3 + round((gain - 1) / 0.06). Each step moves the slope by 6 %, so the ga
 at least 6.20 % below it (trim_reaches_low_slope and trim_reaches_high_slope), which is the room left for
 IREF. VBN's settling after a trim write is not simulated in this release (the plan estimates about
 40 us from its 72 pF of gate on 1 uA), so write TRIM between frames and allow a frame for it.
+
+After trim the code gain still moves with AVDD and temperature. `make gain` runs ramp_ratio at tt, nominal
+sample, at 3.0 and 3.6 V and at -40 and 125 C, with an ideal IREF:
+
+| Run | Slope at TRIM 3 | Code gain |
+|---|---|---|
+| 3.3 V, 27 C | 0.0979215 V/us | 1.02123 |
+| 3.0 V, 27 C | 0.0976618 V/us | 1.02394 |
+| 3.6 V, 27 C | 0.0982091 V/us | 1.01824 |
+| 3.3 V, -40 C | 0.0975511 V/us | 1.02510 |
+| 3.3 V, 125 C | 0.0983726 V/us | 1.01654 |
+
+The gain moves -0.93 % a volt of AVDD and -51 ppm/K (doc/gain.py, end points over the 3.3 V, 27 C
+gain). Most of the supply term comes from the VBN feed's copy device, whose drain sits 0.66 V from its
+diode's. IREF's own coefficient adds to the temperature term.
 
 ### IREF
 
@@ -142,9 +165,21 @@ corner, the project row segment1_current), so the slope and the code gain follow
 knee_dly moves every segment-2 code by 3 LSB a step (four counts of the knee less one of the reset) and
 knee_fine by 1 LSB, so together they set segment 2 against segment 1 to the nearest LSB. They are chosen
 once from the typical run: `make knee` runs the model at tt, nominal sample, over knee_dly 4 to 7 and
-knee_fine 0 to 3 on the dense sweep, and takes the pair with the smallest worst INL. That is 6 and 3. At
-6 and 2 segment 2's mean offset is nearer zero (-0.2 LSB against +0.8), but the slope ratio near 3.991
-bows segment 2 against the endpoint line, and knee_fine 3 splits that bow: -2.47 LSB worst against -3.22.
+knee_fine 0 to 3 on the dense sweep, and takes the pair with the smallest worst INL. Pairs a knee_dly apart
+with knee_fine 3 apart give identical codes, so among tied pairs it keeps the knee_dly nearest 2 + L (the
+synchroniser and the lag of a reset-ramp crossing), then the smallest knee_fine. Its last lines at 7b12f8b:
+
+```
+knee_dly 5 knee_fine 0: segment-2 offset +0.783 +0.789 +0.786 +0.787 LSB, inl -2.465, transition inl -0.529, knee -2.828
+knee_dly 5 knee_fine 1: segment-2 offset +1.783 +1.789 +1.786 +1.787 LSB, inl +2.305, transition inl -0.602, knee +2.172
+knee_dly 6 knee_fine 3: segment-2 offset +0.783 +0.789 +0.786 +0.787 LSB, inl -2.465, transition inl -0.529, knee -2.828
+lag L 3.385 counts, 2 + L = 5.385
+tied on the smallest worst INL, 2.305 LSB: knee_dly 5 knee_fine 1
+kept, knee_dly nearest 2 + L, then the smallest knee_fine: knee_dly 5 knee_fine 1
+```
+
+(three of its sixteen sweep lines are shown). The pair nearest zero mean offset (5 and 0) reads -2.465 LSB,
+because a slope ratio near 3.991 bows segment 2 against the endpoint line, and one LSB more splits that bow.
 
 The lag they match (buffer, level shifters, comparator and the synchroniser's two counts) varies over
 corners by under one count, so they keep the typical setting at every corner. They must be set again when
@@ -152,30 +187,68 @@ the lag changes: a different clock, a different group size on the bus, or anothe
 
 ## Codes
 
-- Black reads 0. An input below black (more than VOFS - VRST, 16 LSB, below the reset level) also reads 0:
-  a comparator already high as a window opens counts as crossing there.
+- At pedestal 0 black reads 0, and every input below black reads 0 too: the clamp takes inputs up to
+  VOFS - VRST (16 LSB) below black, and beyond that a comparator already high as a window opens counts as
+  crossing there.
 - A column that never fires, an input beyond the ramp's reach, reads 1023.
 - A missing reset crossing sets no_reset. The code is then the signal count less the whole 64-count reset
-  window, about 48 LSB below the input, and should be discarded.
+  window, about 48 LSB below the input (plus the pedestal), and should be discarded.
 - The top of the range: no crossing counts once the next row's auto-zero has begun (a comparator can sit
   high in auto-zero), so a comparator edge that comes after the clock edge ending the ramp is lost. A
   crossing in the ramp's last lag L (start delay, buffer lag and comparator delay, about knee_dly - 2
   counts) reads 1023, which costs about 4 L LSB at the top of segment 2. The top code is
   1028 - 4 knee_dly + knee_fine - N_reset for knee_dly of 2 or more (N_reset, the reset count, about 16),
-  and the model converts up to 992 LSB at tt.
+  about 993 at knee_dly 5 and knee_fine 1; the model converts up to 992.2 LSB at tt, 990.7 at ss_cold and
+  992.9 at ff_hot (Slope trim).
 - The first row after reset reads about 1 LSB low. Its sink units have sat on DUMP since power-up, so its
   reset ramp starts about 9 ns late (8.7 ns at tt, 0.87 count) and its reset count is one higher. At tt
-  the conversion bench's first row reads 51, 208, 314 and 862 against 52, 208, 315 and 863 in the second;
-  later rows agree within 0.2 ns. Discard the first row after reset.
+  the conversion bench's first row reads 51, 208, 315 and 863 against 52, 208, 316 and 864 in the second
+  (`signoff sim signoff/sevlin.toml conversion --corner tt --samples 0` at 7b12f8b). Discard the first row
+  after reset.
+- The first 1.024 V row after 0.512 V rows reads segment 2 about 0.75 LSB high. Units 8 to 15 never run in
+  the 0.512 V range, so they join the knee after a long stay on DUMP and the knee comes late. In the same
+  bench with `--at range_change=1` (its first row at 0.512 V, the range written in the second row's
+  auto-zero) the second row reads 52, 209, 316 and 864, and its crossings from edge times lie +0.01, +0.18,
+  +0.76 and +0.75 LSB from those of the bench's own second row. Discard the first row after a change of
+  range as well.
+
+### Pedestal
+
+pedestal[1:0] adds P = 0, 4, 8 or 16 LSB to every code before the clamp, so black reads P and an input x
+LSB below black reads P - x, down to 0. P stops at 16 because the ramp starts 16 LSB below black
+(VOFS - VRST): an input further below black reads P - 16 or so (its comparator is high as the window opens)
+and is clamped at 0. The top code rises by P and clamps at 1023, so the input range shrinks by P. A
+no_reset code takes P too, and a column that never fires still reads 1023. The logic bench holds each
+pedestal on inputs below black, the top's clamp and no_reset (logic_bench, a lane at each pedestal), and
+column_ctrl_tb on dark, below-black, beyond-reach, top and no_reset cases at every pedestal.
+
+| pedestal | P | Black reads | Lowest input above 0 | Highest input below 1023 at tt |
+|---|---|---|---|---|
+| 0 | 0 LSB | 0 | 0 LSB (nothing below black) | about 992 LSB |
+| 1 | 4 LSB | 4 | -3 LSB | about 988 LSB |
+| 2 | 8 LSB | 8 | -7 LSB | about 984 LSB |
+| 3 | 16 LSB | 16 | -15 LSB | about 976 LSB |
+
+The last column is the model's 992.2 LSB less P (computed).
+
+A dark row's noise can be read from the codes with a pedestal. Take dark or optically black rows with
+pedestal 1 or more, since at pedestal 0 the clamp cuts off every reading below black and biases both the
+mean and the spread. A column's offset is then its mean code less P, the row noise (common to every column
+of a row, seen as banding) is the standard deviation over rows of each row's mean code, and a column's own
+noise is the spread of its code over rows less that row term. The expected spread is a fraction of an LSB
+plus the column offsets (within 0.5 mV in segment 1), so pedestal 1 keeps the whole distribution clear of
+0; pedestal 3 leaves room for a black level that drifts.
 
 ## Power
 
-From the bench power (`signoff sim signoff/sevlin.toml power --corner C --samples 0`), averaged over the
-second row, extracted sink array and the other blocks' schematics:
+From the bench power in the CI run of 7d9a9a5 (`signoff sim signoff/sevlin.toml power --corner C --samples 0`),
+averaged over the second row, extracted sink array and the other blocks' schematics. Each part is the sum
+of its own devices' currents from the rail; the parts add up to AVDD's total within 0.13 uW at every corner
+(the project row power_block_sum):
 
 | Part | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 125 C) |
 |---|---|---|---|
-| Ramp generator: bias, sinks and ramp core | 115 uW | 105 uW | 125 uW |
+| Bias mirror and ramp core, their devices on AVDD (the sinks draw from the references) | 115 uW | 105 uW | 125 uW |
 | Ramp buffer | 1109 uW | 1016 uW | 1231 uW |
 | Level shifters, together | 5.6 uW | 4.4 uW | 7.8 uW |
 | IREF (10 uA from AVDD) | 33 uW | 30 uW | 36 uW |
@@ -183,20 +256,27 @@ second row, extracted sink array and the other blocks' schematics:
 | One column (comparator), of the four | 81 to 99 uW | 76 to 93 uW | 86 to 104 uW |
 | VLOGIC: comparator outputs and level shifters' low side | 0.4 uW | 0.3 uW | 1.4 uW |
 | Analog total, AVDD and references | 1.63 mW | 1.50 mW | 1.79 mW |
+| Control logic on VLOGIC, routed, activity 0.2 (see below) | 2.02 mW | 1.60 mW (ss_100C_1v60) | 2.34 mW (ff_n40C_1v95) |
 
 The worst corner is ff_hot for every part. A ramp generator with its buffer and references draws about
-1.27 mW at tt (1.41 mW at ff_hot), shared by the columns of its group; a column adds 81 to 99 uW. The
-control logic runs in co-simulation and draws nothing from the bench's VLOGIC source, so its own power is
-not in the table.
+1.27 mW at tt (1.41 mW at ff_hot), shared by the columns of its group; a column adds 81 to 99 uW.
+
+The control logic runs in co-simulation and draws nothing from the bench's VLOGIC source, so its row
+comes from the routed flow (bench logic_flow): OpenROAD's report_power on the final database with its
+extracted parasitics, at the kit's tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 Liberty, 100 MHz, with
+every net at an activity of 0.2 a clock. That activity is an upper figure: a counter flips about two of
+its bits a clock while it counts, and the comparator inputs, the code registers and the static pins
+toggle rarely. At zero activity the tt figure is still about 1.2 mW, the clock tree and the flip-flops'
+clock pins (17 clkbuf_16 cells for 136 flip-flops); the logic's power is part of the column's power work.
 
 ## Results
 
 Every figure below is from the CI run of `make test` (`signoff run` on both configurations) on a clean
-clone of revision 999d51b. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot
+clone of revision 7d9a9a5. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot
 (3.6 V, 125 C, passives low). "Extracted" means the sink array from its drawn layout with wiring
 capacitance and the other blocks from their schematics; "schematic" means schematics with estimated wire
 loads; "model" means the real-number SystemVerilog model with its figures from block runs at the same
-corner and sample, the block runs themselves on the extracted array. knee_dly is 6 and knee_fine 3.
+corner and sample, the block runs themselves on the extracted array. knee_dly is 5 and knee_fine 1, pedestal 0.
 
 | Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
@@ -206,22 +286,24 @@ corner and sample, the block runs themselves on the extracted array. knee_dly is
 | Column offset after CDS, segment 1, from each column's mean (20 samples) | within 0.5 mV (1 mV p-p) | -0.243 mV | ff_hot, sample 20 | extracted |
 | Column offset after CDS, segment 2, three levels (20 samples) | within 1 mV (2 mV p-p) | -0.231 mV | ff_hot, sample 6 | extracted |
 | Four levels converted | 4 of 4 | 4 | all | extracted |
-| Endpoint error of four levels | within 4 LSB (tt), 7 LSB | -1.29 LSB (tt), -0.56 to -1.29 LSB | tt | extracted |
+| Endpoint error of four levels | within 4 LSB (tt), 7 LSB | +1.81 LSB (tt), +0.91 to +1.81 LSB | tt | extracted |
 | Buffer phase margin | at least 60 deg | 72.1 deg | ff_hot | schematic |
 | Comparator auto-zero loop phase margin | at least 45 deg | 63.6 deg | ss_cold | schematic |
 | Analog power, AVDD and references | at most 2.4 mW | 1.63 mW | tt | extracted |
 | Ramp noise on the bus, .noise estimate (stretch) | at most 80 uV rms | 99 to 134 uV | ff_hot worst | extracted, missed |
-| Model INL, 1.024 V range, 1/8-LSB sweep of every column, outside 16 LSB around the knee (20 samples) | within 3.5 LSB | -2.74 LSB (20 samples -2.74 to -2.05) | tt, sample 2 | model |
-| Model transition-level INL, the same sweep, nominal sample | | -0.53 LSB | tt | model |
-| Model error inside the knee window (stretch) | within 4 LSB | -2.83 LSB | tt | model |
-| Model against transistors, four crossings from edge times, per column | within 1.5 LSB | -0.66 LSB | ff_hot, column 3 | model and extracted |
-| Knee's input from the block runs, 1.024 V and 0.512 V ranges | | 240.16 and 240.03 LSB | tt | extracted |
-| Logic bench failures (6,240 checks) | 0 | 0 | tt | model and RTL |
+| Model INL, 1.024 V range, 1/8-LSB sweep of every column, outside 16 LSB around the knee (20 samples) | within 3.5 LSB | +2.77 LSB (20 samples +2.15 to +2.77) | tt, sample 19 | model |
+| Model transition-level INL, the same sweep, nominal sample | | -0.60 LSB | tt | model |
+| Model error inside the knee window (stretch) | within 4 LSB | +2.17 LSB | tt | model |
+| Model against transistors, four crossings from edge times, per column | within 1.5 LSB | -0.54 LSB | ff_hot, column 3 | model and extracted |
+| The same per column over 5 mismatch samples, on one circuit (model_columns) | within 1.5 LSB | -0.27 LSB | tt, sample 5 | model and extracted |
+| Each comparator edge alone, the same runs | within 0.45 LSB | -0.21 LSB | tt, sample 5 | model and extracted |
+| Knee's input from the block runs, 1.024 V and 0.512 V ranges | | 240.14 and 240.03 LSB | tt | extracted |
+| Logic bench failures (6,528 checks) | 0 | 0 | tt | model and RTL |
 | Output bits unknown after reset | 0 | 0 | tt | RTL |
 | Route violations, stock flow on sky130hd | 0 | 0 | flow | routed logic |
-| Setup and hold slack, 100 MHz, 5 % derate | at least 0 | 0.759 and 0.225 ns (slow), 6.384 and 0.145 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed logic |
+| Setup and hold slack, 100 MHz, 5 % derate | at least 0 | 0.725 and 0.194 ns (slow), 6.359 and 0.150 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed logic |
 
-The codes of the conversion bench's second row at tt are 52, 208, 315 and 863 for inputs of 51, 205, 307
+The codes of the conversion bench's second row at tt are 52, 208, 316 and 864 for inputs of 51, 205, 307
 and 843 mV.
 
 ## Main curves

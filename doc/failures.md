@@ -252,3 +252,35 @@ block's own device currents, saved by name: drain current and substrate current 
 rail, the poly loads' head currents and the bias mirror's two MIM plates. Without the substrate current
 the sum fell 2.3 uW short of AVDD's total at ss_cold; with it the parts agree within 0.13 uW at every
 corner.
+
+## Knee pair named from a run that had gone stale
+The README and the datasheet named knee_dly 6 with knee_fine 3, chosen before the model's output edges
+and switch lines were reworked; make knee, run again, printed another pair, and 6 and 3 give the same
+codes as 5 and 0 anyway. The tool now prints every pair tied on the smallest worst INL and keeps the
+knee_dly nearest 2 + L, then the smallest knee_fine. On the block runs with trtol 2 it keeps knee_dly 5
+with knee_fine 1 (+2.305 LSB against -2.465 for 5 and 0), and every bench and document takes that pair.
+
+## Block-run delays scattered with the solver
+At reltol 1e-4 the four identical columns' slope-2 delays still spread by 0.11 ns, out of order of level,
+and a hand run read up to 0.12 ns from the signoff run; at ngspice's default reltol they read 38 ns at
+slope 1 and -25 to 23 ns at slope 2. The deck now carries reltol 1e-4 and trtol 2: identical columns agree
+within 0.02 ns, and a hand run with the signoff run within 0.015 ns, for about a third more time.
+
+## Pedestal in the latch path
+Adding the pedestal by a select at the reset window's first count took the slow corner's setup slack from
+0.76 to 0.50 ns in the stock flow. Each accumulator is now loaded with the pedestal one count before the
+window opens, so nothing is added in the latch path: 0.72 ns, with identical logic-bench codes.
+
+## Pedestal bits lost on the way into d_cosim
+With the pedestal added to the logic's input vector and the fixture's AIN bridge, the d_cosim line still
+took twelve inputs. ngspice only warned of the mismatch ("mismatched XSPICE/co-simulator input counts")
+and ran with the inputs shifted. The d_cosim line now takes all fourteen, and the model benches' run
+reader treats that warning as an error.
+
+## Per-column agreement blind to a column mix-up
+A model that gave every column column 0's comparator delays moved the four CDS crossings by under 0.1 LSB
+over five mismatch samples, so model_agreement_columns could not catch it. A column's offset b enters both
+edges and cancels in CDS when segment 2 is four times segment 1, and the columns' own delays a lie within
+0.4 ns of each other. Each edge alone carries b, so the bench model_columns also judges each edge's
+crossing level (model_edges_columns, within 0.45 LSB; the correct model's worst of five samples is
+-0.21 LSB), which catches the mix-up at 1.35 LSB.
