@@ -57,11 +57,12 @@ def ramp_waveform(run):
     """The block runs' 1.024 V transient again, with the ramp and bus written out."""
     deck = (run / "blocks.sp").read_text()
     with tempfile.TemporaryDirectory() as folder:
-        # the deck's transient runs once a range, with the range's name in $range
+        # the block runs' transient runs once a range, with the range's name in $range, and ends at $&stop;
+        # the agreement row's transient before it does not run here
         lines, written = [], False
         for line in deck.splitlines():
             lines.append(line)
-            if not written and line.strip().lower().startswith("tran "):
+            if not written and line.strip().lower().startswith("tran ") and "$&stop" in line:
                 lines.append(f"wrdata {folder}/ramp_{{$range}}.txt v(ramp) v(bus)")
                 written = True
         if not written:
