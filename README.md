@@ -38,9 +38,11 @@ python3 -m pip install -r requirements.txt && make test      # the tests and sig
 `signoff` is a needed tool: it judges every row of the specification on the benches in `benches/`, and
 the drawn sink array's DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off. While
 any part is missing, the run ends `SIGNOFF OPEN`, and every row that is not met or not built stands in
-`signoff/pending`, which `make test` prints after the run. In the CI run of 999d51b both configurations
+`signoff/pending`, which `make test` prints after the run. In the CI run of 7d9a9a5 both configurations
 ended `SIGNOFF PASS`: every row of the specification is built and met, save the stretch row ramp_noise,
-which gates nothing. There are two configurations:
+which gates nothing, and all five planted faults of the readout are caught. The specification's later
+work (calibration, a third segment) and the last three drawn blocks are not built; the pending list names
+them. There are two configurations:
 `signoff/sink_array.toml` (kind analog) for the drawn array alone, and `signoff/sevlin.toml` (kind
 models) for the readout, in which the sink array is its extraction and the other blocks their schematics.
 The locks of the comparator's and the ramp buffer's own configurations are copied too; those blocks are
@@ -49,13 +51,13 @@ not drawn yet, and the pending list says so.
 ## Results
 
 Figures are from the CI run of `make test` (`signoff run` on both configurations) on a clean clone of
-revision 999d51b; the commits after it change only the README, doc/ and the pending list's words. Worst
+revision 7d9a9a5; the commits after it change only the README and doc/. Worst
 value over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot (3.6 V,
 125 C, passives low), and over 20 mismatch samples where the row has them. Every bench that holds the
 sink array simulates the array's extraction (Magic, wiring capacitance) with the other blocks'
 schematics ("extracted array" below); the block benches without the array run on schematics with
-estimated wire loads. knee_dly is 6 and knee_fine 3, their typical settings, and TRIM is 3 at every
-corner.
+estimated wire loads. knee_dly is 5 and knee_fine 1, their typical settings as `make knee` prints them,
+pedestal is 0, and TRIM is 3 at every corner.
 
 ### The drawn sink array (`signoff/sink_array.toml`)
 
@@ -94,19 +96,19 @@ knee), where the earlier drawing gave 0.2336 and 0.1364 fF.
 | column_offset_seg2, three levels (0.30, 0.55, 0.80 V) | within 1 mV | -0.231 mV | ff_hot, sample 6 of 20 | extracted array | met |
 | conversion_main_tt, columns converted of four | 4 | 4 | tt | extracted array | met |
 | conversion_main_all | 4 | 4 | every corner | extracted array | met |
-| conversion_inl_tt, endpoint fit of four levels (51, 205, 307 and 843 mV at tt) | within 4 LSB | -1.29 LSB | tt | extracted array | met |
-| conversion_inl_all | within 7 LSB | -1.29 LSB | tt | extracted array | met |
+| conversion_inl_tt, endpoint fit of four levels (51, 205, 307 and 843 mV at tt) | within 4 LSB | +1.81 LSB | tt | extracted array | met |
+| conversion_inl_all | within 7 LSB | +1.81 LSB | tt (+0.91 and +1.81 elsewhere) | extracted array | met |
 | ramp_noise (stretch), .noise estimate | at most 80 uV rms | 134.1 uV rms | ff_hot (114.1 at tt, 99.3 at ss_cold) | extracted array | missed, gates nothing |
-| model_inl, real-number model, 1.024 V range, code minus input on a 1/8-LSB sweep of every column, endpoint fit over 16 LSB at each end, outside 16 LSB around the 240-LSB knee, each sample's own block runs | within 3.5 LSB | -2.74 LSB | tt, sample 2 of 20 (20 values -2.74 to -2.05) | model | met |
-| model_knee_error (stretch), worst error inside the knee window | within 4 LSB | -2.83 LSB | tt | model | met, gates nothing |
-| model_agreement, model against transistors on the four levels' crossing voltages from edge times, per column | within 1.5 LSB | -0.66 LSB | ff_hot, column 3 | model against extracted array | met |
-| logic_bench_failures, self-checking bench around the model (6,240 checks) | 0 | 0 | tt | model and RTL | met |
+| model_inl, real-number model, 1.024 V range, code minus input on a 1/8-LSB sweep of every column, endpoint fit over 16 LSB at each end, outside 16 LSB around the 240-LSB knee, each sample's own block runs | within 3.5 LSB | +2.77 LSB | tt, sample 19 of 20 (20 values +2.15 to +2.77) | model | met |
+| model_knee_error (stretch), worst error inside the knee window | within 4 LSB | +2.17 LSB | tt | model | met, gates nothing |
+| model_agreement, model against transistors on the four levels' crossing voltages from edge times, per column | within 1.5 LSB | -0.54 LSB | ff_hot, column 3 | model against extracted array | met |
+| logic_bench_failures, self-checking bench around the model (6,528 checks) | 0 | 0 | tt | model and RTL | met |
 | logic_reset_unknowns, output bits X or Z after reset | 0 | 0 | tt | RTL | met |
 | logic_route_violations, stock OpenROAD flow on sky130hd | 0 | 0 | flow | routed logic | met |
-| logic_setup_slack_slow, ss_100C_1v60, 100 MHz, 5 % derate | at least 0 | 0.759 ns | flow | routed logic | met |
-| logic_hold_slack_slow | at least 0 | 0.225 ns | flow | routed logic | met |
-| logic_setup_slack_fast, ff_n40C_1v95 | at least 0 | 6.384 ns | flow | routed logic | met |
-| logic_hold_slack_fast | at least 0 | 0.145 ns | flow | routed logic | met |
+| logic_setup_slack_slow, ss_100C_1v60, 100 MHz, 5 % derate | at least 0 | 0.725 ns | flow | routed logic | met |
+| logic_hold_slack_slow | at least 0 | 0.194 ns | flow | routed logic | met |
+| logic_setup_slack_fast, ff_n40C_1v95 | at least 0 | 6.359 ns | flow | routed logic | met |
+| logic_hold_slack_fast | at least 0 | 0.150 ns | flow | routed logic | met |
 
 The project adds its own rows for cases found in the reviews of the plan (doc/design_review.rst).
 Their limits are the project's, not the specification's.
@@ -120,14 +122,19 @@ Their limits are the project's, not the specification's.
 | trim_reaches_low_slope, TRIM 7 slope over the nominal 0.1 V/us | at least 0 | 4.26 % | ss_cold, sample 20 of 20 | extracted array | met |
 | trim_reaches_high_slope, TRIM 0 slope under the nominal 0.1 V/us | at least 0 | 6.20 % | ff_hot, sample 13 of 20 | extracted array | met |
 | segment1_current, segment-1 RAMP current at TRIM 3 against IREF / 10 (array_ratio) | within 3 % | -1.89 % | ss_cold | extracted array | met |
+| power_block_sum, AVDD's power less the blocks' own device currents over a row | within 1 uW | -0.12 uW | ss_cold | extracted array | met |
+| model_agreement_columns, model against transistors per column on the four CDS crossings, 5 mismatch samples, block runs and row on one circuit | within 1.5 LSB | -0.27 LSB | tt, sample 5 of 5 (5 values -0.27 to -0.22) | model against extracted array | met |
+| model_edges_columns, the same runs, each comparator edge's crossing level alone | within 0.45 LSB | -0.21 LSB | tt, sample 5 of 5 (5 values -0.21 to -0.17) | model against extracted array | met |
 
 Rows that are not met or whose parts are not built yet are listed with their reasons in
-`signoff/pending`. The conversion bench's second-row codes at tt are 52, 208, 315 and 863 for column
-steps of 51, 205, 307 and 843 mV (59, 235, 353 and 965 for 51, 203, 304 and 831 mV at ss_cold; 46, 183,
-277 and 761 for 51, 205, 308 and 849 mV at ff_hot, where the MIM's spread moves full scale at TRIM 3).
-Its first row reads one LSB lower (51, 208, 314 and 862 at tt): the units have sat on DUMP since the
-operating point, so the first reset ramp starts 8.7 ns late (doc/failures.md); the datasheet tells a user
-to discard the first row after reset.
+`signoff/pending`. The conversion bench's second-row codes at tt are 52, 208, 316 and 864 for column
+steps of 51, 205, 307 and 843 mV (59, 235, 354 and 966 for 51, 203, 304 and 831 mV at ss_cold; 46, 183,
+278 and 762 for 51, 205, 308 and 849 mV at ff_hot, where the MIM's spread moves full scale at TRIM 3).
+Its first row reads 51, 208, 315 and 863 at tt: the units have sat on DUMP since the operating point, so
+the first reset ramp starts 8.7 ns late (doc/failures.md). Run with `--at range_change=1` (a 0.512 V row
+first, the range written in the second row's auto-zero), the first 1.024 V row reads 52, 209, 316 and
+864, its segment-2 crossings 0.75 LSB high from edge times, since units 8 to 15 join the knee after a long
+stay on DUMP. The datasheet tells a user to discard the first row after reset and after a change of range.
 
 Beyond CI, with 60 samples at each corner (`signoff sim ... --samples 60`, the same seeds), the slope
 ratios of ramp_ratio on the extracted array of the previous drawing spanned 3.9881 to 4.0069 (1.024 V
@@ -161,72 +168,101 @@ the worst of the four columns' code minus input, less the line through the mean 
 end, outside 16 LSB around the 240-LSB knee; transition_inl_lsb, the transition-level INL, is printed
 beside it.
 
-At tt, nominal sample, the block runs give slopes of 0.098109 and 0.39156 V/us (ratio 3.9911), tau
-8.23 ns, and comparator delays of 9.93 ns at slope 1 and 8.00 to 8.03 ns at slope 2 in the four columns;
-the knee sits at 240.16 LSB (1.024 V range) and 240.03 LSB (0.512 V range). The model's lines follow the
-clock by a flip-flop's 0.38 ns. The INL there is -2.47 LSB, the transition-level INL -0.53 LSB and the
-knee window's worst error -2.83 LSB; an input converts up to 992 LSB. The INL is segment 2's 4-LSB
-quantisation (±2 LSB) plus the bow that a slope ratio under 4 gives segment 2 against the endpoint line,
-so the worst of 20 samples, -2.74 LSB, misses the aim of 2.5 LSB while meeting the locked 3.5.
+The block runs carry reltol 1e-4 and trtol 2 in their own deck: at ngspice's default tolerance the
+comparator delays read 38 ns at slope 1 and -25 to 23 ns at slope 2, and at reltol 1e-4 alone identical
+columns still scattered by 0.11 ns. A hand run of the deck and the signoff run now agree within 0.015 ns.
+The reader refuses a delay outside 0 to 30 ns and names the column and segment. Each start and knee of the
+model's ramp is applied after its delay only if no enable change came since its edge, so a reset within
+the knee's 19 ns no longer leaves a late knee behind (tests/cases/logic_enable_change_tb.sv).
+
+At tt, nominal sample, the block runs give slopes of 0.098109 and 0.391571 V/us (ratio 3.9912), tau
+8.23 ns, and comparator delays of 9.98 ns at slope 1 and 8.005 to 8.023 ns at slope 2 in the four columns;
+the knee sits at 240.14 LSB (1.024 V range) and 240.03 LSB (0.512 V range). The fit d(s) = a + b / s
+predicts 12.6 ns at the 0.512 V reset ramp, where 11.12 ns is measured (printed beside each other). The
+model's lines follow the clock by a flip-flop's 0.38 ns. The INL there is +2.30 LSB, the transition-level
+INL -0.60 LSB and the knee window's worst error +2.17 LSB; an input converts up to 992.2 LSB (990.7 at
+ss_cold and 992.9 at ff_hot, nominal samples, outside CI). The INL is segment 2's 4-LSB quantisation
+(±2 LSB) plus the bow that a slope ratio under 4 gives segment 2 against the endpoint line, so the worst of
+20 samples, +2.77 LSB, misses the aim of 2.5 LSB while meeting the locked 3.5.
 
 knee_dly and knee_fine are chosen once, from the typical run (tt, nominal sample), and kept at every
 corner and sample: `make knee` sweeps knee_dly 4 to 7 and knee_fine 0 to 3 in the model on that run's
-block runs and takes the pair with the smallest worst INL, 6 and 3. Segment 2's mean offset is nearer zero
-at 6 and 2 (-0.2 LSB against +0.8), but there the bow puts -3.22 LSB just past the knee.
+block runs and keeps the pair with the smallest worst INL. A knee_dly step moves segment 2 by 3 LSB, so a
+pair and the pair one knee_dly up with knee_fine 3 higher give identical codes; of tied pairs the tool
+keeps the knee_dly nearest 2 + L (L, 3.385 counts, the lag of a reset-ramp crossing), then the smallest
+knee_fine. It prints 5 and 1 (+2.305 LSB), alone at the smallest worst INL; 5 and 0, tied with 6 and 3,
+read -2.465 LSB. The datasheet quotes its output.
 
 `model_agreement` runs the conversion bench on transistors and the model with the same corner's block
 runs and the conversion run's own logic delay (d_cosim's 5 ns). Per column, the model reads the four
-crossings -0.11 to -0.36 LSB from the transistors at tt, -0.10 to -0.23 at ss_cold and -0.14 to -0.66 at
-ff_hot. doc/datasheet.md holds the transfer curve and INL plot.
+crossings -0.12 to -0.40 LSB from the transistors at tt, -0.09 to -0.25 at ss_cold and -0.14 to -0.54 at
+ff_hot. At a nominal sample the four columns are the same, and the conversion bench's netlist gives its
+comparators other mismatch draws than the block runs', so the bench `model_columns` runs a 1.024 V row at
+the same four levels and the 1.024 V block runs in one ngspice run on one circuit, over 5 samples at tt.
+Its CDS crossings agree within 0.27 LSB (model_agreement_columns). CDS cancels a column's offset when
+segment 2 is four times segment 1, so it also judges each edge alone (model_edges_columns, within
+0.45 LSB; worst -0.21 LSB), which catches a model that gives every column column 0's delays.
+doc/datasheet.md holds the transfer curve and INL plot.
 
 ### The control logic
 
 column_ctrl has the pins knee_fine[1:0] (0 to 3 LSB added to a segment-2 crossing, 2 being the bin's
-centre) beside knee_dly, and no crossing counts once the next row's auto-zero has begun: in the signal
-window's trailing counts a crossing counts at counts 0 and 1, whose synchroniser samples were taken before
-auto-zero, and not from count 2 on. benches/logic/ holds the self-checking bench around the model and the
-reset test of column_ctrl alone (every output bit at every clock edge for 1,200 clocks held and 1,200 with
-the comparators toggling). The bench runs 64 lanes, both ranges at every knee_dly and knee_fine, and a
-65th at the typical block runs' figures (benches/logic/typical_figures.txt, written by
-benches/logic/typical.py from the bench model at tt), 96 cases a lane: a dark pixel and one count either
-side of its reset count, inputs beyond full scale, missing reset crossings, the knee window in half-LSB
-steps, edges half a count either side of the row boundary, and 52 levels of the range 20 LSB apart, the
-four knee_fine lanes of a knee_dly 5 LSB apart. Columns 1 and 3 sit high in every auto-zero, and a code or
-flag bit that is X or Z fails. tests/column_ctrl_tb.sv (144 cases) covers every knee_fine on a segment-2
-bin and the row boundary at every knee_dly.
+centre) beside knee_dly, and pedestal[1:0], a black level of 0, 4, 8 or 16 LSB in every code: each column's
+accumulator is loaded with it the count before its reset window opens, so nothing is added in the latch
+path, and pedestal 0 gives the codes of before. No crossing counts once the next row's auto-zero has begun:
+in the signal window's trailing counts a crossing counts at counts 0 and 1, whose synchroniser samples were
+taken before auto-zero, and not from count 2 on. benches/logic/ holds the self-checking bench around the
+model and the reset test of column_ctrl alone (every output bit at every clock edge for 1,200 clocks held
+and 1,200 with the comparators toggling, the second half at pedestal 3). The bench runs 64 lanes, both
+ranges at every knee_dly and knee_fine, three lanes at pedestals 1 to 3 (inputs down to 40 LSB below black,
+the top's clamp, no_reset), and a lane at the typical block runs' figures at knee_dly 5 and knee_fine 1
+(benches/logic/typical_figures.txt, written by benches/logic/typical.py from the bench model at tt): 6,528
+checks of a dark pixel and one count either side of its reset count, inputs beyond full scale, missing
+reset crossings, the knee window in half-LSB steps, edges half a count either side of the row boundary, and
+levels across the range. Columns 1 and 3 sit high in every auto-zero, and a code or flag bit that is X or
+Z fails. tests/column_ctrl_tb.sv (224 cases) covers every knee_fine on a segment-2 bin, the row boundary
+and every line's edge count, the first valid and valid's period at every knee_dly, and every pedestal.
 
 `python3 flow/logic_flow.py` takes column_ctrl through the kit's stock OpenROAD-flow-scripts flow on
 sky130hd: CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), synthesis with -noabc and the counters
 from plain gates, a 3 um core margin, and the constraints in flow/column_ctrl.sdc (100 MHz, a 5 %
 derate, 2.5 ns port delays, false paths from the asynchronous comparator inputs and the static range,
-knee_dly and knee_fine pins). Slack is taken on the routed database with its extracted parasitics, one
-corner's Liberty at a time.
+knee_dly, knee_fine and pedestal pins). Slack is taken on the routed database with its extracted
+parasitics, one corner's Liberty at a time, and so is power (flow/power.tcl, report_power at an activity
+of 0.2 on every net): 2.02 mW at tt, 1.60 mW slow and 2.34 mW fast in the CI run, most of it the clock
+tree and the flip-flops' clock pins.
 
 ### Planted faults of the readout
 
 | Fault | What it plants | Fails | Status |
 |---|---|---|---|
-| enable_slip | unit 4's enable on EN3, so segment 1 runs five units | conversion_inl_all (-32.7 to -30.4 LSB at the three corners) | caught |
-| unit15_on_ofs | unit 15's enable on OFS, so segment 2 runs fifteen units | model_inl (-14.2 to -13.5 LSB over 20 samples) | caught |
-| bin_centre_dropped | the segment-2 correction left out, so a crossing past the knee adds nothing in place of knee_fine | logic_bench_failures (2,916 failures) | caught |
+| enable_slip | unit 4's enable on EN3, so segment 1 runs five units | conversion_inl_all (-32.0 to -30.7 LSB at the three corners) | caught |
+| unit15_on_ofs | unit 15's enable on OFS, so segment 2 runs fifteen units | model_inl (-13.4 to -12.8 LSB over 20 samples) | caught |
+| bin_centre_dropped | the segment-2 correction left out, so a crossing past the knee adds nothing in place of knee_fine | logic_bench_failures (3,094 failures) | caught |
+| row_boundary_dropped | the row-boundary rule left out, so a column high in the next row's auto-zero counts a crossing | logic_bench_failures (185 failures) | caught |
+| column0_delays | every model column takes column 0's comparator delays | model_edges_columns (1.35 LSB at sample 1; -0.64 and -0.78 at samples 2 and 3) | caught |
+
+column0_delays moves the CDS crossings by under 0.1 LSB, so model_agreement_columns alone does not catch
+it (doc/failures.md).
 
 ### Run times
 
-The whole of CI (`.ci/run` on a clean clone of 999d51b with an empty HOME) took 1,643 s (27.4 minutes)
-on 8 cores, with the layout checks, the logic's flow and the three planted faults' reruns of the readout
-(sink_array 2 minutes with the build, signoff's spec check of the readout 1,311 s, faults 236 s). The
-logic's flow sets the spec check's end: signoff starts the runs in the order of the locked rows, so the
-flow (468 s on one thread) starts about 15 minutes in. enable_slip reruns three nominal conversions,
-where the slope ratio would rerun 60 mismatch runs; an earlier clean-clone run of 10ad623, with the fault
-on the slope ratio, took 2,248 s (faults 748 s).
+The whole of CI (`.ci/run` on a clean clone of 7d9a9a5 with an empty HOME) took 3,534 s (58.9 minutes)
+on 8 cores, against the aim of 30 minutes: sink_array about 2 minutes with the build, signoff's spec
+check of the readout 2,475 s and its faults 897 s. The clean-clone run of 999d51b took 1,643 s (spec
+1,311 s, faults 236 s). What this landing added: trtol 2 in the block runs (about a third more time in
+each of the model's 20 samples, model_agreement's three corners, model_columns and unit15_on_ofs's 20
+reruns), model_columns over 5 samples (about 55 s of CPU a sample alone, against the 36 s that its
+3-minute budget allows), its planted fault's 5 reruns, and row_boundary_dropped's rerun of the logic
+bench. The missed budgets stand in `signoff/pending` (ci_run_time, model_run_time,
+model_columns_run_time); the first to go is trtol 2 in the mismatch runs of the model, whose precision
+the per-column rows need least.
 
-In that run, with eight runs sharing the machine, each run took (wall time): model 22 to 33 s a sample
-(block runs 20 to 29 s and the sweep about 2 s, against the plan's 30 s), model_agreement 149 to 166 s,
-conversion 121 to 143 s (against 90 s), power 140 s, logic_bench 44 s (within 60 s), ramp_ratio 18 to
-37 s, offset_seg1 14 to 26 s and offset_seg2 41 to 67 s, against the plan's 15 s of CPU a mismatch run.
-This machine runs the benches about twice as slowly as the one of the last landing: the conversion bench
-of ed62640, unchanged, took about 2 minutes alone here against 76 s there. The budgets that are missed
-stand in `signoff/pending`.
+Alone on this machine a model sample takes about 45 s (block runs with trtol 2 and a 2-s Verilator sweep),
+model_columns about 55 s of CPU, conversion about 2 to 3.5 minutes, and logic_bench 64 s (63 s before the
+pedestal lanes, against 60 s). This machine runs the benches about twice as slowly as the one of an
+earlier landing: the conversion bench of ed62640, unchanged, took about 2 minutes alone here against 76 s
+there.
 
 ## Layout of the repository
 
@@ -239,10 +275,10 @@ stand in `signoff/pending`.
 | `layout/` | `sink_array.py`, the klayout.db script that draws the sink array, and `plot_sink_array.py`, which renders doc/sink_array_layout.png from its GDS |
 | `benches/` | ngspice decks, one for each group of rows; `readout_fixture.sp` is the common stimulus of conversion and power, with the logic in the loop through d_cosim; `offset_fixture.sp` is the short column bench of the two offset benches; `control_lines.sp` holds the 23 level-shifted control lines of the block benches; `column_load.sp` is the four real columns that load the bus |
 | `benches/post/` | the conversion bench's measurement (codes, endpoint fit, edge-time errors) |
-| `benches/model/` | the benches model and model_agreement: block runs through signoff's header and netlist, the model's row harness, the INL and crossing measurements, and `knee.py` (`make knee`); `benches/model_blocks.sp` is their block-run deck |
+| `benches/model/` | the benches model, model_agreement and model_columns: block runs through signoff's header and netlist, the model's row harness, the INL, crossing and edge measurements, and `knee.py` (`make knee`); `benches/model_blocks.sp` is their block-run deck, with the optional agreement row of model_columns |
 | `benches/logic/` | the logic's self-checking bench around the model, its typical figures and their generator, and the reset test |
 | `faults/` | the planted faults, each a patch whose first lines say it is a deliberate test bug |
 | `crossings/` | the configuration of the crossings (outside signoff/, so CI does not run it) and the script that writes doc/crossings.md |
 | `tests/` | the logic's unit testbench, and the tests of every measurement the benches make (conversion, model, logic runs, flow reports, crossings report, power bench, layout) |
 | `signoff/` | both configurations, the locked limits and the pending list |
-| `doc/` | the datasheet and its plots (`plots.py`, `make plots`), the design review table, the design failures met, and the crossings' figures |
+| `doc/` | the datasheet and its plots (`plots.py`, `make plots`), the gain coefficients' script (`gain.py`, `make gain`), the design review table, the design failures met, and the crossings' figures |

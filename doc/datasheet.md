@@ -112,8 +112,9 @@ each knee_dly 0 to 7 (`make logic-test`, part of CI).
 
 The slope follows IREF and the ramp capacitor, so the code gain (codes per LSB of input) moves with the
 MIM's spread over corners. At TRIM 3 the segment-1 slope comes from ramp_ratio on the extracted sink array
-(`signoff sim signoff/sevlin.toml ramp_ratio --corner C --samples 0`, nominal sample; tt from `make gain`
-at 7b12f8b, ss_cold and ff_hot from the same bench at 999d51b, whose circuits are unchanged since). Full
+(`signoff sim signoff/sevlin.toml ramp_ratio --corner C --samples 0`, nominal sample; tt from the run of
+`make gain` at 3.3 V and 27 C in this landing, ss_cold and ff_hot from the same bench at 999d51b, whose
+deck and circuits have not changed since but for a comment). Full
 scale is the highest input that still converts, which is the top code over the gain: it comes from the
 model bench at each corner (`signoff sim signoff/sevlin.toml model --corner C --samples 0` at 7b12f8b,
 nominal sample, knee_dly 5 and knee_fine 1), as the last level of its dense sweep that converts, in LSB of
@@ -167,7 +168,7 @@ knee_fine by 1 LSB, so together they set segment 2 against segment 1 to the near
 once from the typical run: `make knee` runs the model at tt, nominal sample, over knee_dly 4 to 7 and
 knee_fine 0 to 3 on the dense sweep, and takes the pair with the smallest worst INL. Pairs a knee_dly apart
 with knee_fine 3 apart give identical codes, so among tied pairs it keeps the knee_dly nearest 2 + L (the
-synchroniser and the lag of a reset-ramp crossing), then the smallest knee_fine. Its last lines at 7b12f8b:
+synchroniser and the lag of a reset-ramp crossing), then the smallest knee_fine. Its last lines at 83f94cd:
 
 ```
 knee_dly 5 knee_fine 0: segment-2 offset +0.783 +0.789 +0.786 +0.787 LSB, inl -2.465, transition inl -0.529, knee -2.828
@@ -317,8 +318,8 @@ delay.
 ![Transfer curve and INL](model_transfer.png)
 
 Transfer curve and endpoint INL of the 1.024 V range from the real-number model at tt (nominal sample), on
-the 1/8-LSB sweep of every column, at knee_dly 6 and knee_fine 3. The INL band is the 4-LSB quantisation
-of segment 2, whose codes read one LSB past their bin's centre, tilted by the slope ratio's bow. Inputs
+the 1/8-LSB sweep of every column, at knee_dly 5 and knee_fine 1. The INL band is the 4-LSB quantisation
+of segment 2, whose mean sits 1.8 LSB above segment 1's, tilted by the slope ratio's bow. Inputs
 beyond the ramp's reach read 1023 and are left out of the fit.
 
 Both plots are made by doc/plots.py (`make plots`) from one run of `signoff sim signoff/sevlin.toml
