@@ -101,18 +101,22 @@ def test_reset_test_with_missing_rtl_fails(tmp_path):
 # latches 1023, so an input more than VOFS - VRST below black reads full scale, not 0.
 # The model's comparator schedules each edge with its own delay (up to 20 ns rising at a low slope,
 # 12 ns falling), so a short fire and release during the return to VOFS can leave comp high.
+def model_case(tmp_path_factory, top):
+    """The output of tests/cases/TOP.sv run in Icarus around the RTL and the model."""
+    image = tmp_path_factory.mktemp(top) / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image),
+                    str(ROOT / "rtl/column_ctrl.sv"), str(ROOT / "model/sevlin_model.sv"),
+                    str(HERE / f"cases/{top}.sv")], check=True, timeout=120)
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120, check=True).stdout
+
+
 @pytest.fixture(scope="module")
 def negative_inputs(tmp_path_factory):
-    out = tmp_path_factory.mktemp("negative_inputs")
-    image = out / "negative_inputs_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "negative_inputs_tb", "-o", str(image),
-                    str(ROOT / "rtl/column_ctrl.sv"), str(ROOT / "model/sevlin_model.sv"),
-                    str(HERE / "cases/negative_inputs_tb.sv")], check=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120, check=True)
+    text = model_case(tmp_path_factory, "negative_inputs_tb")
     codes = {float(level): int(code) for level, code in re.findall(r"^column \d input (\S+) code (\d+)$",
-                                                                   result.stdout, re.MULTILINE)}
-    comparator = re.findall(r"^comparator column 3 before the signal ramp: ([01])$", result.stdout, re.MULTILINE)
-    assert len(codes) == 4 and len(comparator) == 1, result.stdout
+                                                                   text, re.MULTILINE)}
+    comparator = re.findall(r"^comparator column 3 before the signal ramp: ([01])$", text, re.MULTILINE)
+    assert len(codes) == 4 and len(comparator) == 1, text
     return codes, comparator[0]
 
 
@@ -137,13 +141,7 @@ def test_model_comparator_is_low_before_the_signal_ramp(negative_inputs):
 # converts as the first row did (a knee left over would run its reset ramp at slope 2).
 @pytest.fixture(scope="module")
 def enable_changes(tmp_path_factory):
-    out = tmp_path_factory.mktemp("enable_changes")
-    image = out / "logic_enable_change_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "logic_enable_change_tb", "-o", str(image),
-                    str(ROOT / "rtl/column_ctrl.sv"), str(ROOT / "model/sevlin_model.sv"),
-                    str(HERE / "cases/logic_enable_change_tb.sv")], check=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120, check=True)
-    return result.stdout
+    return model_case(tmp_path_factory, "logic_enable_change_tb")
 
 
 def action_after_fall(text, action):
