@@ -91,7 +91,14 @@ iprobe 0 vbn dc 0 ac 0
 * C = Im(1/Z) / w at 1 MHz, in the states where each node hangs on resistors alone.
 iramp 0 ramp dc 0 ac 0
 ireservoir 0 xgen.xcore.reservoir dc 0 ac 0
-* With auto-zero off the comparator gates float in DC, and the operating point fell back to a transient
+* Column 0's comparator holds the gate levels that auto-zero left: 10 GOhm from each gate to its stage-1
+* output, noiseless, sets them in DC as auto-zero did (against rshunt's 1 TOhm) and is open above 100 Hz.
+* ipixel and ibus probe the gains from the column line and from the bus to that output.
+rgate_pix xcolumns.xcolumn0.gate_pix xcolumns.xcolumn0.out1_pix r=1e10 noisy=0
+rgate_ramp xcolumns.xcolumn0.gate_ramp xcolumns.xcolumn0.out1_ramp r=1e10 noisy=0
+ipixel 0 xcolumns.pixel dc 0 ac 0
+ibus 0 bus dc 0 ac 0
+* With auto-zero off the other comparators' gates float in DC, and the operating point fell back to a transient
 * one that left VBN unsettled; 1 TOhm from each node to ground gives them a DC level and moves no
 * current that matters (sense_current_ua reads the sinks' 1 uA)
 .option rshunt=1e12
@@ -149,6 +156,25 @@ ac lin 1 1meg 1meg
 let reservoir_capacitance = imag(1/v(xgen.xcore.reservoir))/(2*pi*1meg)
 set reservoir_pf = "$&reservoir_capacitance"
 alter ireservoir acmag = 0
+* Column 0's stage-1 output, the column line, and the gains from the column line and the bus to it
+alter vmiddle acmag = 1
+noise v(xcolumns.xcolumn0.out1_pix, xcolumns.xcolumn0.out1_ramp) vmiddle dec 20 1k 1g
+setplot previous
+set column_plot = $curplot
+noise v(xcolumns.pixel) vmiddle dec 20 1k 1g
+setplot previous
+set pixel_plot = $curplot
+alter vmiddle acmag = 0
+alter ipixel acmag = 1
+ac dec 20 1k 1g
+let gain = mag(v(xcolumns.xcolumn0.out1_pix) - v(xcolumns.xcolumn0.out1_ramp))/mag(v(xcolumns.pixel))
+set pixel_gain_plot = $curplot
+alter ipixel acmag = 0
+alter ibus acmag = 1
+ac dec 20 1k 1g
+let gain = mag(v(xcolumns.xcolumn0.out1_pix) - v(xcolumns.xcolumn0.out1_ramp))/mag(v(bus))
+set bus_gain_plot = $curplot
+alter ibus acmag = 0
 
 * STATE 2: SEGMENT 2, SIXTEEN UNITS ON, RAMP HELD AT 1.8 V
 * The sinks' current and the bus, then VBN to the sinks' current
@@ -338,6 +364,20 @@ foreach range 1v024 0v512
   echo "bias_knee_uv_{$range} = $&bias_knee"
   echo "bias_full_uv_{$range} = $&bias_full"
 end
+* COLUMN NOISE
+* Column 0's comparator alone, referred to its column line: its stage-1 output noise less the shares of the
+* bus and of the column line, over the in-band gain from the column line (at 100 kHz, so stage 1's own
+* bandwidth limits the noise that moves its crossing); then through CDS at a dark pixel.
+let column_out = {$column_plot}.onoise_spectrum^2
+let pixel_power = {$pixel_plot}.onoise_spectrum^2
+let pixel_gain = {$pixel_gain_plot}.gain
+let bus_gain = {$bus_gain_plot}.gain
+let comparator_in = (column_out - bus_gain^2*bus1 - pixel_gain^2*pixel_power)/pixel_gain[40]^2
+let column_gain = pixel_gain[40]
+let comparator_in = comparator_in*(comparator_in gt 0)
+let column_power = integ(comparator_in*4*sin(pi*f*starts)^2)
+let column_uv = sqrt(column_power[length(column_power) - 1])*1e6
+let column_density = sqrt(comparator_in[40])*1e9
 let buffer_dark = buffers[0]
 let buffer_knee = buffers[1]
 let buffer_full = buffers[2]
@@ -359,6 +399,9 @@ echo "buffer_dark_uv = $&buffer_dark"
 echo "buffer_knee_uv = $&buffer_knee"
 echo "buffer_full_uv = $&buffer_full"
 echo "buffer_single_uv = $&buffer_single_uv"
+echo "column_noise_uv = $&column_uv"
+echo "column_density_nv_100khz = $&column_density"
+echo "column_gain = $&column_gain"
 echo "vbn_gm4_ua_per_v = $&vbn_gm4_ua_per_v"
 echo "vbn_gm16_ua_per_v = $&vbn_gm16_ua_per_v"
 echo "sense_current_ua = $sense_current_ua"
