@@ -7,6 +7,7 @@ Sevlin model parameters: ramp slopes, offsets and delays, buffer lag, and each c
 .include ../circuits/ramp_buffer.sp
 .include ../circuits/ls_1v8_3v3.sp
 .include ../circuits/comparator.sp
+.include group_load.sp
 .include control_lines.sp
 .include column_levels.sp
 
@@ -95,6 +96,10 @@ xrow4 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xrow5 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xrow6 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xwire bus 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
+xwire_az az 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF of AZ wire
+xwire_az2 az2 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF of AZ2 wire
+* The rest of the group, 20 columns, on VBT, AZ and AZ2
+xgroup_load avdd 0 bus az az2 vbt group_load
 
 * SOLVER
 * KLU gives Sparse's figures within 0.01 ns, in some 10 % less time. The comparator delays need reltol

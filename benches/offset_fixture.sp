@@ -11,6 +11,7 @@
 .include ../circuits/ls_1v8_3v3.sp
 .include ../circuits/comparator.sp
 .include column_load.sp
+.include group_load.sp
 .include control_lines.sp
 
 * ROW TIMING
@@ -83,6 +84,8 @@ xrow6 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xwire bus 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
 xwire_az az 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
 xwire_az2 az2 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
+* The rest of the group, 20 columns, on VBT, AZ and AZ2
+xgroup_load avdd 0 bus az az2 vbt group_load
 
 * START AS AFTER A FULL-SCALE ROW
 * At count 549 of a row that converted full scale, all 16 units are on the ramp, the ramp stands at

@@ -27,12 +27,15 @@ set num_threads=1
 * are renumbered, and their names here must follow (tests/test_power_bench.py checks the lists).
 set pfet = msky130_fd_pr__pfet_g5v0d10v5
 set shifters = ( rst ofs az az2 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 trim2 trim1 trim0 )
-set bias_pfets = ( xmf1 xmf2 xmf3 xmf4 xmf5 xmf6 xmf7 xmf8 xmf9 xmf10 xm11 xm10 xm15 xm16 xm18 )
+set bias_pfets = ( xmf1 xmf2 xmf3 xmf4 xmf5 xmf6 xmf7 xmf8 xmf9 xmf10 xm11 xm10 xm15 xm16 xm18 xm18b xm18c xm18d )
 set core_pfets = ( xm3 xm7 )
 set buffer_pfets = ( xm8 xm3 xm4 xm6 )
 set column_pfets = ( xmazp xmaz2p xm3diode_pix xm3diode_ramp xm3copy_ramp xm3up )
 set column_loads = ( xr1pix xr1ramp xr2pix xr2ramp )
 set shifter_pfets = ( xm5 xm6 xm8 xm10 )
+* The rest of the group (benches/group_load.sp): each of its 40 line inputs draws through its complement PMOS.
+set group_inputs = ( xaz1 xaz2 xaz3 xaz4 xaz5 xaz6 xaz7 xaz8 xaz9 xaz10 xaz11 xaz12 xaz13 xaz14 xaz15 xaz16 xaz17 xaz18 xaz19 xaz20 xaz2_1 xaz2_2 xaz2_3 xaz2_4 xaz2_5 xaz2_6 xaz2_7 xaz2_8 xaz2_9 xaz2_10 xaz2_11 xaz2_12 xaz2_13 xaz2_14 xaz2_15 xaz2_16 xaz2_17 xaz2_18 xaz2_19 xaz2_20 )
+set group_pfets = ( xmp )
 save i(vlogic) @iref[current]
 foreach d $bias_pfets
   save @m.xreadout.xgen.xbias.{$d}.{$pfet}[id] @m.xreadout.xgen.xbias.{$d}.{$pfet}[isub]
@@ -55,6 +58,11 @@ end
 foreach l $shifters
   foreach d $shifter_pfets
     save @m.xreadout.xls_{$l}.{$d}.{$pfet}[id] @m.xreadout.xls_{$l}.{$d}.{$pfet}[isub]
+  end
+end
+foreach g $group_inputs
+  foreach d $group_pfets
+    save @m.xreadout.xgroup.{$g}.{$d}.{$pfet}[id] @m.xreadout.xgroup.{$g}.{$d}.{$pfet}[isub]
   end
 end
 
@@ -96,6 +104,14 @@ foreach l $shifters
     let ls_i = ls_i + @m.xreadout.xls_{$l}.{$d}.{$pfet}[id] + @m.xreadout.xls_{$l}.{$d}.{$pfet}[isub]
   end
 end
+let group_i = 0 * gen_i
+foreach g $group_inputs
+  foreach d $group_pfets
+    let group_i = group_i + @m.xreadout.xgroup.{$g}.{$d}.{$pfet}[id] + @m.xreadout.xgroup.{$g}.{$d}.{$pfet}[isub]
+  end
+end
+let group_p = v(avdd) * group_i * 1e6
+meas tran group_load_uw avg group_p from=$&row_start to=$&row_end
 let gen_p = v(avdd) * gen_i * 1e6
 let buf_p = v(avdd) * buf_i * 1e6
 let ls_p = v(avdd) * ls_i * 1e6
@@ -126,7 +142,7 @@ print references_uw
 * SUM CHECK
 * The parts against AVDD's total: what is left out stays under 1 uW at every corner.
 let comparators_uw = comparator_col0_uw + comparator_col1_uw + comparator_col2_uw + comparator_col3_uw
-let block_sum_uw = generator_uw + buffer_uw + comparators_uw + level_shifters_uw + iref_uw
+let block_sum_uw = generator_uw + buffer_uw + comparators_uw + level_shifters_uw + iref_uw + group_load_uw
 let block_residual_uw = avdd_mw * 1e6 - block_sum_uw
 print block_sum_uw block_residual_uw
 .endc

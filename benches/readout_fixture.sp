@@ -6,6 +6,7 @@
 .include ../circuits/ramp_buffer.sp
 .include ../circuits/comparator.sp
 .include ../circuits/ls_1v8_3v3.sp
+.include group_load.sp
 
 * SUPPLIES
 VAVDD avdd 0 {vdd}

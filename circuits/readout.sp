@@ -41,6 +41,8 @@ XCROW6 BUS AVSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.68 pF plate
 XCWBUS BUS AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 100 fF bus wire
 XCWAZ az_hv AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 100 fF AZ wire
 XCWAZ2 az2_hv AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 100 fF AZ2 wire
+* The rest of the group, 20 columns, on VBT, AZ and AZ2 (benches/group_load.sp)
+XGROUP AVDD AVSS BUS az_hv az2_hv vbt group_load
 
 * COLUMNS
 XCOL0 AVDD AVSS VLOGIC VPIX0 BUS az_hv az2_hv vbt OUT0 comparator

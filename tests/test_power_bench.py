@@ -22,7 +22,7 @@ def cards(path):
 
 def subcircuits():
     found = {}
-    for path in sorted((ROOT / "circuits").glob("*.sp")):
+    for path in [*sorted((ROOT / "circuits").glob("*.sp")), ROOT / "benches/group_load.sp"]:
         name = None
         for card in cards(path):
             if card[0] == ".subckt":
@@ -108,6 +108,21 @@ def test_the_readout_holds_the_named_blocks():
     assert sorted(name for name, cell in readout.items() if cell == "comparator") == \
         ["xcol0", "xcol1", "xcol2", "xcol3"]
     assert {name: cell for name, cell in readout.items()
-            if cell not in ("ls_1v8_3v3", "comparator")} == {"xgen": "ramp_gen", "xbuf": "ramp_buffer"}
+            if cell not in ("ls_1v8_3v3", "comparator")} == {"xgen": "ramp_gen", "xbuf": "ramp_buffer",
+                                                             "xgroup": "group_load"}
     generator = {card[0]: card[-1] for card in blocks["ramp_gen"]["devices"]}
     assert generator == {"xbias": "bias_mirror", "xsink": "sink_array", "xcore": "ramp_core"}
+
+
+def test_the_group_load_is_counted():
+    blocks = subcircuits()
+    lists = bench_lists()
+    inputs = sorted(card[0] for card in blocks["group_load"]["devices"] if card[-1] == "switch_line_input")
+    assert inputs == sorted(lists["group_inputs"])
+    kinds = supply_devices(blocks["switch_line_input"]["devices"], "avdd")
+    assert counted(kinds, "pfet") == sorted(lists["group_pfets"])
+    # The two dummies have both channel ends on AVDD, so they draw nothing but gate charge
+    assert counted(kinds, "other") == ["xdpix", "xdramp"]
+    assert counted(kinds, "load") == [] and counted(kinds, "plate") == []
+    on_avdd = [card for card in blocks["group_load"]["devices"] if "avdd" in card[1:]]
+    assert all(card[-1] == "switch_line_input" for card in on_avdd)
