@@ -56,8 +56,19 @@ XM16 VBNC VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.14
 XM17 VBNC VBNC AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBNC about 1.5 V puts each unit's sink node near 0.5 V, twice the stack's Vdsat
 
 * COMPARATOR TAIL BIAS
-XM18 VBT VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, untrimmed
-XM19 VBT VBT AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=52 l=4 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ the comparator tails' W=52 L=4 shape
+* A group's stage-1 tails follow the ramp and pull on VBT through their Cgd, and the bus's 1 V return
+* between rows kicks VBT through the same path; about 28 pF of tail gate hangs on VBT. Four diodes of
+* the tails' shape at four times the current keep VBT's level and give four times the gm: the steady
+* droop C dV/dt / gm falls fourfold, and the kick settles with C / gm of about 60 ns before auto-zero
+* ends. A capacitor on VBT only slows the same droop.
+XM18 VBT VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, untrimmed, 1 of 4
+XM18B VBT VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, 2 of 4
+XM18C VBT VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, 3 of 4
+XM18D VBT VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, 4 of 4
+XM19 VBT VBT AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=52 l=4 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ the comparator tails' W=52 L=4 shape at 10 uA, 1 of 4
+XM19B VBT VBT AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=52 l=4 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 2 of 4
+XM19C VBT VBT AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=52 l=4 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 3 of 4
+XM19D VBT VBT AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=52 l=4 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 4 of 4
 .ends bias_mirror
 
 .subckt unit_stack TOP GATE AVSS
