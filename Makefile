@@ -62,7 +62,7 @@ test: logic-test unit-test signoff
 crossings: $(COSIM) $(MODEL) layout
 	@config=crossings/sevlin_crossings.toml; runs=build/crossings; \
 	benches="array_ratio ramp_ratio buffer_loop comparator_az"; \
-	corners="tt ss_cold ff_hot ss_hot_3v0 ff_hot_3v0 ff_cold_3v6 ss_cold_passives_low ff_hot_passives_high tt_vlogic_1v62_avdd_3v6 tt_vlogic_1v98_avdd_3v0"; \
+	corners="tt ss_cold ff_hot ss_hot_3v0 ff_hot_3v0 ff_cold_3v6 ss_cold_passives_low ff_hot_passives_high tt_vlogic_1v62_avdd_3v6 tt_vlogic_1v98_avdd_3v0 ss_cold_vlogic_1v62_avdd_3v6"; \
 	rm -rf $$runs && mkdir -p $$runs && date +%s > $$runs/started && \
 	git describe --always --dirty > $$runs/revision && \
 	for corner in $$corners; do \

@@ -3,6 +3,7 @@ comparator auto-zero loops, pair margin and delay
 .include ../circuits/comparator.sp
 .include ../circuits/bias_mirror.sp
 .include ../circuits/ls_1v8_3v3.sp
+.include group_load.sp
 
 * SUPPLIES
 Vavdd avdd 0 {vdd}
@@ -17,12 +18,63 @@ XRhigh high_source high 0 sky130_fd_pr__res_high_po_0p35 l=0.8
 XRlow 0 low 0 sky130_fd_pr__res_high_po_0p35 l=0.8
 
 * CONTROL LINES
-Vaz az_source 0 pwl(0 {vlogic} 180n {vlogic} 180.5n 0)
+* AZ rises again after the delays are measured, so that the shifter's both edges are timed.
+Vaz az_source 0 pwl(0 {vlogic} 180n {vlogic} 180.5n 0 1060n 0 1060.5n {vlogic})
 Vaz2 az2_source 0 pwl(0 {vlogic} 200n {vlogic} 200.5n 0)
 XRaz az_source az_logic 0 sky130_fd_pr__res_high_po_0p35 l=0.8
 XRaz2 az2_source az2_logic 0 sky130_fd_pr__res_high_po_0p35 l=0.8
 Xshift_az avdd vlogic 0 az_logic az az_unused ls_1v8_3v3
 Xshift_az2 avdd vlogic 0 az2_logic az2 az2_unused ls_1v8_3v3
+* Each shifter drives its line as in a group of 24 columns: the DUT, 23 columns' complement inverters,
+* dummies and switch gates (group_load's switch_line_input), and 500 um of line wire.
+XCWAZ az 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF of AZ wire
+XCWAZ2 az2 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF of AZ2 wire
+XAZ1 avdd_column 0 az switch_line_input
+XAZ2 avdd_column 0 az switch_line_input
+XAZ3 avdd_column 0 az switch_line_input
+XAZ4 avdd_column 0 az switch_line_input
+XAZ5 avdd_column 0 az switch_line_input
+XAZ6 avdd_column 0 az switch_line_input
+XAZ7 avdd_column 0 az switch_line_input
+XAZ8 avdd_column 0 az switch_line_input
+XAZ9 avdd_column 0 az switch_line_input
+XAZ10 avdd_column 0 az switch_line_input
+XAZ11 avdd_column 0 az switch_line_input
+XAZ12 avdd_column 0 az switch_line_input
+XAZ13 avdd_column 0 az switch_line_input
+XAZ14 avdd_column 0 az switch_line_input
+XAZ15 avdd_column 0 az switch_line_input
+XAZ16 avdd_column 0 az switch_line_input
+XAZ17 avdd_column 0 az switch_line_input
+XAZ18 avdd_column 0 az switch_line_input
+XAZ19 avdd_column 0 az switch_line_input
+XAZ20 avdd_column 0 az switch_line_input
+XAZ21 avdd_column 0 az switch_line_input
+XAZ22 avdd_column 0 az switch_line_input
+XAZ23 avdd_column 0 az switch_line_input
+XAZ2_1 avdd_column 0 az2 switch_line_input
+XAZ2_2 avdd_column 0 az2 switch_line_input
+XAZ2_3 avdd_column 0 az2 switch_line_input
+XAZ2_4 avdd_column 0 az2 switch_line_input
+XAZ2_5 avdd_column 0 az2 switch_line_input
+XAZ2_6 avdd_column 0 az2 switch_line_input
+XAZ2_7 avdd_column 0 az2 switch_line_input
+XAZ2_8 avdd_column 0 az2 switch_line_input
+XAZ2_9 avdd_column 0 az2 switch_line_input
+XAZ2_10 avdd_column 0 az2 switch_line_input
+XAZ2_11 avdd_column 0 az2 switch_line_input
+XAZ2_12 avdd_column 0 az2 switch_line_input
+XAZ2_13 avdd_column 0 az2 switch_line_input
+XAZ2_14 avdd_column 0 az2 switch_line_input
+XAZ2_15 avdd_column 0 az2 switch_line_input
+XAZ2_16 avdd_column 0 az2 switch_line_input
+XAZ2_17 avdd_column 0 az2 switch_line_input
+XAZ2_18 avdd_column 0 az2 switch_line_input
+XAZ2_19 avdd_column 0 az2 switch_line_input
+XAZ2_20 avdd_column 0 az2 switch_line_input
+XAZ2_21 avdd_column 0 az2 switch_line_input
+XAZ2_22 avdd_column 0 az2 switch_line_input
+XAZ2_23 avdd_column 0 az2 switch_line_input
 
 * TRANSIENT COLUMN
 * The pixel sits at its reset level through auto-zero, then steps 1.04 V down to its signal.
@@ -107,8 +159,8 @@ alter cbreak1 = 1e-15
 alter cbreak1b = 1e-15
 alter cbreak2 = 1e-15
 alter cbreak2b = 1e-15
-save v(vlogic) v(pix) v(ramp) v(out) v(xdut.tail1) i(vcolumn) @m.xdut.xm1tail.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-tran 0.1n 1050n 0 0.5n
+save v(vlogic) v(pix) v(ramp) v(out) v(xdut.tail1) v(az_logic) v(az) v(avdd) i(vcolumn) @m.xdut.xm1tail.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+tran 0.1n 1090n 0 0.5n
 meas tran pix_az find v(pix) at=179n
 meas tran ramp_az find v(ramp) at=179n
 let out_share = v(out)/v(vlogic)
@@ -127,5 +179,24 @@ let delay_seg2_ns = (edge_seg2 - cross_seg2)*1e9
 let pair_margin_mv = (tail_full - vdsat_full)*1000
 let icomp_ua = -column_current*1e6
 print pair_margin_mv delay_seg1_ns delay_seg2_ns icomp_ua
+* AZ through its shifter into the group's load: each edge's delay from the logic input's half-way point
+* to AZ's, and the time to 10 % from AVDD's far rail; a clean edge has settled within a count (10 ns).
+let logic_half = v(vlogic)[0]/2
+let az_half = v(avdd)[0]/2
+let az_low = 0.1*v(avdd)[0]
+let az_high = 0.9*v(avdd)[0]
+meas tran az_fall trig v(az_logic) val=$&logic_half fall=1 td=170n targ v(az) val=$&az_half fall=1 td=170n
+meas tran az_fall_end trig v(az_logic) val=$&logic_half fall=1 td=170n targ v(az) val=$&az_low fall=1 td=170n
+meas tran az_rise trig v(az_logic) val=$&logic_half rise=1 td=1050n targ v(az) val=$&az_half rise=1 td=1050n
+meas tran az_rise_end trig v(az_logic) val=$&logic_half rise=1 td=1050n targ v(az) val=$&az_high rise=1 td=1050n
+let az_fall_delay_ns = az_fall*1e9
+let az_rise_delay_ns = az_rise*1e9
+let az_fall_settle_ns = az_fall_end*1e9
+let az_rise_settle_ns = az_rise_end*1e9
+let az_edge_ns = az_fall_settle_ns
+if az_rise_settle_ns > az_fall_settle_ns
+  let az_edge_ns = az_rise_settle_ns
+end
+print az_fall_delay_ns az_rise_delay_ns az_fall_settle_ns az_rise_settle_ns az_edge_ns
 .endc
 .end

@@ -13,7 +13,8 @@ KEY_FIGURES = {
     "ramp_ratio": ["ratio_1v024", "ratio_0v512", "slope1_trim3", "slope1_trim0", "slope1_trim7", "knee_counts_1v024",
                    "buffer_pair_margin_mv", "buffer_output_margin_mv"],
     "buffer_loop": ["phase_margin_deg", "ugf_mhz", "tau_ns", "return_ns", "dc_gain_db", "ibuf_ua"],
-    "comparator_az": ["phase_margin_deg", "pair_margin_mv", "delay_seg1_ns", "delay_seg2_ns", "icomp_ua"],
+    "comparator_az": ["phase_margin_deg", "pair_margin_mv", "delay_seg1_ns", "delay_seg2_ns", "icomp_ua",
+                      "az_fall_delay_ns", "az_rise_delay_ns", "az_edge_ns"],
 }
 
 BLOCKS = {
@@ -171,7 +172,9 @@ def write(args):
         "The level shifter has no bench of its own, so it runs in comparator_az, the shortest bench that switches "
         "one in a transient. AZ and AZ2 fall through two ls_1v8_3v3 at 180 and 200 ns, auto-zero releases only "
         "through them, and both comparator delays are measured after that release, with the output inverter on "
-        "VLOGIC. ramp_ratio drives 23 lines through shifters too, but takes several times as long.",
+        "VLOGIC. Each shifter drives a group's load (24 columns' inputs and 500 um of wire), and AZ rises again "
+        "at 1060 ns, so both of its edges are timed (az_edge_ns: to 10 % from the far rail). ramp_ratio drives "
+        "23 lines through shifters too, but takes several times as long.",
         "",
     ]
 
