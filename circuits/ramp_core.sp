@@ -17,9 +17,72 @@ XM2 RAMP reset_bar VRST AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5
 XM3 reset_bar RST AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
 XM4 reset_bar RST AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 
+* VOFS FILTER
+* VOFS is sampled at both ramp starts, 0.72 us apart, so CDS passes its noise above about 0.2 MHz. A
+* poly resistor into a reservoir of 102 pF puts the corner near 1.1 MHz; each start draws the same
+* 160 fC (the ramp comes from VRST both times) and the reservoir recovers to 1 % of that sag in the
+* 680 ns between the starts, so the two starts agree and no row carries memory into the next.
+XRF VOFS reservoir AVSS sky130_fd_pr__res_high_po w=1 l=2 $ 1.0 kOhm: tau 146 ns with 300 Ohm of source, recovery before the next start
+XCR1 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR2 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR3 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR4 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR5 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR6 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR7 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR8 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR9 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR10 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR11 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR12 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR13 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR14 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR15 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR16 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR17 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR18 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR19 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR20 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR21 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR22 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR23 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR24 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR25 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR26 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR27 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR28 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR29 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR30 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR31 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR32 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR33 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR34 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR35 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR36 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR37 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR38 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR39 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR40 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR41 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR42 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR43 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR44 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR45 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR46 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR47 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR48 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR49 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR50 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR51 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR52 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR53 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR54 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR55 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+XCR56 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
+
 * OFFSET SWITCH
-XM5 RAMP OFS VOFS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same gate as the reset switch
-XM6 RAMP offset_bar VOFS AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 64 mV to 0.1 LSB in 8 counts with the source
+XM5 RAMP OFS reservoir AVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same gate as the reset switch
+XM6 RAMP offset_bar reservoir AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shares the 16 mV step with the reservoir in 4 counts
 XM7 offset_bar OFS AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
 XM8 offset_bar OFS AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 
