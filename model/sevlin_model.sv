@@ -107,7 +107,8 @@ module sevlin_model #(
 
     // RAMP
     // ramp(t) = level - rate (t - since), one line from its last change.
-    // The reset ramp is the first after RST, and has its own held level and start.
+    // The reset ramp is the first of the row, which AZ marks (RST comes again in the return), and has its
+    // own held level and start.
     real  gain, offset, slope1, slope2, start_delay, knee_delay;
     logic reset_ramp = 1'b1;
 
@@ -139,7 +140,7 @@ module sevlin_model #(
     always @(en_line) begin
         changes++;
         if (en_line == '0) begin
-            if (falling && !rst_line) reset_ramp = 1'b0;
+            if (falling && !az_line) reset_ramp = 1'b0;
             falling = 1'b0;
             knee    = 1'b0;
         end else if ((en_line & ~first_units) != '0) begin
@@ -177,12 +178,12 @@ module sevlin_model #(
     always @(fall_due) if (fall_due == changes) falling = 1'b1;
 `endif
 
+    always @(az_line) if (az_line) reset_ramp = 1'b1;
+
     always @(rst_line, ofs_line, falling, knee)
         if (configured) begin
-            if (rst_line) begin
-                reset_ramp = 1'b1;
+            if (rst_line)
                 new_piece(vrst, 0.0);
-            end
             else if (ofs_line)
                 new_piece(vrst + offset, 0.0);
             else if (knee)

@@ -26,12 +26,17 @@ module column_ctrl #(
     localparam int ROW         = 550;
     localparam int AZ_END      = 17;
     localparam int AZ2_END     = 19;
-    localparam int RST_END     = 21;
-    localparam int OFS_START   = 22;
+    // Both ramp starts come from VRST and then close OFS for the same OFS_COUNTS, so each draws the same
+    // charge from the VOFS reservoir and their sags cancel in CDS: RST to count 26 and OFS 27 to 29 before
+    // the reset ramp, RST 94 to 98 and OFS 99 to 101 in the return before the signal ramp.
+    localparam int OFS_COUNTS  = 3;
     localparam int RESET_RAMP  = 30;
+    localparam int RST_END     = RESET_RAMP - OFS_COUNTS - 1;
+    localparam int OFS_START   = RESET_RAMP - OFS_COUNTS;
     localparam int RESET_END   = 93;
-    localparam int RETURN      = 94;
+    localparam int RETURN      = 94;                         // units to the dump, RST on
     localparam int SIGNAL_RAMP = 102;
+    localparam int RETURN_OFS  = SIGNAL_RAMP - OFS_COUNTS;   // RST off, OFS on
     localparam int KNEE        = 358;
     localparam int SIGNAL_END  = ROW - 1;
 
@@ -66,11 +71,12 @@ module column_ctrl #(
             az2      <= 1'b1;
             en       <= '0;
         end else begin
-            ramp_rst <= next_count <= RST_END;
+            ramp_rst <= next_count <= RST_END
+                     || (next_count >= RETURN && next_count < RETURN_OFS);
             az       <= next_count <= AZ_END;
             az2      <= next_count <= AZ2_END;
             ramp_ofs <= (next_count >= OFS_START && next_count < RESET_RAMP)
-                     || (next_count >= RETURN && next_count < SIGNAL_RAMP);
+                     || (next_count >= RETURN_OFS && next_count < SIGNAL_RAMP);
             if ((next_count >= RESET_RAMP && next_count <= RESET_END)
                     || (next_count >= SIGNAL_RAMP && next_count < KNEE))
                 en <= seg1_units;

@@ -14,9 +14,10 @@ module column_ctrl_row_timing (
     localparam int ROW         = 550;
     localparam int AZ_OFF      = 18;
     localparam int AZ2_OFF     = 20;
-    localparam int OFS_ON      = 22;          // and RST off
+    localparam int OFS_ON      = 27;          // and RST off
     localparam int RESET_RAMP  = 30;          // OFS off, segment-1 units on
-    localparam int RETURN      = 94;          // units to DUMP, OFS on
+    localparam int RETURN      = 94;          // units to DUMP, RST on
+    localparam int RETURN_OFS  = 99;          // RST off, OFS on, as long as before the reset ramp
     localparam int SIGNAL_RAMP = 102;         // OFS off, segment-1 units on
     localparam int KNEE        = 358;         // segment-2 units on
     localparam int LINES       = 6;
@@ -39,8 +40,8 @@ module column_ctrl_row_timing (
         int count;
         count = k % ROW;
         case (line)
-            0: return count < OFS_ON;
-            1: return (count >= OFS_ON && count < RESET_RAMP) || (count >= RETURN && count < SIGNAL_RAMP);
+            0: return count < OFS_ON || (count >= RETURN && count < RETURN_OFS);
+            1: return (count >= OFS_ON && count < RESET_RAMP) || (count >= RETURN_OFS && count < SIGNAL_RAMP);
             2: return count < AZ_OFF;
             3: return count < AZ2_OFF;
             4: return (count >= RESET_RAMP && count < RETURN) || (count >= SIGNAL_RAMP && count < KNEE) ? (range ? 16'h0003 : 16'h000F)
@@ -169,7 +170,7 @@ module column_ctrl_tb;
         else               ramp = ramp - slope * 0.05;
     end
 
-    // Auto-zero begins with RST, as the row before ends
+    // Auto-zero begins with the row, as the row before ends; RST also comes in the return, so AZ marks it
     logic [3:0] az_force = '0;
 
     task automatic row_start();
@@ -180,7 +181,7 @@ module column_ctrl_tb;
         end
     endtask
 
-    always @(posedge ramp_rst) row_start();
+    always @(posedge az) row_start();
 
     always @(posedge ramp_ofs) begin
         returns++;
@@ -299,7 +300,7 @@ module column_ctrl_tb;
         range     = half;
         row       = 0;
         rst_n     = 1'b0;
-        #1 row_start();                // RST may be on already, from the last run's final row
+        #1 row_start();                // AZ may be on already, from the last run's final row
         repeat (3) @(posedge clk);
         rst_n = 1'b1;
         rows_seen = 0;
