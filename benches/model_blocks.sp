@@ -17,10 +17,12 @@ Sevlin model parameters: ramp slopes, offsets and delays, buffer lag, and each c
 * Counts of 10 ns from the operating point, which has reset and both auto-zero switches on. A count-N
 * line changes at N x 10 ns, and its source's 50 % point is a quarter of a nanosecond later.
 .param count=10n edge=0.5n
-.param t_az={18 * count} t_az2={20 * count} t_rst={22 * count} t_reset={30 * count} t_back={94 * count}
-+ t_signal={102 * count} t_knee={358 * count} t_step={95 * count} t_step_end={97 * count}
+* RST runs to count 26 and again from 94 (t_back) to 98; OFS from 27 to 29 and from 99 (t_back_ofs) to 101.
+.param t_az={18 * count} t_az2={20 * count} t_rst={27 * count} t_reset={30 * count} t_back={94 * count}
++ t_back_ofs={99 * count} t_signal={102 * count} t_knee={358 * count} t_step={95 * count} t_step_end={97 * count}
 .csparam count={count} edge={edge} t_az={t_az} t_rst={t_rst} t_reset={t_reset} t_back={t_back}
-+ t_signal={t_signal} t_knee={t_knee} knee_end={t_knee + edge} t_step={t_step} t_step_end={t_step_end}
++ t_back_ofs={t_back_ofs} t_signal={t_signal} t_knee={t_knee} knee_end={t_knee + edge} t_step={t_step}
++ t_step_end={t_step_end}
 
 * SUPPLIES AND REFERENCES
 .param vrst=2.45 vofs={vrst + 0.016} vdmp=1.95
@@ -40,9 +42,10 @@ xdump_source dump_source vdmp 0 sky130_fd_pr__res_high_po w=3 l=1.5
 * knee; the control section moves units 2 and 3 to the knee and leaves 8 to 15 on the dump for the
 * 0.512 V range. The units start on RAMP, as the last row's segment 2 leaves them, and go to the dump
 * at count 0: a unit that has sat on the dump since the operating point starts its ramp 8 ns later.
-vreset reset_logic 0 pwl(0 {vlogic} {t_rst} {vlogic} {t_rst + edge} 0)
+vreset reset_logic 0 pwl(0 {vlogic} {t_rst} {vlogic} {t_rst + edge} 0 {t_back} 0 {t_back + edge} {vlogic}
++ {t_back_ofs} {vlogic} {t_back_ofs + edge} 0)
 voffset offset_logic 0 pwl(0 0 {t_rst} 0 {t_rst + edge} {vlogic} {t_reset} {vlogic} {t_reset + edge} 0
-+ {t_back} 0 {t_back + edge} {vlogic} {t_signal} {vlogic} {t_signal + edge} 0)
++ {t_back_ofs} 0 {t_back_ofs + edge} {vlogic} {t_signal} {vlogic} {t_signal + edge} 0)
 vaz az_logic 0 pwl(0 {vlogic} {t_az} {vlogic} {t_az + edge} 0)
 vaz2 az2_logic 0 pwl(0 {vlogic} {t_az2} {vlogic} {t_az2 + edge} 0)
 vfirst first_logic 0 pwl(0 {vlogic} {edge} 0 {t_reset} 0 {t_reset + edge} {vlogic} {t_back} {vlogic} {t_back + edge} 0

@@ -17,11 +17,14 @@
 * The counts of the logic's row sequencer (column_ctrl): a line changes at the first count of its new state. Count 0
 * starts at t_row; before it the lines hold count 549 of the row before, a segment-2 count.
 .param count=10n edge=0.5n t_row=10n
-.param az_end=17 az2_end=19 rst_end=21 ofs_start=22 reset_ramp=30 reset_end=93 back_to_ofs=94
-+ signal_ramp=102 knee=358 row_counts=550
+* RST runs to count 26 and again from 94 to 98 (back_to_rst to back_rst_end), OFS from 27 to 29 and
+* from 99 to 101, so both ramp starts come from VRST and close OFS for three counts.
+.param az_end=17 az2_end=19 rst_end=26 ofs_start=27 reset_ramp=30 reset_end=93 back_to_rst=94
++ back_rst_end=98 back_to_ofs=99 signal_ramp=102 knee=358 row_counts=550
 .param t_az={t_row + (az_end + 1) * count} t_az2={t_row + (az2_end + 1) * count}
 + t_rst={t_row + (rst_end + 1) * count} t_ofs={t_row + ofs_start * count}
-+ t_reset={t_row + reset_ramp * count} t_back={t_row + back_to_ofs * count}
++ t_reset={t_row + reset_ramp * count} t_back={t_row + back_to_rst * count}
++ t_back_rst={t_row + (back_rst_end + 1) * count} t_back_ofs={t_row + back_to_ofs * count}
 + t_signal={t_row + signal_ramp * count} t_knee={t_row + knee * count}
 .csparam t_reset={t_reset} t_signal={t_signal} t_knee={t_knee} t_row_end={t_row + row_counts * count}
 
@@ -40,9 +43,10 @@ xdump_source dump_source vdmp 0 sky130_fd_pr__res_high_po w=3 l=1.5
 * CONTROL LINES
 * 1.024 V range, trim at 3. Units 0 to 3 (segment 1) go to the ramp for the reset ramp and again for
 * the signal ramp; units 4 to 15 go from the dump to the ramp at the knee, as the logic steers them.
-vreset reset_logic 0 pwl(0 {prior * vlogic} {t_row} {prior * vlogic} {t_row + edge} {vlogic} {t_rst} {vlogic} {t_rst + edge} 0)
+vreset reset_logic 0 pwl(0 {prior * vlogic} {t_row} {prior * vlogic} {t_row + edge} {vlogic} {t_rst} {vlogic} {t_rst + edge} 0
++ {t_back} 0 {t_back + edge} {vlogic} {t_back_rst} {vlogic} {t_back_rst + edge} 0)
 vofs_line offset_logic 0 pwl(0 0 {t_ofs} 0 {t_ofs + edge} {vlogic} {t_reset} {vlogic} {t_reset + edge} 0
-+ {t_back} 0 {t_back + edge} {vlogic} {t_signal} {vlogic} {t_signal + edge} 0)
++ {t_back_ofs} 0 {t_back_ofs + edge} {vlogic} {t_signal} {vlogic} {t_signal + edge} 0)
 vaz az_logic 0 pwl(0 {prior * vlogic} {t_row} {prior * vlogic} {t_row + edge} {vlogic} {t_az} {vlogic} {t_az + edge} 0)
 vaz2 az2_logic 0 pwl(0 {prior * vlogic} {t_row} {prior * vlogic} {t_row + edge} {vlogic} {t_az2} {vlogic} {t_az2 + edge} 0)
 vsegment1 segment1_logic 0 pwl(0 {vlogic} {t_row} {vlogic} {t_row + edge} 0 {t_reset} 0 {t_reset + edge} {vlogic}
