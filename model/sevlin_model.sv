@@ -178,10 +178,9 @@ module sevlin_model #(
     always @(fall_due) if (fall_due == changes) falling = 1'b1;
 `endif
 
-    always @(az_line) if (az_line) reset_ramp = 1'b1;
-
-    always @(rst_line, ofs_line, falling, knee)
+    always @(rst_line, ofs_line, az_line, falling, knee)
         if (configured) begin
+            if (az_line) reset_ramp = 1'b1;
             if (rst_line)
                 new_piece(vrst, 0.0);
             else if (ofs_line)
