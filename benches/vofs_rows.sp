@@ -21,7 +21,8 @@ Sevlin VOFS reservoir over rows: a row, a gap of one row, two rows; each row's s
 .param c_az={18 * count} c_az2={20 * count} c_ofs={(rst_end + 1) * count} c_reset={30 * count}
 + c_back={94 * count} c_back_ofs={(back_rst_end + 1) * count} c_signal={102 * count} c_knee={358 * count}
 .param t1=10n t2={t1 + row} t3={t1 + 2 * row} t4={t1 + 3 * row}
-.csparam ofs_counts={ofs_counts} count={count} c_ofs={c_ofs} c_reset={c_reset} c_signal={c_signal} t1={t1} t3={t3} t4={t4}
+.csparam ofs_counts={ofs_counts} count={count} c_ofs={c_ofs} c_reset={c_reset} c_back_ofs={c_back_ofs}
++ c_signal={c_signal} t1={t1} t3={t3} t4={t4}
 
 * RANGE
 * half=0: the 1.024 V range, VOFS 16 mV above VRST, units 0 to 3 in segment 1 and 4 to 15 at the knee.
@@ -118,7 +119,8 @@ set num_threads=1
 save v(ramp) v(xgen.xcore.reservoir)
 
 * Each ramp's start is the ramp node held half a nanosecond before OFS opens, as the block runs take
-* it; the reset start less the signal start is what CDS leaves of the reservoir's sag. Row 2 is the gap.
+* it; the signal start less the reset start is what CDS leaves of the reservoir's sag. Row 2 is the gap.
+* The return's residual is the ramp node less VRST as RST opens in the return (48 mV to settle in the 1.024 V range).
 let before = 0.5e-9
 let stop = t4 + c_signal + 10e-9
 let range_index = 0
@@ -137,12 +139,16 @@ foreach range 1v024 0v512
     meas tran rst_level find v(ramp) at=$&at_rst
     meas tran reset_start find v(ramp) at=$&at_reset
     meas tran signal_start find v(ramp) at=$&at_signal
+    let at_back = t{$r} + c_back_ofs - before
+    meas tran back_level find v(ramp) at=$&at_back
+    let return_residual_mv = (back_level - rst_level) * 1000
+    echo "row{$r}_return_residual_{$range}_mv = $&return_residual_mv"
     let reset_offset_mv = (reset_start - rst_level) * 1000
     let start_gap_mv = (signal_start - reset_start) * 1000
     let gaps[$&index] = start_gap_mv
     echo "row{$r}_reset_offset_{$range}_mv = $&reset_offset_mv"
     echo "row{$r}_start_gap_{$range}_mv = $&start_gap_mv"
-    unlet rst_level reset_start signal_start
+    unlet rst_level reset_start signal_start back_level
     let index = index + 1
   end
 * The largest row-to-row change: across the gap (row 1 to row 3) and between rows 3 and 4

@@ -19,10 +19,11 @@ XM4 reset_bar RST AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 
 * VOFS FILTER
 * VOFS is sampled at both ramp starts, 0.72 us apart, so CDS passes its noise above about 0.2 MHz. A
-* poly resistor into a reservoir of 102 pF puts the corner near 1.1 MHz; each start draws the same
-* 160 fC (the ramp comes from VRST both times) and the reservoir recovers to 1 % of that sag in the
-* 680 ns between the starts, so the two starts agree and no row carries memory into the next.
-XRF VOFS reservoir AVSS sky130_fd_pr__res_high_po w=1 l=2 $ 1.0 kOhm: tau 146 ns with 300 Ohm of source, recovery before the next start
+* poly resistor into a reservoir of 102 pF puts the corner at 1.6 MHz (1.2 MHz with 300 Ohm of source);
+* each start draws the same 160 fC (the ramp comes from VRST both times, then OFS for three counts),
+* the ramp starts about 1.3 mV below VOFS both times, and the reservoir recovers to under 1 % of that
+* sag in the 690 ns between the starts, so the two starts agree and no row carries memory into the next.
+XRF VOFS reservoir AVSS sky130_fd_pr__res_high_po w=1 l=2 $ 1.0 kOhm: tau under 140 ns on 102 pF with 300 Ohm of source
 XCR1 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
 XCR2 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
 XCR3 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
@@ -82,7 +83,7 @@ XCR56 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the
 
 * OFFSET SWITCH
 XM5 RAMP OFS reservoir AVSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same gate as the reset switch
-XM6 RAMP offset_bar reservoir AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shares the 16 mV step with the reservoir in 4 counts
+XM6 RAMP offset_bar reservoir AVDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shares the 16 mV step with the reservoir in 3 counts
 XM7 offset_bar OFS AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
 XM8 offset_bar OFS AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 
