@@ -26,8 +26,8 @@ Sevlin model parameters: ramp slopes, offsets and delays, buffer lag, and each c
 + t_step_end={t_step_end}
 
 * SUPPLIES AND REFERENCES
-.param vrst=2.45 vofs={vrst + 0.016} vdmp=1.95
-.csparam offset_0v512={vrst + 0.008}
+.param vrst=2.45 vofs={vrst + 0.0174} vdmp=1.95
+.csparam offset_0v512={vrst + 0.0087}
 vavdd avdd 0 {vdd}
 vvlogic vlogic 0 {vlogic}
 iref avdd iref 10u
@@ -187,7 +187,7 @@ let range_index = 1
 foreach range $ranges
 
 * 0.512 V RANGE
-* Units 2 and 3 join at the knee, units 8 to 15 stay on the dump, VOFS is 8 mV above VRST. The
+* Units 2 and 3 join at the knee, units 8 to 15 stay on the dump, VOFS is 8.7 mV above VRST. The
 * pixels step 1.2 V down, so no column crosses the signal ramp, and the run ends at a nearer
 * second segment-2 point.
   if range_index = 2

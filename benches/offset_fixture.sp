@@ -30,7 +30,7 @@
 .csparam t_reset={t_reset} t_signal={t_signal} t_knee={t_knee} t_row_end={t_row + row_counts * count}
 
 * SUPPLIES AND REFERENCES
-.param vrst=2.45 vofs={vrst + 0.016} vdmp=1.95
+.param vrst=2.45 vofs={vrst + 0.0174} vdmp=1.95
 vavdd avdd 0 {vdd}
 vvlogic vlogic 0 {vlogic}
 iref avdd iref 10u

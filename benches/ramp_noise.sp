@@ -31,7 +31,7 @@ vvlogic vlogic 0 {vlogic}
 iref avdd iref 10u
 vreset_level reset_source 0 dc 2.45 ac 0
 xreset_source reset_source vrst 0 sky130_fd_pr__res_high_po w=3 l=1.5 $ about 0.3 kOhm
-voffset_level offset_source 0 dc 2.466 ac 0
+voffset_level offset_source 0 dc 2.4674 ac 0
 xoffset_source offset_source vofs 0 sky130_fd_pr__res_high_po w=3 l=1.5
 vdump_level dump_source 0 1.95
 xdump_source dump_source vdmp 0 sky130_fd_pr__res_high_po w=3 l=1.5

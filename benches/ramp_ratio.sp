@@ -19,7 +19,7 @@ vvlogic vlogic 0 {vlogic}
 iref avdd iref 10u
 vreset_level reset_source 0 2.45
 xreset_source reset_source vrst 0 sky130_fd_pr__res_high_po w=3 l=1.5 $ about 0.3 kOhm
-voffset_level offset_source 0 2.466
+voffset_level offset_source 0 2.4674
 xoffset_source offset_source vofs 0 sky130_fd_pr__res_high_po w=3 l=1.5
 vdump_level dump_source 0 1.95
 xdump_source dump_source vdmp 0 sky130_fd_pr__res_high_po w=3 l=1.5
@@ -124,10 +124,10 @@ set unity_trim = "$&best_trim"
 set unity_trim_gain = "$&best_gain"
 
 * 0.512 V RANGE
-* Units 2 and 3 join at the knee, units 8 to 15 stay on the dump, VOFS is 8 mV above VRST
+* Units 2 and 3 join at the knee, units 8 to 15 stay on the dump, VOFS is 8.7 mV above VRST
 alter @vsecond[pwl] = [ 0 0 2.86e-6 0 2.8605e-6 $high ]
 alter @vfourth[pwl] = [ 0 0 4.78e-6 0 ]
-alter voffset_level dc = 2.458
+alter voffset_level dc = 2.4587
 tran 10n 4.78u 0 100n
 meas tran first_high find v(bus) at=0.7u
 meas tran first_low find v(bus) at=2.56u
@@ -146,7 +146,7 @@ set knee_counts_0v512 = "$&knee_counts"
 * SLOPE TRIM
 * Counts 20 to 70 of segment 1, 1.024 V range, at the lowest and highest codes
 alter @vsecond[pwl] = [ 0 0 300e-9 0 300.5e-9 $high ]
-alter voffset_level dc = 2.466
+alter voffset_level dc = 2.4674
 alter vtrim1 dc = 0
 alter vtrim0 dc = 0
 tran 10n 1.1u 0 100n

@@ -25,15 +25,15 @@ Sevlin VOFS reservoir over rows: a row, a gap of one row, two rows; each row's s
 + c_signal={c_signal} t1={t1} t3={t3} t4={t4}
 
 * RANGE
-* half=0: the 1.024 V range, VOFS 16 mV above VRST, units 0 to 3 in segment 1 and 4 to 15 at the knee.
-* half=1: the 0.512 V range, VOFS 8 mV above VRST, units 0 and 1 in segment 1, 2 to 7 at the knee,
+* half=0: the 1.024 V range, VOFS 17.4 mV above VRST, units 0 to 3 in segment 1 and 4 to 15 at the knee.
+* half=1: the 0.512 V range, VOFS 8.7 mV above VRST, units 0 and 1 in segment 1, 2 to 7 at the knee,
 * 8 to 15 on the dump.
 .param half=0
 .param s2={vlogic * (1 - half)} s4={vlogic * (1 - half)}
 
 * SUPPLIES AND REFERENCES
 * VOFS from an ideal source through about 300 Ohm of kit poly, as every bench feeds it
-.param vrst=2.45 vofs={vrst + 0.016 / (1 + half)} vdmp=1.95
+.param vrst=2.45 vofs={vrst + 0.0174 / (1 + half)} vdmp=1.95
 vavdd avdd 0 {vdd}
 vvlogic vlogic 0 {vlogic}
 iref avdd iref 10u

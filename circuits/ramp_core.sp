@@ -23,6 +23,9 @@ XM4 reset_bar RST AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 * each start draws the same 160 fC (the ramp comes from VRST both times, then OFS for three counts),
 * the ramp starts about 1.3 mV below VOFS both times, and the reservoir recovers to under 1 % of that
 * sag in the 690 ns between the starts, so the two starts agree and no row carries memory into the next.
+* The ramp holds about 0.92 of the pin's step above VRST (14.7 mV of 16 in the block runs at tt), so
+* the pin carries VRST + 17.4 mV (8.7 mV in the 0.512 V range) for the 16-LSB start that the knee settings
+* assume.
 XRF VOFS reservoir AVSS sky130_fd_pr__res_high_po w=1 l=2 $ 1.0 kOhm: tau under 140 ns on 102 pF with 300 Ohm of source
 XCR1 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
 XCR2 reservoir AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1/56 of the reservoir
