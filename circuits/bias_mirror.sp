@@ -16,7 +16,9 @@ XM9 feed VBNC trim AVSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=4
 
 * VBN FEED
 * The trimmed 10 uA into ten equal PMOS devices; one more of the same shape copies 1 uA. At W 4 L 20
-* each runs at a Vdsat near 0.4 V, so gm/I is low, and the copy has 80 um^2 of gate.
+* each runs at a Vdsat near 0.4 V, so gm/I is low, and the copy has 80 um^2 of gate. A cascode holds
+* the copy's drain at the diodes' drain voltage, AVDD less one diode's Vsg, whatever AVDD and VBN do:
+* its gate comes from a replica of one diode and the cascode in series, fed 1 uA from the reference.
 XMF1 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 1 of 10
 XMF2 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 2 of 10
 XMF3 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 3 of 10
@@ -27,7 +29,11 @@ XMF7 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 p
 XMF8 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 8 of 10
 XMF9 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 9 of 10
 XMF10 feed feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, 10 of 10
-XM11 VBN feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA copy, same shape; its Vsd 0.66 V above the diode's at tt, so the slope moves about 1 % a volt of AVDD
+XM11 copy feed AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA copy, same shape; its drain held at the diodes' by XM12
+XM12 VBN casc copy copy sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy's cascode in its own well (no body effect), weak inversion at 1 uA: Vsd 0.1 V is enough, 0.21 V is left at ss_cold
+XM21 rep rep AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of one diode at 1 uA: its Vsg is the diodes'
+XM22 casc casc rep rep sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of XM12 at 1 uA in its own well, so the copy's drain sits at rep, the diodes' level
+XM23 casc IREF AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=8 ad=1.508 as=1.508 pd=11.18 ps=11.18 $ 1 uA, a tenth of the reference diode; untrimmed, a trim step moves the copy's drain under 50 mV
 
 * VBN
 * Four unit-sink stacks under four unit cascodes, diode-connected at the cascodes' drain, so each
