@@ -27,9 +27,9 @@ set num_threads=1
 * are renumbered, and their names here must follow (tests/test_power_bench.py checks the lists).
 set pfet = msky130_fd_pr__pfet_g5v0d10v5
 set shifters = ( rst ofs az az2 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 trim2 trim1 trim0 )
-set bias_pfets = ( xmf1 xmf2 xmf3 xmf4 xmf5 xmf6 xmf7 xmf8 xmf9 xmf10 xm11 xm10 xm15 xm16 xm18 )
+set bias_pfets = ( xmf1 xmf2 xmf3 xmf4 xmf5 xmf6 xmf7 xmf8 xmf9 xmf10 xm11 xm21 xm10 xm15 xm16 xm18 )
 set core_pfets = ( xm3 xm7 )
-set buffer_pfets = ( xm8 xm3 xm4 xm6 )
+set buffer_pfets = ( xm8 xm10 xm3 xm4 xm6 )
 set column_pfets = ( xmazp xmaz2p xm3diode_pix xm3diode_ramp xm3copy_ramp xm3up )
 set column_loads = ( xr1pix xr1ramp xr2pix xr2ramp )
 set shifter_pfets = ( xm5 xm6 xm8 xm10 )
