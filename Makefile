@@ -9,7 +9,7 @@ COSIM    := build/cosim/logic_cosim.vvp
 MODEL    := build/model/obj/Vmodel_rows
 MODEL_SOURCES := model/sevlin_model.sv benches/model/model_rows.sv $(RTL)
 
-.PHONY: all cosim model convert test logic-test unit-test signoff crossings clean layout plots knee gain
+.PHONY: all cosim model convert test logic-test unit-test signoff crossings clean layout plots knee gain settling
 
 all: cosim model
 
@@ -89,6 +89,13 @@ gain: layout
 	$(SIGNOFF) sim $(CONFIG) ramp_ratio --corner tt --samples 0 -j 1 --at vdd=3.0,3.6 --out $(or $(GAIN_DIR),build/gain)/vdd
 	$(SIGNOFF) sim $(CONFIG) ramp_ratio --corner tt --samples 0 -j 1 --at temp=-40,125 --out $(or $(GAIN_DIR),build/gain)/temp
 	$(PYTHON) doc/gain.py $(or $(GAIN_DIR),build/gain)
+
+# VBN's settling to 0.05 % after power-up and after a trim write (TRIM 3 to 4), at each locked corner, nominal
+# sample; outside CI. SETTLING_DIR=FOLDER puts the runs elsewhere.
+settling: layout
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) vbn_settling --corner $$corner --samples 0 -j 1 --out $(or $(SETTLING_DIR),build/settling)/$$corner || exit 1; \
+	done
 
 # The datasheet's curves, from one run of the bench model at tt; outside CI
 plots: $(MODEL) layout
