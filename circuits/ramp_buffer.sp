@@ -16,8 +16,8 @@ XCB2 sbias AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ second plate
 * INPUT PAIR
 XM1 mirror OUT tail AVSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=8 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ inverting side, 140 uA at 0.6 uA/sq: gm/Id near 16, and 240 um^2 keeps its 1/f noise low
 XM2 stage1 IN tail AVSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=8 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ gm1 sets UGF with Cc; its Cgd loads RAMP
-XM3 mirror mirror AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=4 ad=29 as=29 pd=200.58 ps=200.58 $ Vdsat near 0.3 V: gm a third of the pair's, yet the pair keeps 0.3 V of Vds at the top at ss_cold
-XM4 stage1 mirror AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=4 ad=29 as=29 pd=200.58 ps=200.58 $ mirror load
+XM3 mirror mirror AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=8 ad=58 as=58 pd=400.58 ps=400.58 $ W 200: Vdsat near 0.2 V, so the pair's inverting side keeps its Vds at the ramp's top at AVDD 3.0 V (the slope's supply coefficient); gm still under half the pair's
+XM4 stage1 mirror AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=8 ad=58 as=58 pd=400.58 ps=400.58 $ mirror load
 XM5 tail bias AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=728 l=2 nf=28 ad=211.12 as=211.12 pd=1456.58 ps=1456.58 $ 280 uA, 28 x XM9
 
 * OUTPUT STAGE
