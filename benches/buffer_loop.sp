@@ -4,6 +4,7 @@ buffer_loop
 .include ../circuits/ramp_buffer.sp
 .include ../circuits/comparator.sp
 .include column_load.sp
+.include group_load.sp
 .include ../circuits/ls_1v8_3v3.sp
 
 * SUPPLIES
@@ -30,6 +31,8 @@ xraz az_source az_in sky130_fd_pr__res_generic_po w=1 l=21
 xlsaz avdd vlogic 0 az_in az az_b ls_1v8_3v3
 vpixel pixel_source 0 {vdd - 1.4}
 xcolumns avdd vlogic out az az vbt pixel_source column_load
+* The rest of the group: its tails' pull from the bus to VBT, and its 40 switch-line inputs on AZ
+xgroup avdd 0 out az az vbt group_load
 xrow1 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87 $ 10 pF row load, six plates
 xrow2 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 xrow3 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87

@@ -8,6 +8,7 @@ ramp_noise
 .include ../circuits/ls_1v8_3v3.sp
 .include ../circuits/comparator.sp
 .include column_load.sp
+.include group_load.sp
 .include control_lines.sp
 
 * ROW NOISE AFTER CDS, AN ESTIMATE
@@ -76,6 +77,8 @@ xrow4 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xrow5 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xrow6 bus 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xwire bus 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
+* The rest of the buffer's group on VBT, AZ and AZ2
+xgroup avdd 0 bus az az2 vbt group_load
 
 * MEASUREMENT
 * During the ramps RAMP is held at a level of the segment through a noiseless 1 mOhm, and a noiseless

@@ -284,3 +284,48 @@ edges and cancels in CDS when segment 2 is four times segment 1, and the columns
 0.4 ns of each other. Each edge alone carries b, so the bench model_columns also judges each edge's
 crossing level (model_edges_columns, within 0.45 LSB; the correct model's worst of five samples is
 -0.21 LSB), which catches the mix-up at 1.35 LSB.
+
+## VBT drifted with the bus's return once the group hung on it
+With the rest of the buffer's group lumped on VBT (twenty more columns' tail gates, and their stage-1
+tails' Cgd to the bus), VBT moved 6.5 mV during a row at tt, over the 4.2 mV that costs 0.1 LSB of
+segment-2 delay. Most of it was not the ramp's steady Cgd current (about 1.5 mV) but the bus's 1 V
+return between rows, which kicks VBT through the same Cgd; one diode (123 uS on about 28 pF) settled
+it over about 1 us, past auto-zero. 33 pF more on VBT gave 5.1 mV: a larger kick's charge, settling
+slower. VBT now has four diodes of the tails' shape at four times the current: 0.96 mV at tt.
+
+## The VBN feed's cascode in the shared well
+The copy's new cascode and its replica, with their bodies on AVDD, had body effect, and the replica's
+1 uA sink fell into triode at AVDD 3.0 V (its node at 0.1 V). Each of the two now sits in its own well.
+
+## A narrow buffer mirror moved the follower's offset with AVDD
+With the buffer's mirror at W 100, the pair's inverting side sat at Vds 0.33 V at the ramp's top at
+AVDD 3.0 V, so the follower's offset moved with level and supply, and the code gain's supply coefficient
+went back up to 0.24 %/V. The mirror is now W 200 (0.026 %/V).
+
+## VBN's settling read 200 us from trapezoidal ringing
+Trapezoidal integration rang by 0.8 % on the held RAMP's current once the steps grew long, which read
+as a trim write settling in 200 us. The settling deck runs Gear integration: 38 us at tt.
+
+## Row noise: the buffer, three attempts at the dark aim
+The dark-pixel row noise after CDS is aimed at 50 uV. The first cut's buffer (Cc 3 pF) gave 131 uV
+alone at tt with the CDS weight. With 29 uV of kTC, about 20 uV of VOFS and about 25 uV of the sinks'
+own noise in the two 0.16 us windows, the buffer may take about 25 uV. Attempts, from .noise at tt with
+the CDS weight at 0.72 us:
+1. Pair W 240 at 140 uA a side with Cc 18 pF, same UGF: 59 uV. The output stage, the nulling resistor
+   and the mirror then dominate.
+2. The output sink on its own high-Vdsat, filtered bias, mirror W 100: 52 uV.
+3. Bias branches cut to 10 uA, mirror W 200 for headroom at 3.0 V: 53 uV, the design kept (2.30 mW in
+   all). Cascode compensation without the nulling resistor put the cascode's pole at the UGF (49 deg).
+The output stage's terms go as kT/C of the 12 pF bus, which Cc and gm1 do not touch: 37 uV alone at tt.
+Halving it needs twice the bus load with twice gm6, and the pair's term down to 15 uV needs gm1 near
+12.5 mS with Cc near 100 pF, several mW in all, past the 2.4 mW limit.
+
+## Row noise at full scale: degenerating the sinks made it worse
+At full scale VBN's low-frequency noise and the units' own noise each give about 75 uV. A schematic
+try put 2 MOhm of res_high_po_0p35 (0.5 V at 250 nA) under every unit and every VBN diode stack. The
+units' transconductance from VBN fell 80 times, but the full-scale figure rose from 182 to 377 uV: a
+mirror copies its reference's current noise whatever its degeneration, and VBN's noise (mostly the
+reference diode, the trim's base leg and the feed's copy, in that order) went up as the diodes' gm fell,
+while the degenerated diode loop peaked near 1 MHz. The try was not kept, and the array was not
+redrawn. A lower full-scale figure needs a quieter reference and feed (larger devices, for their flicker)
+rather than degeneration.
