@@ -1,6 +1,6 @@
 .subckt ramp_buffer AVDD AVSS VBP VBN IN OUT
 * Two-stage Miller follower. Its output noise goes as kT/Cc times the pair's excess factor, so Cc
-* (18 pF) and the pair's gm (about 2.3 mS) rise together and keep the UGF near 18 MHz. Above the UGF
+* (18 pF) and the pair's gm (about 2.1 mS) rise together and keep the UGF near 17 MHz. Above the UGF
 * the output stage and the nulling resistor set a floor near kT/C of the bus load.
 
 * LOCAL BIAS
@@ -14,11 +14,11 @@ XCB1 sbias AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF with XCB2: the sin
 XCB2 sbias AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ second plate
 
 * INPUT PAIR
-XM1 mirror OUT tail AVSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=8 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ inverting side, 140 uA at 0.6 uA/sq: gm/Id near 16, and 240 um^2 keeps its 1/f noise low
+XM1 mirror OUT tail AVSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=8 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ inverting side, 125 uA at 0.52 uA/sq: gm/Id near 16, and 240 um^2 keeps its 1/f noise low
 XM2 stage1 IN tail AVSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=8 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ gm1 sets UGF with Cc; its Cgd loads RAMP
 XM3 mirror mirror AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=8 ad=58 as=58 pd=400.58 ps=400.58 $ W 200: Vdsat near 0.2 V, so the pair's inverting side keeps its Vds at the ramp's top at AVDD 3.0 V (the slope's supply coefficient); gm still under half the pair's
 XM4 stage1 mirror AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=8 ad=58 as=58 pd=400.58 ps=400.58 $ mirror load
-XM5 tail bias AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=728 l=2 nf=28 ad=211.12 as=211.12 pd=1456.58 ps=1456.58 $ 280 uA, 28 x XM9
+XM5 tail bias AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=650 l=2 nf=25 ad=188.5 as=188.5 pd=1300.58 ps=1300.58 $ 250 uA, 25 x XM9: the analog total keeps its margin under 2.4 mW
 
 * OUTPUT STAGE
 XM6 OUT stage1 AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=165 l=0.5 nf=3 ad=47.85 as=47.85 pd=330.58 ps=330.58 $ 220 uA, gm2 near 2.6 mS puts the second pole above twice the UGF on the 12 pF load

@@ -21,7 +21,8 @@ buffer, four columns and the control logic.
    ^ IREF 10 uA       16 x 250 nA    |      two-stage       |   (VPIX from the columns)
                       RAMP or DUMP   |      Miller          +--> 10 pF of the rest of the group
                                      |
-                      ramp_core: 10 pF MIM, RST to VRST, OFS to VOFS
+                      ramp_core: 10 pF MIM, RST to VRST, OFS to the VOFS reservoir
+                      (1 kOhm of poly into 102 pF on chip)
 ```
 
 The sixteen unit sinks are steered, never switched off: a unit that is not ramping sinks into DUMP, so
@@ -34,12 +35,21 @@ strap as mirror images, so their couplings to RAMP cancel at the knee.
 
 ### Columns a buffer serves
 
-One ramp buffer drives a group of columns. A comparator loads the bus by 0.27 to 0.5 pF while auto-zero
-holds its gate and by about 46 fF once its gate floats during the ramps. The benches load the bus with
-four real columns and 10 pF of kit capacitor, which stands for about 20 more comparators in auto-zero, so
-one buffer serves a group of about 24 columns. The 10 pF stays on the bus through the ramps in every
-bench, while a real group of 24 loads it by only about 1.1 to 1.4 pF then; the buffer's lag and phase
-margin at that lighter load are not simulated in this release.
+One ramp buffer, with its VBT and auto-zero drivers, serves a group of about 24 columns. A comparator
+loads the bus by 0.27 to 0.5 pF while auto-zero holds its gate and by about 46 fF once its gate floats
+during the ramps. The benches hold four real columns; 10 pF of kit capacitor on the bus stands for the
+other 20 comparators in auto-zero, and benches/group_load.sp stands for them on VBT, AZ and AZ2: their
+tail gates (1.16 pF a column on VBT), their stage-1 tails' Cgd to the bus (17.3 fF a column, every column
+still ramping, the bright-scene case) and each column's AZ and AZ2 inputs. Every bench that holds the
+columns carries that lump. The 10 pF stays on the bus through the ramps in every bench, while a real
+group of 24 loads it by only about 1.1 to 1.4 pF then; the buffer's lag and phase margin at that lighter
+load are not simulated in this release.
+
+VBT is four diodes of the comparator tails' shape at 10 uA each (40 uA), so the bus's return between rows
+and the ramps pull it by under 1.4 mV over a row with the group on it (the project row vbt_droop, bench
+vbt_droop: 0.84 mV at tt, 0.53 mV at ss_cold, 1.33 mV at ff_hot). Its limit, 4.2 mV, is the move that
+shifts a comparator's segment-2 delay by 0.25 ns (0.1 LSB at 0.4 V/us): a comparator run at tt gives
+0.0585 ns a mV of VBT.
 
 A row wider than one group hangs every group's buffer input (16 to 18 fF each, more with a wider pair)
 on the one ramp capacitor, which moves the slope and the ratio. Such a row needs a master follower on RAMP
@@ -52,8 +62,8 @@ ahead of the groups' buffers. That follower is not built or simulated here.
 | AVDD, AVSS | supply | analog | 3.0 to 3.6 V |
 | VLOGIC | supply | logic | 1.62 to 1.98 V, the logic and the comparators' output inverters |
 | IREF | input | analog | 10 uA reference current into the bias mirror, sunk from AVDD (see below) |
-| VRST | input | analog | ramp reset level, 2.45 V |
-| VOFS | input | analog | ramp start level, VRST + 16 mV (1.024 V range) or VRST + 8 mV (0.512 V range) |
+| VRST | input | analog | ramp reset level, 2.45 V; noise at most 10 nV/rtHz (see Noise) |
+| VOFS | input | analog | ramp start level, VRST + 17.4 mV (1.024 V range) or VRST + 8.7 mV (0.512 V range); filtered on chip, so the ramp holds about 0.92 of the step (16 and 8 LSB). Noise at most 10 nV/rtHz, source at most 0.8 kOhm (see Noise) |
 | VDMP | input | analog | dump level for steered units, 1.95 V, near mid-ramp |
 | VPIX0 to VPIX3 | input | analog | column lines from the pixel source followers |
 | BUS | output | analog | buffered ramp, for observation; loaded by the rest of the group (10 pF) |
@@ -93,11 +103,20 @@ at the clock edge that starts their count.
 |---|---|---|
 | 0 to 17 | reset and auto-zero: ramp and bus back at VRST | RST, AZ and AZ2 on |
 | 18, 20 | auto-zero released, stage 1 then stage 2 | AZ off at 18, AZ2 off at 20 |
-| 22 to 29 | ramp to VOFS | RST off, OFS on |
-| 30 to 93 | reset ramp, counters count down | segment-1 units on RAMP |
-| 94 to 101 | return to VOFS; the column line steps to its signal level | units to DUMP, OFS on |
-| 102 to 357 | signal ramp, segment 1, counters up by 1 | segment-1 units on RAMP |
+| 20 to 26 | ramp held at VRST | RST on |
+| 27 to 29 | ramp to the VOFS reservoir | RST off, OFS on |
+| 30 to 93 | reset ramp, counters count down | OFS off, segment-1 units on RAMP |
+| 94 to 98 | return to VRST; the column line steps to its signal level | units to DUMP, RST on |
+| 99 to 101 | ramp to the VOFS reservoir, as at counts 27 to 29 | RST off, OFS on |
+| 102 to 357 | signal ramp, segment 1, counters up by 1 | OFS off, segment-1 units on RAMP |
 | 358 to 549 | segment 2, counters up by 4 | all segment-2 units on RAMP |
+
+Both ramp starts come from VRST through the same three counts of OFS, so each draws the same charge from
+the VOFS reservoir and the two starts agree: the signal start less the reset start reads -0.028 mV in the
+1.024 V range and -0.014 mV in the 0.512 V range at tt (project rows vofs_start_gap, bench vofs_rows), and
+a row after a gap of one row (the logic held in reset) differs from the rows after it by 0.013 and
+0.007 mV (vofs_row_drift; limits 0.1 LSB). During counts 94 to 98 the bus sits at its auto-zero level, so
+a comparator may chatter; no window counts then.
 
 Every counting window trails its ramp phase by knee_dly counts, so the signal window closes at count
 knee_dly - 1 of the next row. valid rises at the clock edge that starts count knee_dly of the next row and
@@ -269,6 +288,57 @@ every net at an activity of 0.2 a clock. That activity is an upper figure: a cou
 its bits a clock while it counts, and the comparator inputs, the code registers and the static pins
 toggle rarely. At zero activity the tt figure is still about 1.2 mW, the clock tree and the flip-flops'
 clock pins (17 clkbuf_16 cells for 136 flip-flops); the logic's power is part of the column's power work.
+
+## Noise
+
+Row noise is common to every column of a row, so it shows as horizontal banding. ngspice has no periodic
+noise analysis and its devices are silent in a transient, so every figure here is an estimate from
+`.noise` at fixed states of the row (bench ramp_noise, `signoff sim signoff/sevlin.toml ramp_noise --corner
+C --samples 0`, extracted sink array and the other blocks' schematics, with the rest of the group on VBT,
+AZ and AZ2), integrated from 1 kHz to 1 GHz. Digital CDS subtracts the reset crossing from the signal
+crossing, so each source counts through the transfer of that difference:
+
+- the bus (the buffer's noise): its spectrum weighted by 4 sin^2(pi f dT), dT the time between the two
+  crossings (0.72 us for a dark pixel, 3.12 us at the knee, 5.04 us at full scale);
+- each ramp start: the VOFS reservoir's noise and the VOFS pin's through the on-chip filter, weighted with
+  the 0.72 us between the starts; VRST's share of the level that RST leaves, C / (C + C_res) = 0.093; and
+  kT/C of the ramp capacitor at each of the two switch openings (taken as kT/C, not from `.noise`, whose
+  fully-on nfet_g5v0d10v5 switches read negative thermal noise);
+- the sinks: each unit's current integrated on RAMP from its ramp's start to the crossing (four units over
+  both windows, the twelve that join at the knee over segment 2 only), and VBN's noise, common to every
+  unit on, through their summed transconductance.
+
+The VOFS and VRST pins are taken at 10 nV/rtHz each, white over the band: that is the pins' noise limit.
+Row noise after CDS, 1.024 V range and 0.512 V range, in uV rms and in LSB:
+
+| Corner | Dark pixel | Knee | Full scale | Dark, 0.512 V range | Full scale, 0.512 V range |
+|---|---|---|---|---|---|
+| tt | 68 uV (0.068 LSB) | 78 uV | 122 uV (0.122 LSB) | 66 uV (0.132 LSB) | 92 uV (0.184 LSB) |
+| ss_cold | 58 uV (0.058 LSB) | 67 uV | 110 uV (0.110 LSB) | 56 uV (0.111 LSB) | 80 uV (0.160 LSB) |
+| ff_hot | 84 uV (0.084 LSB) | 96 uV | 141 uV (0.141 LSB) | 81 uV (0.163 LSB) | 110 uV (0.220 LSB) |
+
+Its parts, 1.024 V range, in uV rms after CDS (the total is their root sum of squares):
+
+| Corner | kT/C, two starts | VOFS pin and reservoir | VRST share | Buffer, dark / full | Sinks, dark / full | VBN, dark / full |
+|---|---|---|---|---|---|---|
+| tt | 28.2 | 21.1 | 7.1 | 52.8 / 56.8 | 23.2 / 71.5 | 0.7 / 73.2 |
+| ss_cold | 23.5 | 18.7 | 6.8 | 44.2 / 48.0 | 20.4 / 62.9 | 0.8 / 69.4 |
+| ff_hot | 34.5 | 24.0 | 7.7 | 66.3 / 71.5 | 27.5 / 83.9 | 0.7 / 77.1 |
+
+For a dark pixel the buffer sets the figure; at full scale the sinks' own noise and VBN's low-frequency
+noise (mostly the reference diode, the trim's base leg and the feed's copy) do. The stretch row
+ramp_noise (at most 80 uV) judges the worst crossing of either range and is missed at full scale; the
+dark-pixel aim of 50 uV is missed too (doc/failures.md gives the attempts). The poly resistors make noise
+in `.noise`: the VDMP source's reads 1.005 to 1.011 of 4kTR.
+
+Column noise, from the same bench and also an estimate: column 0's comparator alone, referred to its
+column line through its in-band stage-1 gain, and weighted through CDS at a dark pixel, is 334 uV rms at
+tt, 249 uV at ss_cold and 474 uV at ff_hot (0.33, 0.25 and 0.47 LSB); its input density is about
+108 nV/rtHz at 100 kHz at tt, mostly the stage-1 pair's flicker. It is each column's own, not common to
+the row.
+
+VOFS source: the reservoir recovers between the two starts through the on-chip 1.0 kOhm and the source's
+resistance, so the source must stay under about 0.8 kOhm.
 
 ## Results
 
