@@ -289,24 +289,38 @@ revised plan (DR-33 to DR-37). The figures in the last column are from the CI ru
    * - DR-24
      - VOFS is sampled at each ramp's start and CDS does not cancel it; nothing bounds its noise.
      - high
-     - Filter VOFS on chip; ramp_noise includes the pin's noise.
-     - Open: the row-noise work. ramp_noise still drives VOFS from a bench source.
+     - VOFS is filtered on chip: 1.0 kOhm of kit poly into a 102 pF MIM reservoir, corner 1.2 MHz with the
+       source, short enough that the reservoir recovers between the two starts (a corner below the row rate
+       would leave the second start 118 fC / C_res low and drift after a gap, needing over 1 nF). ramp_noise
+       includes a 10 nV/rtHz pin through the filter and the reservoir's noise, weighted through CDS, and the
+       datasheet states the pin's limit.
+     - ramp_noise: VOFS pin and reservoir 18.7 to 24.0 uV after CDS (88 uV unfiltered). Met.
    * - DR-25
      - ramp_noise counts the buffer's noise once, and the sinks over segment 1 only.
      - medium
      - Weight the bus spectrum by CDS's transfer; take the sinks at full scale.
-     - Open: the row-noise work.
+     - ramp_noise weights the bus by 4 sin^2(pi f dT) at a dark, a knee and a full-scale crossing, and
+       integrates each unit's current over its own windows (four units over both, twelve over segment 2),
+       with VBN's share common to every unit on; both ranges. noise_uv is the worst crossing: 110 to
+       141 uV, at full scale. Met (the estimate); the stretch row stays missed, listed.
    * - DR-26
      - The buffer's Miller capacitor sets the row noise.
      - high
      - Raise Cc and the input pair's gm together, keeping the phase margin.
-     - Open: the row-noise work. ramp_noise stays missed (stretch, listed).
+     - Cc 18 pF with a W 240 pair at 125 uA a side: the buffer's dark-pixel term after CDS fell from 111 to
+       158 uV to 44 to 66 uV; phase margin 65.3 deg worst (ff_hot), tau 7.7 ns at ss_cold, analog power
+       2.29 mW. The dark-pixel row noise is 58 to 84 uV against the 50 uV aim, missed after three recorded
+       attempts (doc/failures.md): the output stage's own kT/C terms on the bus set a floor. Listed.
    * - DR-27
      - VBT droops with the scene once a real group hangs on it; the benches carry four columns on VBT,
        AZ and AZ2.
      - high
      - A stiff VBT for each group, and the rest of the group lumped on VBT, AZ and AZ2 in the benches.
-     - Open: the row-noise work. The datasheet states the group a buffer serves.
+     - benches/group_load.sp lumps 20 columns (tail gates, stage-1 tails' Cgd to the bus, AZ and AZ2
+       inputs) in conversion, power, the offsets, the block runs, buffer_loop and ramp_noise. VBT is four
+       diodes at 10 uA each. Project row vbt_droop (bench vbt_droop, limit 4.2 mV from 0.0585 ns/mV of
+       segment-2 delay): 0.53 to 1.33 mV. Most of one diode's 6.5 mV was the bus return's kick, not the
+       ramp. Met.
    * - DR-28
      - EN and its complement coupled 0.234 and 0.136 fF to RAMP in each slice, a 0.38 LSB step at the
        knee.
@@ -329,7 +343,8 @@ revised plan (DR-33 to DR-37). The figures in the last column are from the CI ru
      - The datasheet gives code gain and trim per corner, IREF's requirements, the knee settings, the
        codes below black and with no_reset, the row timing and valid's latency, power by part, the group
        a buffer serves, and plots from a clean revision, each with its run.
-     - doc/datasheet.md. The noise figures are the row-noise work's. Done.
+     - doc/datasheet.md, with the row noise, the pins' noise limits and a column noise estimate (Noise).
+       Done.
    * - DR-31
      - model_knee_error and model_agreement were locked one-sided.
      - medium
@@ -340,23 +355,29 @@ revised plan (DR-33 to DR-37). The figures in the last column are from the CI ru
        run; the VBN feed's copy moves the slope about 1 % a volt.
      - low
      - A crossing run of the level shifter, a settling run, and a matched or cascoded copy.
-     - Open: the row-noise work. The datasheet states that VBN's settling is not simulated.
+     - make crossings runs comparator_az at ss, -40 C, VLOGIC 1.62 V, AVDD 3.6 V with the group's AZ load,
+       both edges (row az_edge_within_count: 1.79 and 0.89 ns). Bench vbn_settling: 0.05 % after power-up
+       and after a trim write, stated in the datasheet. The copy is cascoded from a replica of its
+       diodes: make gain gives the code gain's supply coefficient as 0.03 %/V (was -0.93). Met.
    * - DR-33
      - Every group's buffer would load the one ramp node in a wider row.
      - high (wider row)
      - This slice is one group; a wider row needs a master follower on RAMP.
-     - Open: the row-noise work. The datasheet says that the follower is not built or simulated.
+     - Open: the master follower is not built (signoff/pending, master_follower). The datasheet says that
+       the follower is not built or simulated, and the wider buffer pair now loads RAMP more.
    * - DR-34
      - An on-chip VOFS reservoir sags differently at the two ramp starts.
      - high
      - The return goes through VRST first, so both starts draw the same charge.
-     - Open: the row-noise work.
+     - RST 94 to 98, then OFS 99 to 101, as RST to 26 and OFS 27 to 29 before the reset ramp (RTL, model,
+       row-timing test, benches). Bench vofs_rows: a row, a gap of one row, two rows; project rows
+       vofs_start_gap and vofs_row_drift (0.1 LSB in each range): -0.028 and 0.013 mV at tt. Met.
    * - DR-35
      - A single-stage buffer is out, and a real group loads the bus far less during the ramps.
      - high
      - Keep the two-stage Miller buffer; describe the group by both loads.
-     - Open: the row-noise work. The datasheet gives both loads and says that the lighter one is not
-       simulated.
+     - The buffer stays two-stage Miller. The datasheet gives both loads and says that the lighter one is
+       not simulated. Met for this slice.
    * - DR-36
      - An end span counted in levels costs 0.8 LSB on a dense sweep, and a dense sweep costs CPU time.
      - medium
@@ -371,8 +392,11 @@ revised plan (DR-33 to DR-37). The figures in the last column are from the CI ru
      - medium
      - ramp_noise at a dark, a knee and a full-scale crossing; degenerated units if the cascodes allow.
        The boundary keeps counts 0 and 1 (DR-22).
-     - The boundary part is met (DR-22) and the conversion's top level stays at 0.83 V. The noise part is
-       open: the row-noise work.
+     - The boundary part is met (DR-22) and the conversion's top level stays at 0.83 V. ramp_noise prints
+       the three crossings: at full scale the sinks give 63 to 84 uV and VBN 69 to 77 uV. A schematic try
+       with 2 MOhm of kit poly under every unit and VBN stack read worse (377 uV): a mirror copies its
+       reference's noise, and the degenerated diode loop peaked (doc/failures.md); the array was not
+       redrawn. The stretch row stays missed, listed with this analysis.
 
 Fifth review
 ------------
@@ -447,7 +471,7 @@ in signoff/pending.
        comment states 0.66 V.
      - The datasheet's trim table (model at each corner), its power table (logic_flow's
        logic_power_tt_uw, slow and fast, at an activity of 0.2) and make gain (-0.93 % a volt of AVDD,
-       -51 ppm/K). Done; the copy device itself is the row-noise work's.
+       -51 ppm/K at the time). Done; the copy is now cascoded (DR-32), and make gain reads 0.03 % a volt.
    * - DR-43
      - The row timing and valid's latency were held by no test.
      - medium

@@ -18,7 +18,8 @@ This slice holds the ramp generator, the ramp buffer on the bus, four real colum
    ^ IREF 10 uA       16 x 250 nA    |      two-stage       |   (VPIX from the columns)
                       RAMP or DUMP   |      Miller          +--> 10 pF of the rest of the group
                                      |
-                      ramp_core: 10 pF MIM, RST to VRST, OFS to VOFS
+                      ramp_core: 10 pF MIM, RST to VRST, OFS to the VOFS reservoir
+                      (1 kOhm of poly into 102 pF on chip)
 ```
 
 ## Running
