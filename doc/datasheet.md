@@ -132,41 +132,46 @@ each knee_dly 0 to 7 (`make logic-test`, part of CI).
 The slope follows IREF and the ramp capacitor, so the code gain (codes per LSB of input) moves with the
 MIM's spread over corners. At TRIM 3 the segment-1 slope comes from ramp_ratio on the extracted sink array
 (`signoff sim signoff/sevlin.toml ramp_ratio --corner C --samples 0`, nominal sample; tt from the run of
-`make gain` at 3.3 V and 27 C in this landing, ss_cold and ff_hot from the same bench at 999d51b, whose
-deck and circuits have not changed since but for a comment). Full
-scale is the highest input that still converts, which is the top code over the gain: it comes from the
-model bench at each corner (`signoff sim signoff/sevlin.toml model --corner C --samples 0` at 7b12f8b,
-nominal sample, knee_dly 5 and knee_fine 1), as the last level of its dense sweep that converts, in LSB of
-the block runs' own segment-1 step. Every input above it reads 1023. The code gain and both TRIM columns
-are computed from the slope (gain = 0.1 V/us over the slope, and the TRIM rule below), not run.
+`make gain` at 3.3 V and 27 C, ss_cold and ff_hot from the same bench, both at f776ae9). Full scale is the
+highest input that still converts, which is the top code over the gain: it comes from the model bench at
+each corner (`signoff sim signoff/sevlin.toml model --corner C --samples 0` at f776ae9, nominal sample,
+knee_dly 5 and knee_fine 1), as the last level of its dense sweep that converts, in LSB of the block runs'
+own segment-1 step. Every input above it reads 1023. The code gain and both TRIM columns are computed
+from the slope (gain = 0.1 V/us over the slope, and the TRIM rule below), not run. The slope sits about
+2.7 % below the first cut's at every corner: the buffer's wider input pair loads RAMP more.
 
 | Corner | Slope at TRIM 3 | Code gain (computed) | Full scale (model) | TRIM nearest unity (computed) | Gain there (computed) |
 |---|---|---|---|---|---|
-| tt | 0.09792 V/us | 1.021 | 973 mV (992.2 steps of 0.981 mV) | 3 | 1.021 |
-| ss_cold | 0.08621 V/us | 1.160 | 855 mV (990.7 steps of 0.863 mV) | 6 | 0.983 |
-| ff_hot | 0.11197 V/us | 0.893 | 1114 mV (992.9 steps of 1.122 mV) | 1 | 1.015 |
+| tt | 0.09523 V/us | 1.050 | 945 mV (990.7 steps of 0.954 mV) | 4 | 0.991 |
+| ss_cold | 0.08435 V/us | 1.186 | 836 mV (989.6 steps of 0.844 mV) | 6 | 1.005 |
+| ff_hot | 0.10831 V/us | 0.923 | 1075 mV (990.8 steps of 1.085 mV) | 2 | 0.982 |
 
 To trim, convert a known input near full scale, take the gain as code over input, and set
-TRIM = 3 + round((gain - 1) / 0.06). Each step moves the slope by 6 %, so the gain lands within 3 %. Over
-20 mismatch samples at every corner TRIM 7 still reaches at least 4.26 % above the nominal slope and TRIM 0
-at least 6.20 % below it (trim_reaches_low_slope and trim_reaches_high_slope), which is the room left for
-IREF. VBN's settling after a trim write is not simulated in this release (the plan estimates about
-40 us from its 72 pF of gate on 1 uA), so write TRIM between frames and allow a frame for it.
+TRIM = 3 + round((gain - 1) / 0.06). Each step moves the slope by 6 %, so the gain lands within 3 %. TRIM 7
+reaches 4.6 % above the nominal slope at ss_cold and TRIM 0 11.0 % below it at ff_hot on the nominal
+sample (ramp_ratio at f776ae9); over 20 mismatch samples at every corner the rows trim_reaches_low_slope
+and trim_reaches_high_slope hold both above 0 (Results), which is the room left for IREF.
+
+VBN settles to 0.05 % of its segment-1 current in 110 us after power-up (IREF and AVDD stepped on) and in
+38 us after a trim write from TRIM 3 to 4 at tt (bench vbn_settling in the CI run of 121169e; 102 and
+32 us at ss_cold, 121 and 47 us at ff_hot): write TRIM between frames and allow a frame for it, and start converting about
+120 us after power-up. VBN carries about 72 pF of unit gates on its 1 uA.
 
 After trim the code gain still moves with AVDD and temperature. `make gain` runs ramp_ratio at tt, nominal
-sample, at 3.0 and 3.6 V and at -40 and 125 C, with an ideal IREF:
+sample, at 3.0 and 3.6 V and at -40 and 125 C, with an ideal IREF (at f776ae9):
 
 | Run | Slope at TRIM 3 | Code gain |
 |---|---|---|
-| 3.3 V, 27 C | 0.0979215 V/us | 1.02123 |
-| 3.0 V, 27 C | 0.0976618 V/us | 1.02394 |
-| 3.6 V, 27 C | 0.0982091 V/us | 1.01824 |
-| 3.3 V, -40 C | 0.0975511 V/us | 1.02510 |
-| 3.3 V, 125 C | 0.0983726 V/us | 1.01654 |
+| 3.3 V, 27 C | 0.0952328 V/us | 1.05006 |
+| 3.0 V, 27 C | 0.0952624 V/us | 1.04973 |
+| 3.6 V, 27 C | 0.0952586 V/us | 1.04977 |
+| 3.3 V, -40 C | 0.0948220 V/us | 1.05461 |
+| 3.3 V, 125 C | 0.0957091 V/us | 1.04483 |
 
-The gain moves -0.93 % a volt of AVDD and -51 ppm/K (doc/gain.py, end points over the 3.3 V, 27 C
-gain). Most of the supply term comes from the VBN feed's copy device, whose drain sits 0.66 V from its
-diode's. IREF's own coefficient adds to the temperature term.
+The gain moves 0.007 % a volt of AVDD and -56 ppm/K (doc/gain.py, end points over the 3.3 V, 27 C
+gain). The VBN feed's 1 uA copy is cascoded, its drain held at its diodes' by a replica, so the supply
+term that its 0.66 V of extra Vsd gave (-0.93 %/V) is gone. IREF's own coefficient adds to the
+temperature term.
 
 ### IREF
 
@@ -187,19 +192,20 @@ knee_fine by 1 LSB, so together they set segment 2 against segment 1 to the near
 once from the typical run: `make knee` runs the model at tt, nominal sample, over knee_dly 4 to 7 and
 knee_fine 0 to 3 on the dense sweep, and takes the pair with the smallest worst INL. Pairs a knee_dly apart
 with knee_fine 3 apart give identical codes, so among tied pairs it keeps the knee_dly nearest 2 + L (the
-synchroniser and the lag of a reset-ramp crossing), then the smallest knee_fine. Its last lines at 83f94cd:
+synchroniser and the lag of a reset-ramp crossing), then the smallest knee_fine. Its last lines on the
+model run at f776ae9:
 
 ```
-knee_dly 5 knee_fine 0: segment-2 offset +0.783 +0.789 +0.786 +0.787 LSB, inl -2.465, transition inl -0.529, knee -2.828
-knee_dly 5 knee_fine 1: segment-2 offset +1.783 +1.789 +1.786 +1.787 LSB, inl +2.305, transition inl -0.602, knee +2.172
-knee_dly 6 knee_fine 3: segment-2 offset +0.783 +0.789 +0.786 +0.787 LSB, inl -2.465, transition inl -0.529, knee -2.828
-lag L 3.385 counts, 2 + L = 5.385
-tied on the smallest worst INL, 2.305 LSB: knee_dly 5 knee_fine 1
+knee_dly 5 knee_fine 0: segment-2 offset +1.344 +1.342 +1.348 +1.347 LSB, inl -2.472, transition inl -0.575, knee -3.037
+knee_dly 5 knee_fine 1: segment-2 offset +2.344 +2.342 +2.348 +2.347 LSB, inl +2.264, transition inl -0.804, knee -2.277
+knee_dly 6 knee_fine 3: segment-2 offset +1.344 +1.342 +1.348 +1.347 LSB, inl -2.472, transition inl -0.575, knee -3.037
+lag L 3.450 counts, 2 + L = 5.450
+tied on the smallest worst INL, 2.264 LSB: knee_dly 5 knee_fine 1
 kept, knee_dly nearest 2 + L, then the smallest knee_fine: knee_dly 5 knee_fine 1
 ```
 
-(three of its sixteen sweep lines are shown). The pair nearest zero mean offset (5 and 0) reads -2.465 LSB,
-because a slope ratio near 3.991 bows segment 2 against the endpoint line, and one LSB more splits that bow.
+(three of its sixteen sweep lines are shown). The pair nearest zero mean offset (5 and 0) reads -2.472 LSB,
+because a slope ratio near 3.987 (block runs, tt) bows segment 2 against the endpoint line, and one LSB more splits that bow.
 
 The lag they match (buffer, level shifters, comparator and the synchroniser's two counts) varies over
 corners by under one count, so they keep the typical setting at every corner. They must be set again when
