@@ -5,7 +5,9 @@ Sevlin conversion: four columns at four levels, two rows, the second judged
 .param vdd=3.3 vlogic=1.8
 .param knee_dly=5 knee_fine=1 range=0
 .param vrst=2.45 vofs={vrst + 0.0174} vdmp=1.95
-.param level0=0.05 level1=0.20 level2=0.30 level3=0.83
+* Two levels on each side of the knee, each at least 15 LSB from the knee window and 40 LSB under full
+* scale at every corner: the code gain reaches 1.19 at ss_cold and 0.92 at ff_hot at TRIM 3
+.param level0=0.05 level1=0.185 level2=0.30 level3=0.80
 .param sfgain=0.84 reset_gate={vdd - 0.4}
 .param row=5.5u start=5n
 

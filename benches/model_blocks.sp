@@ -86,7 +86,7 @@ xcolumns avdd vlogic bus az az2 vbt source0 source1 source2 source3 pixel0 pixel
 * AGREEMENT ROW
 * Set to 1 by the bench model_columns: one 1.024 V row at the conversion bench's four levels, two on
 * each side of the knee, runs before the block runs on the same circuit and mismatch sample.
-.param agreement_row=0 row_level0=0.05 row_level1=0.20 row_level2=0.30 row_level3=0.83
+.param agreement_row=0 row_level0=0.05 row_level1=0.185 row_level2=0.30 row_level3=0.80
 .csparam agreement_row={agreement_row} row_level0={row_level0} row_level1={row_level1}
 + row_level2={row_level2} row_level3={row_level3}
 

@@ -176,23 +176,23 @@ The reader refuses a delay outside 0 to 30 ns and names the column and segment. 
 model's ramp is applied after its delay only if no enable change came since its edge, so a reset within
 the knee's 19 ns no longer leaves a late knee behind (tests/cases/logic_enable_change_tb.sv).
 
-At tt, nominal sample, the block runs give slopes of 0.098109 and 0.391571 V/us (ratio 3.9912), tau
-8.23 ns, and comparator delays of 9.98 ns at slope 1 and 8.005 to 8.023 ns at slope 2 in the four columns;
-the knee sits at 240.14 LSB (1.024 V range) and 240.03 LSB (0.512 V range). The fit d(s) = a + b / s
-predicts 12.6 ns at the 0.512 V reset ramp, where 11.12 ns is measured (printed beside each other). The
-model's lines follow the clock by a flip-flop's 0.38 ns. The INL there is +2.30 LSB, the transition-level
-INL -0.60 LSB and the knee window's worst error +2.17 LSB; an input converts up to 992.2 LSB (990.7 at
-ss_cold and 992.9 at ff_hot, nominal samples, outside CI). The INL is segment 2's 4-LSB quantisation
-(±2 LSB) plus the bow that a slope ratio under 4 gives segment 2 against the endpoint line, so the worst of
-20 samples, +2.77 LSB, misses the aim of 2.5 LSB while meeting the locked 3.5.
+At tt, nominal sample (the model run at f776ae9), the block runs give slopes of 0.095381 and
+0.38028 V/us (ratio 3.987), tau 8.66 ns, and comparator delays of 10.14 ns at slope 1 and 8.044 to
+8.059 ns at slope 2 in the four columns; the knee sits at 239.72 LSB (1.024 V range) and 239.69 LSB
+(0.512 V range). The fit d(s) = a + b / s predicts 12.93 ns at the 0.512 V reset ramp, where 11.41 ns is
+measured (printed beside each other). The model's lines follow the clock by a flip-flop's 0.38 ns. The
+INL there is +2.26 LSB, the transition-level INL -0.80 LSB and the knee window's worst error -2.28 LSB;
+an input converts up to 990.7 LSB (989.6 at ss_cold and 990.8 at ff_hot, nominal samples, outside CI).
+The INL is segment 2's 4-LSB quantisation (±2 LSB) plus the bow that a slope ratio under 4 gives segment 2
+against the endpoint line.
 
 knee_dly and knee_fine are chosen once, from the typical run (tt, nominal sample), and kept at every
 corner and sample: `make knee` sweeps knee_dly 4 to 7 and knee_fine 0 to 3 in the model on that run's
 block runs and keeps the pair with the smallest worst INL. A knee_dly step moves segment 2 by 3 LSB, so a
 pair and the pair one knee_dly up with knee_fine 3 higher give identical codes; of tied pairs the tool
-keeps the knee_dly nearest 2 + L (L, 3.385 counts, the lag of a reset-ramp crossing), then the smallest
-knee_fine. It prints 5 and 1 (+2.305 LSB), alone at the smallest worst INL; 5 and 0, tied with 6 and 3,
-read -2.465 LSB. The datasheet quotes its output.
+keeps the knee_dly nearest 2 + L (L, 3.450 counts at f776ae9, the lag of a reset-ramp crossing), then the
+smallest knee_fine. It prints 5 and 1 (+2.264 LSB), alone at the smallest worst INL; 5 and 0, tied with 6
+and 3, read -2.472 LSB. The datasheet quotes its output.
 
 `model_agreement` runs the conversion bench on transistors and the model with the same corner's block
 runs and the conversion run's own logic delay (d_cosim's 5 ns). Per column, the model reads the four

@@ -153,8 +153,8 @@ sample (ramp_ratio at f776ae9); over 20 mismatch samples at every corner the row
 and trim_reaches_high_slope hold both above 0 (Results), which is the room left for IREF.
 
 VBN settles to 0.05 % of its segment-1 current in 110 us after power-up (IREF and AVDD stepped on) and in
-38 us after a trim write from TRIM 3 to 4 at tt (bench vbn_settling in the CI run of 121169e; 102 and
-32 us at ss_cold, 121 and 47 us at ff_hot): write TRIM between frames and allow a frame for it, and start converting about
+38 us after a trim write from TRIM 3 to 4 at tt (`signoff sim signoff/sevlin.toml vbn_settling --corner C
+--samples 0` at f776ae9 and its docs-only successors; 102 and 32 us at ss_cold, 121 and 47 us at ff_hot): write TRIM between frames and allow a frame for it, and start converting about
 120 us after power-up. VBN carries about 72 pF of unit gates on its 1 uA.
 
 After trim the code gain still moves with AVDD and temperature. `make gain` runs ramp_ratio at tt, nominal

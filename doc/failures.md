@@ -329,3 +329,12 @@ reference diode, the trim's base leg and the feed's copy, in that order) went up
 while the degenerated diode loop peaked near 1 MHz. The try was not kept, and the array was not
 redrawn. A lower full-scale figure needs a quieter reference and feed (larger devices, for their flicker)
 rather than degeneration.
+
+## A conversion level drifted into the knee window at ss_cold
+The buffer's wider input pair loads RAMP more, so the slope fell about 2.7 % and the code gain at ss_cold
+rose from 1.16 to 1.19. The conversion bench's second level (0.20 V) then read 244 LSB, one count past
+the 240-LSB knee, where the model's comparators meet a slope change within their own delay; the CI run of
+121169e failed model_agreement there at -1.80 LSB (the other levels within 0.10 LSB). The top level
+(0.83 V) read 989 LSB, within 1 LSB of full scale. The levels are now 0.05, 0.185, 0.30 and 0.80 V, each at
+least 15 LSB from the knee window and 40 LSB under full scale at every corner; model_agreement reads
+-0.08 LSB at ss_cold and -0.33 LSB at worst (ff_hot).
