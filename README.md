@@ -142,9 +142,10 @@ ratios of ramp_ratio on the extracted array of the previous drawing spanned 3.98
 range) and 3.9863 to 4.0082 (0.512 V range), and array_ratio 3.9883 to 4.0149, all within 0.5 % of 4.
 That run was not repeated on the present drawing, whose CI figures above are unchanged.
 
-`make crossings` runs each block's shortest bench once at the ten crossings of the specification's
-ranges, outside CI; doc/crossings.md holds its figures from the run of d4d9d44, in which no row was missed
-at any crossing.
+`make crossings` runs each block's shortest bench once at the locked corners and at the crossings of the
+specification's ranges, outside CI, among them the level shifter at ss, -40 C, VLOGIC 1.62 V and AVDD 3.6 V
+with a group's AZ load; doc/crossings.md holds its figures from the run of 1fb283a, in which no row was
+missed at any crossing.
 
 ### The real-number model
 

@@ -214,7 +214,7 @@ the lag changes: a different clock, a different group size on the bus, or anothe
 ## Codes
 
 - At pedestal 0 black reads 0, and every input below black reads 0 too: the clamp takes inputs up to
-  VOFS - VRST (16 LSB) below black, and beyond that a comparator already high as a window opens counts as
+  the start above VRST that the ramp holds (16 LSB) below black, and beyond that a comparator already high as a window opens counts as
   crossing there.
 - A column that never fires, an input beyond the ramp's reach, reads 1023.
 - A missing reset crossing sets no_reset. The code is then the signal count less the whole 64-count reset
@@ -224,25 +224,25 @@ the lag changes: a different clock, a different group size on the bus, or anothe
   crossing in the ramp's last lag L (start delay, buffer lag and comparator delay, about knee_dly - 2
   counts) reads 1023, which costs about 4 L LSB at the top of segment 2. The top code is
   1028 - 4 knee_dly + knee_fine - N_reset for knee_dly of 2 or more (N_reset, the reset count, about 16),
-  about 993 at knee_dly 5 and knee_fine 1; the model converts up to 992.2 LSB at tt, 990.7 at ss_cold and
-  992.9 at ff_hot (Slope trim).
-- The first row after reset reads about 1 LSB low. Its sink units have sat on DUMP since power-up, so its
-  reset ramp starts about 9 ns late (8.7 ns at tt, 0.87 count) and its reset count is one higher. At tt
-  the conversion bench's first row reads 51, 208, 315 and 863 against 52, 208, 316 and 864 in the second
-  (`signoff sim signoff/sevlin.toml conversion --corner tt --samples 0` at 7b12f8b). Discard the first row
-  after reset.
+  about 993 at knee_dly 5 and knee_fine 1; the model converts up to 990.7 LSB at tt, 989.6 at ss_cold and
+  990.8 at ff_hot (Slope trim).
+- The first row after reset differs from the rows after it. Its sink units have sat on DUMP since
+  power-up, so its reset ramp starts late and its reset count is one higher. At tt the conversion bench's
+  first row reads 53, 198, 327 and 859 against 54, 199, 324 and 856 in the second (`signoff sim
+  signoff/sevlin.toml conversion --corner tt --samples 0` at 1fb283a): segment-1 codes 1 LSB low, and the
+  late start carries the two segment-2 crossings into the next 4-LSB bin. Discard the first row after reset.
 - The first 1.024 V row after 0.512 V rows reads segment 2 about 0.75 LSB high. Units 8 to 15 never run in
   the 0.512 V range, so they join the knee after a long stay on DUMP and the knee comes late. In the same
   bench with `--at range_change=1` (its first row at 0.512 V, the range written in the second row's
-  auto-zero) the second row reads 52, 209, 316 and 864, and its crossings from edge times lie +0.01, +0.18,
-  +0.76 and +0.75 LSB from those of the bench's own second row. Discard the first row after a change of
+  auto-zero) the second row reads 54, 199, 328 and 860, and its crossings from edge times lie +0.00, +0.17,
+  +0.75 and +0.75 LSB from those of the bench's own second row. Discard the first row after a change of
   range as well.
 
 ### Pedestal
 
 pedestal[1:0] adds P = 0, 4, 8 or 16 LSB to every code before the clamp, so black reads P and an input x
 LSB below black reads P - x, down to 0. P stops at 16 because the ramp starts 16 LSB below black
-(VOFS - VRST): an input further below black reads P - 16 or so (its comparator is high as the window opens)
+(the start that the ramp holds above VRST): an input further below black reads P - 16 or so (its comparator is high as the window opens)
 and is clamped at 0. The top code rises by P and clamps at 1023, so the input range shrinks by P. A
 no_reset code takes P too, and a column that never fires still reads 1023. The logic bench holds each
 pedestal on inputs below black, the top's clamp and no_reset (logic_bench, a lane at each pedestal), and
@@ -250,12 +250,12 @@ column_ctrl_tb on dark, below-black, beyond-reach, top and no_reset cases at eve
 
 | pedestal | P | Black reads | Lowest input above 0 | Highest input below 1023 at tt |
 |---|---|---|---|---|
-| 0 | 0 LSB | 0 | 0 LSB (nothing below black) | about 992 LSB |
-| 1 | 4 LSB | 4 | -3 LSB | about 988 LSB |
-| 2 | 8 LSB | 8 | -7 LSB | about 984 LSB |
-| 3 | 16 LSB | 16 | -15 LSB | about 976 LSB |
+| 0 | 0 LSB | 0 | 0 LSB (nothing below black) | about 991 LSB |
+| 1 | 4 LSB | 4 | -3 LSB | about 987 LSB |
+| 2 | 8 LSB | 8 | -7 LSB | about 983 LSB |
+| 3 | 16 LSB | 16 | -15 LSB | about 975 LSB |
 
-The last column is the model's 992.2 LSB less P (computed).
+The last column is the model's 990.7 LSB less P (computed).
 
 A dark row's noise can be read from the codes with a pedestal. Take dark or optically black rows with
 pedestal 1 or more, since at pedestal 0 the clamp cuts off every reading below black and biases both the
