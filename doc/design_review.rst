@@ -437,7 +437,7 @@ in signoff/pending.
        within 0.45 LSB). CDS cancels a column's offset b when segment 2 is four times segment 1, and the
        columns' own delays a lie within 0.4 ns, so the planted fault column0_delays moves a CDS crossing
        by under 0.1 LSB and is not caught there; each edge moves by the offsets' difference, and
-       model_edges_columns catches it (1.35, -0.64 and -0.78 LSB in samples 1 to 3). Met; the bench's
+       model_edges_columns catches it (0.90 LSB at sample 1, three of five samples outside). Met; the bench's
        run time is open.
    * - DR-40
      - The model's blocking start and knee delays miss an enable change that comes within them; the first

@@ -39,7 +39,7 @@ python3 -m pip install -r requirements.txt && make test      # the tests and sig
 `signoff` is a needed tool: it judges every row of the specification on the benches in `benches/`, and
 the drawn sink array's DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off. While
 any part is missing, the run ends `SIGNOFF OPEN`, and every row that is not met or not built stands in
-`signoff/pending`, which `make test` prints after the run. In the CI run of 7d9a9a5 both configurations
+`signoff/pending`, which `make test` prints after the run. In the CI run of 1fb283a both configurations
 ended `SIGNOFF PASS`: every row of the specification is built and met, save the stretch row ramp_noise,
 which gates nothing, and all five planted faults of the readout are caught. The specification's later
 work (calibration, a third segment) and the last three drawn blocks are not built; the pending list names
@@ -52,7 +52,7 @@ not drawn yet, and the pending list says so.
 ## Results
 
 Figures are from the CI run of `make test` (`signoff run` on both configurations) on a clean clone of
-revision 7d9a9a5; the commits after it change only the README and doc/. Worst
+revision 1fb283a; the commits after it change only the README and doc/. Worst
 value over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot (3.6 V,
 125 C, passives low), and over 20 mismatch samples where the row has them. Every bench that holds the
 sink array simulates the array's extraction (Magic, wiring capacitance) with the other blocks'
@@ -75,7 +75,7 @@ cascode and riser as mirror images. The cell is 207.7 x 151.8 um (31,529 um^2).
 | drc, KLayout's deck and Magic's full rules | zero errors | no violation | drawn layout | pass |
 | lvs, Magic and netgen | match | 208 devices and 22 ports match | drawn layout | pass |
 | pex | | 997.8 fF of wiring | drawn layout | pass |
-| array_ratio, RAMP current of 16 units over 4 and of 8 over 2, RAMP and DUMP at 1.95 V | 3.96 to 4.04 | 4.0149 at ss_cold, sample 16 of 20 (120 values 3.9883 to 4.0149) | extracted array | met |
+| array_ratio, RAMP current of 16 units over 4 and of 8 over 2, RAMP and DUMP at 1.95 V | 3.96 to 4.04 | 3.9870 at ff_hot, sample 6 of 20 (120 values 3.9870 to 4.0103) | extracted array | met |
 | planted fault layout_cascode_to_dump | caught | caught by lvs | drawn layout | pass |
 
 tests/test_layout.py holds the layout's matching: every switched group ({0,1}, {0..3}, {0..7},
@@ -88,54 +88,67 @@ knee), where the earlier drawing gave 0.2336 and 0.1364 fF.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| slope_ratio_1v024, segment 2 over segment 1, 1.024 V range | 3.96 to 4.04 | 3.9881 | ss_cold, sample 1 of 20 | extracted array | met |
-| slope_ratio_0v512, the same, 0.512 V range | 3.96 to 4.04 | 3.9868 | ff_hot, sample 2 of 20 | extracted array | met |
-| buffer_phase_margin | at least 60 deg | 72.1 deg | ff_hot | schematic | met |
+| slope_ratio_1v024, segment 2 over segment 1, 1.024 V range | 3.96 to 4.04 | 3.9852 | ff_hot, sample 9 of 20 | extracted array | met |
+| slope_ratio_0v512, the same, 0.512 V range | 3.96 to 4.04 | 3.9870 | ff_hot, sample 20 of 20 | extracted array | met |
+| buffer_phase_margin | at least 60 deg | 65.3 deg | ff_hot | schematic | met |
 | comparator_az_phase_margin, worse of the two auto-zero loops | at least 45 deg | 63.6 deg | ss_cold | schematic | met |
-| analog_power, AVDD and references over a row | at most 2.4 mW | 1.63 mW | tt | extracted array | met |
-| column_offset_seg1, each column from the four-column mean | within 0.5 mV | -0.243 mV | ff_hot, sample 20 of 20 | extracted array | met |
-| column_offset_seg2, three levels (0.30, 0.55, 0.80 V) | within 1 mV | -0.231 mV | ff_hot, sample 6 of 20 | extracted array | met |
+| analog_power, AVDD and references over a row | at most 2.4 mW | 2.29 mW | tt | extracted array | met |
+| column_offset_seg1, each column from the four-column mean | within 0.5 mV | -0.149 mV | ff_hot, sample 2 of 20 | extracted array | met |
+| column_offset_seg2, three levels (0.30, 0.55, 0.80 V) | within 1 mV | -0.246 mV | ff_hot, sample 14 of 20 | extracted array | met |
 | conversion_main_tt, columns converted of four | 4 | 4 | tt | extracted array | met |
 | conversion_main_all | 4 | 4 | every corner | extracted array | met |
-| conversion_inl_tt, endpoint fit of four levels (51, 205, 307 and 843 mV at tt) | within 4 LSB | +1.81 LSB | tt | extracted array | met |
-| conversion_inl_all | within 7 LSB | +1.81 LSB | tt (+0.91 and +1.81 elsewhere) | extracted array | met |
-| ramp_noise (stretch), .noise estimate | at most 80 uV rms | 134.1 uV rms | ff_hot (114.1 at tt, 99.3 at ss_cold) | extracted array | missed, gates nothing |
-| model_inl, real-number model, 1.024 V range, code minus input on a 1/8-LSB sweep of every column, endpoint fit over 16 LSB at each end, outside 16 LSB around the 240-LSB knee, each sample's own block runs | within 3.5 LSB | +2.77 LSB | tt, sample 19 of 20 (20 values +2.15 to +2.77) | model | met |
-| model_knee_error (stretch), worst error inside the knee window | within 4 LSB | +2.17 LSB | tt | model | met, gates nothing |
-| model_agreement, model against transistors on the four levels' crossing voltages from edge times, per column | within 1.5 LSB | -0.54 LSB | ff_hot, column 3 | model against extracted array | met |
+| conversion_inl_tt, endpoint fit of four levels (51, 189, 307 and 813 mV at tt) | within 4 LSB | +0.82 LSB | tt | extracted array | met |
+| conversion_inl_all | within 7 LSB | +3.08 LSB | ff_hot (-0.97 at ss_cold, +0.82 at tt) | extracted array | met |
+| ramp_noise (stretch), row noise after CDS, worst of a dark, a knee and a full-scale crossing in either range, .noise estimate | at most 80 uV rms | 141.1 uV rms | ff_hot, full scale (122.5 at tt, 109.7 at ss_cold) | extracted array | missed, gates nothing |
+| model_inl, real-number model, 1.024 V range, code minus input on a 1/8-LSB sweep of every column, endpoint fit over 16 LSB at each end, outside 16 LSB around the 240-LSB knee, each sample's own block runs | within 3.5 LSB | +2.58 LSB | tt, sample 19 of 20 (20 values +2.07 to +2.58) | model | met |
+| model_knee_error (stretch), worst error inside the knee window | within 4 LSB | -2.28 LSB | tt | model | met, gates nothing |
+| model_agreement, model against transistors on the four levels' crossing voltages from edge times, per column | within 1.5 LSB | -0.33 LSB | ff_hot | model against extracted array | met |
 | logic_bench_failures, self-checking bench around the model (6,528 checks) | 0 | 0 | tt | model and RTL | met |
 | logic_reset_unknowns, output bits X or Z after reset | 0 | 0 | tt | RTL | met |
 | logic_route_violations, stock OpenROAD flow on sky130hd | 0 | 0 | flow | routed logic | met |
-| logic_setup_slack_slow, ss_100C_1v60, 100 MHz, 5 % derate | at least 0 | 0.725 ns | flow | routed logic | met |
-| logic_hold_slack_slow | at least 0 | 0.194 ns | flow | routed logic | met |
-| logic_setup_slack_fast, ff_n40C_1v95 | at least 0 | 6.359 ns | flow | routed logic | met |
-| logic_hold_slack_fast | at least 0 | 0.150 ns | flow | routed logic | met |
+| logic_setup_slack_slow, ss_100C_1v60, 100 MHz, 5 % derate | at least 0 | 0.472 ns | flow | routed logic | met |
+| logic_hold_slack_slow | at least 0 | 0.165 ns | flow | routed logic | met |
+| logic_setup_slack_fast, ff_n40C_1v95 | at least 0 | 6.375 ns | flow | routed logic | met |
+| logic_hold_slack_fast | at least 0 | 0.143 ns | flow | routed logic | met |
 
 The project adds its own rows for cases found in the reviews of the plan (doc/design_review.rst).
 Their limits are the project's, not the specification's.
 
 | Project row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| bus_back_at_autozero, bus less VRST at auto-zero release, second row | within 8 mV | 1.90 mV | ff_hot | extracted array | met |
+| bus_back_at_autozero, bus less VRST at auto-zero release, second row | within 8 mV | 1.45 mV | ff_hot | extracted array | met |
 | comparator_pair_margin, input pair's tail with both inputs 1.04 V down | at least 0 | 376 mV | ss_cold | schematic | met |
-| buffer_input_margin, at the bottom of the untrimmed ramp, from the devices' vdsat | at least 0 | 196 mV | ff_hot | extracted array | met |
-| buffer_output_margin, at the top of the ramp, from the devices' vdsat | at least 0 | 409 mV | ss_cold | extracted array | met |
-| trim_reaches_low_slope, TRIM 7 slope over the nominal 0.1 V/us | at least 0 | 4.26 % | ss_cold, sample 20 of 20 | extracted array | met |
-| trim_reaches_high_slope, TRIM 0 slope under the nominal 0.1 V/us | at least 0 | 6.20 % | ff_hot, sample 13 of 20 | extracted array | met |
-| segment1_current, segment-1 RAMP current at TRIM 3 against IREF / 10 (array_ratio) | within 3 % | -1.89 % | ss_cold | extracted array | met |
-| power_block_sum, AVDD's power less the blocks' own device currents over a row | within 1 uW | -0.12 uW | ss_cold | extracted array | met |
-| model_agreement_columns, model against transistors per column on the four CDS crossings, 5 mismatch samples, block runs and row on one circuit | within 1.5 LSB | -0.27 LSB | tt, sample 5 of 5 (5 values -0.27 to -0.22) | model against extracted array | met |
-| model_edges_columns, the same runs, each comparator edge's crossing level alone | within 0.45 LSB | -0.21 LSB | tt, sample 5 of 5 (5 values -0.21 to -0.17) | model against extracted array | met |
+| buffer_input_margin, at the bottom of the untrimmed ramp, from the devices' vdsat | at least 0 | 345 mV | ff_hot | extracted array | met |
+| buffer_output_margin, at the top of the ramp, from the devices' vdsat | at least 0 | 410 mV | ss_cold | extracted array | met |
+| trim_reaches_low_slope, TRIM 7 slope over the nominal 0.1 V/us | at least 0 | 2.0 % | ss_cold, sample 20 of 20 | extracted array | met |
+| trim_reaches_high_slope, TRIM 0 slope under the nominal 0.1 V/us | at least 0 | 9.35 % | ff_hot, sample 13 of 20 | extracted array | met |
+| segment1_current, segment-1 RAMP current at TRIM 3 against IREF / 10 (array_ratio) | within 3 % | -2.16 % | ss_cold | extracted array | met |
+| power_block_sum, AVDD's power less the blocks' own device currents over a row | within 1 uW | -0.17 uW | ss_cold | extracted array | met |
+| vbt_droop, VBT's largest move during a row's ramps with the rest of the group on it (4.2 mV shifts a segment-2 delay by 0.25 ns, 0.1 LSB) | at most 4.2 mV | 1.36 mV | ff_hot (0.56 at ss_cold) | extracted array | met |
+| vofs_start_gap_1v024 and _0v512, signal start less reset start on RAMP (0.1 LSB) | within 0.1 and 0.05 mV | -0.033 and -0.014 mV | ss_cold | schematic | met |
+| vofs_row_drift_1v024 and _0v512, the starts' largest change from row to row after a gap of one row (0.1 LSB) | at most 0.1 and 0.05 mV | 0.016 and 0.008 mV | worst corner | schematic | met |
+| model_agreement_columns, model against transistors per column on the four CDS crossings, 5 mismatch samples, block runs and row on one circuit | within 1.5 LSB | -0.05 LSB | tt, sample 1 of 5 (5 values -0.05 to +0.02) | model against extracted array | met |
+| model_edges_columns, the same runs, each comparator edge's crossing level alone | within 0.45 LSB | +0.06 LSB | tt, sample 2 of 5 (5 values +0.04 to +0.06) | model against extracted array | met |
 
 Rows that are not met or whose parts are not built yet are listed with their reasons in
-`signoff/pending`. The conversion bench's second-row codes at tt are 52, 208, 316 and 864 for column
-steps of 51, 205, 307 and 843 mV (59, 235, 354 and 966 for 51, 203, 304 and 831 mV at ss_cold; 46, 183,
-278 and 762 for 51, 205, 308 and 849 mV at ff_hot, where the MIM's spread moves full scale at TRIM 3).
-Its first row reads 51, 208, 315 and 863 at tt: the units have sat on DUMP since the operating point, so
-the first reset ramp starts 8.7 ns late (doc/failures.md). Run with `--at range_change=1` (a 0.512 V row
-first, the range written in the second row's auto-zero), the first 1.024 V row reads 52, 209, 316 and
-864, its segment-2 crossings 0.75 LSB high from edge times, since units 8 to 15 join the knee after a long
-stay on DUMP. The datasheet tells a user to discard the first row after reset and after a change of range.
+`signoff/pending`. The conversion bench's second-row codes at tt are 54, 199, 324 and 856 for column
+steps of 51, 189, 307 and 813 mV (60, 222, 362 and 954 for 51, 188, 304 and 802 mV at ss_cold; 47, 175,
+289 and 761 for 51, 190, 308 and 818 mV at ff_hot, where the MIM's spread moves full scale at TRIM 3).
+Its first row reads 53, 198, 327 and 859 at tt: the units have sat on DUMP since the operating point, so
+the first reset ramp starts late (doc/failures.md). Run with `--at range_change=1` (a 0.512 V row first,
+the range written in the second row's auto-zero), the first 1.024 V row reads 54, 199, 328 and 860, its
+segment-2 crossings 0.75 LSB high from edge times, since units 8 to 15 join the knee after a long stay on
+DUMP. The datasheet tells a user to discard the first row after reset and after a change of range. The
+four levels sit at least 15 LSB from the knee window and 40 LSB under full scale at every corner.
+
+ramp_noise estimates the row noise after CDS from `.noise` at fixed states of the row: the bus weighted
+by CDS's transfer 4 sin^2(pi f dT) at a dark, a knee and a full-scale crossing, the two ramp starts with
+the VOFS reservoir, a 10 nV/rtHz VOFS and VRST pin, VRST's share of the start and kT/C, and each sink
+unit's current integrated over its own windows, with VBN's share common to all units on. In the CI run
+the dark pixel reads 68, 58 and 84 uV at tt, ss_cold and ff_hot, and full scale 122, 110 and 141 uV
+(the datasheet's Noise gives every part); the buffer sets the dark figure and the sinks and VBN full
+scale. Both the stretch row and the 50-uV dark aim stay missed, with three recorded attempts each
+(doc/failures.md).
 
 Beyond CI, with 60 samples at each corner (`signoff sim ... --samples 60`, the same seeds), the slope
 ratios of ramp_ratio on the extracted array of the previous drawing spanned 3.9881 to 4.0069 (1.024 V
@@ -185,7 +198,8 @@ measured (printed beside each other). The model's lines follow the clock by a fl
 INL there is +2.26 LSB, the transition-level INL -0.80 LSB and the knee window's worst error -2.28 LSB;
 an input converts up to 990.7 LSB (989.6 at ss_cold and 990.8 at ff_hot, nominal samples, outside CI).
 The INL is segment 2's 4-LSB quantisation (±2 LSB) plus the bow that a slope ratio under 4 gives segment 2
-against the endpoint line.
+against the endpoint line, so the worst of 20 samples in the CI run, +2.58 LSB, misses the aim of 2.5 LSB
+while meeting the locked 3.5.
 
 knee_dly and knee_fine are chosen once, from the typical run (tt, nominal sample), and kept at every
 corner and sample: `make knee` sweeps knee_dly 4 to 7 and knee_fine 0 to 3 in the model on that run's
@@ -197,13 +211,13 @@ and 3, read -2.472 LSB. The datasheet quotes its output.
 
 `model_agreement` runs the conversion bench on transistors and the model with the same corner's block
 runs and the conversion run's own logic delay (d_cosim's 5 ns). Per column, the model reads the four
-crossings -0.12 to -0.40 LSB from the transistors at tt, -0.09 to -0.25 at ss_cold and -0.14 to -0.54 at
-ff_hot. At a nominal sample the four columns are the same, and the conversion bench's netlist gives its
+crossings -0.11 to -0.18 LSB from the transistors at tt, -0.02 to -0.08 at ss_cold and -0.16 to -0.33 at
+ff_hot (CI run of 1fb283a). At a nominal sample the four columns are the same, and the conversion bench's netlist gives its
 comparators other mismatch draws than the block runs', so the bench `model_columns` runs a 1.024 V row at
 the same four levels and the 1.024 V block runs in one ngspice run on one circuit, over 5 samples at tt.
-Its CDS crossings agree within 0.27 LSB (model_agreement_columns). CDS cancels a column's offset when
+Its CDS crossings agree within 0.05 LSB (model_agreement_columns). CDS cancels a column's offset when
 segment 2 is four times segment 1, so it also judges each edge alone (model_edges_columns, within
-0.45 LSB; worst -0.21 LSB), which catches a model that gives every column column 0's delays.
+0.45 LSB; worst +0.06 LSB), which catches a model that gives every column column 0's delays.
 doc/datasheet.md holds the transfer curve and INL plot.
 
 ### The control logic
@@ -231,34 +245,33 @@ from plain gates, a 3 um core margin, and the constraints in flow/column_ctrl.sd
 derate, 2.5 ns port delays, false paths from the asynchronous comparator inputs and the static range,
 knee_dly, knee_fine and pedestal pins). Slack is taken on the routed database with its extracted
 parasitics, one corner's Liberty at a time, and so is power (flow/power.tcl, report_power at an activity
-of 0.2 on every net): 2.02 mW at tt, 1.60 mW slow and 2.34 mW fast in the CI run, most of it the clock
+of 0.2 on every net): 1.97 mW at tt, 1.56 mW slow and 2.28 mW fast in the CI run, most of it the clock
 tree and the flip-flops' clock pins.
 
 ### Planted faults of the readout
 
 | Fault | What it plants | Fails | Status |
 |---|---|---|---|
-| enable_slip | unit 4's enable on EN3, so segment 1 runs five units | conversion_inl_all (-32.0 to -30.7 LSB at the three corners) | caught |
-| unit15_on_ofs | unit 15's enable on OFS, so segment 2 runs fifteen units | model_inl (-13.4 to -12.8 LSB over 20 samples) | caught |
+| enable_slip | unit 4's enable on EN3, so segment 1 runs five units | conversion_inl_all (-32.5 to -31.7 LSB at the three corners) | caught |
+| unit15_on_ofs | unit 15's enable on OFS, so segment 2 runs fifteen units | model_inl (-13.5 to -12.9 LSB over 20 samples) | caught |
 | bin_centre_dropped | the segment-2 correction left out, so a crossing past the knee adds nothing in place of knee_fine | logic_bench_failures (3,094 failures) | caught |
 | row_boundary_dropped | the row-boundary rule left out, so a column high in the next row's auto-zero counts a crossing | logic_bench_failures (185 failures) | caught |
-| column0_delays | every model column takes column 0's comparator delays | model_edges_columns (1.35 LSB at sample 1; -0.64 and -0.78 at samples 2 and 3) | caught |
+| column0_delays | every model column takes column 0's comparator delays | model_edges_columns (0.90 LSB at sample 1; three of five samples outside, -0.71 to +0.90) | caught |
 
 column0_delays moves the CDS crossings by under 0.1 LSB, so model_agreement_columns alone does not catch
 it (doc/failures.md).
 
 ### Run times
 
-The whole of CI (`.ci/run` on a clean clone of 7d9a9a5 with an empty HOME) took 3,534 s (58.9 minutes)
-on 8 cores, against the aim of 30 minutes: sink_array about 2 minutes with the build, signoff's spec
-check of the readout 2,475 s and its faults 897 s. The clean-clone run of 999d51b took 1,643 s (spec
-1,311 s, faults 236 s). What this landing added: trtol 2 in the block runs (about a third more time in
-each of the model's 20 samples, model_agreement's three corners, model_columns and unit15_on_ofs's 20
-reruns), model_columns over 5 samples (about 55 s of CPU a sample alone, against the 36 s that its
-3-minute budget allows), its planted fault's 5 reruns, and row_boundary_dropped's rerun of the logic
-bench. The missed budgets stand in `signoff/pending` (ci_run_time, model_run_time,
-model_columns_run_time); the first to go is trtol 2 in the mismatch runs of the model, whose precision
-the per-column rows need least.
+The whole of CI (`.ci/run` on a clean clone of 1fb283a with an empty HOME) took 3,113 s (51.9 minutes) on
+8 cores, against the aim of 30 minutes: signoff's spec check of the readout 1,969 s and its faults
+1,025 s, with `make crossings` running beside it on one core for its first 14 minutes. The clean-clone
+run of 121169e, alone, took 2,801 s (spec 1,875 s, faults 801 s); the run of 7d9a9a5 took 3,534 s. This
+landing added vofs_rows (about 30 to 36 s a corner), vbt_droop (about 16 s a corner) and the group's lump
+in every bench that holds the columns (conversion about a fifth slower, power about half). ramp_noise takes
+about 38 s alone against its 60-s budget. The missed budgets stand in `signoff/pending` (ci_run_time,
+model_run_time, model_columns_run_time); the first to go is trtol 2 in the mismatch runs of the model,
+whose precision the per-column rows need least.
 
 Alone on this machine a model sample takes about 45 s (block runs with trtol 2 and a 2-s Verilator sweep),
 model_columns about 55 s of CPU, conversion about 2 to 3.5 minutes, and logic_bench 64 s (63 s before the

@@ -93,6 +93,11 @@ ahead of the groups' buffers. That follower is not built or simulated here.
 | Column line | settled at its reset level through auto-zero (counts 0 to 17) and at its signal level before count 102; it must move to the next row's reset level only once auto-zero is on (count 1 or later) |
 | Input range | 0 to about 990 LSB converts at knee_dly 5, knee_fine 1 and pedestal 0 (see Codes) |
 
+The level shifters take the logic lines from VLOGIC to AVDD. With a group's load on AZ (24 columns'
+inputs and 500 um of wire), AZ falls in 1.79 ns and rises in 0.89 ns at ss, -40 C, VLOGIC 1.62 V and
+AVDD 3.6 V, the widest gap between the rails at the slow corner, and is within 10 % of its rail in 2.4 ns
+(`make crossings` at 1fb283a, doc/crossings.md).
+
 ## Row timing
 
 Counts are clock edges after rst_n rises. rst_n low holds the row at count 0, with RST and both auto-zero
@@ -267,25 +272,28 @@ plus the column offsets (within 0.5 mV in segment 1), so pedestal 1 keeps the wh
 
 ## Power
 
-From the bench power in the CI run of 7d9a9a5 (`signoff sim signoff/sevlin.toml power --corner C --samples 0`),
-averaged over the second row, extracted sink array and the other blocks' schematics. Each part is the sum
-of its own devices' currents from the rail; the parts add up to AVDD's total within 0.13 uW at every corner
-(the project row power_block_sum):
+From the bench power in the CI run of 1fb283a (`signoff sim signoff/sevlin.toml power --corner C --samples 0`),
+averaged over the second row, extracted sink array and the other blocks' schematics, with the rest of the
+group on VBT, AZ and AZ2. Each part is the sum of its own devices' currents from the rail; the parts add up
+to AVDD's total within 0.17 uW at every corner (the project row power_block_sum):
 
 | Part | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 125 C) |
 |---|---|---|---|
-| Bias mirror and ramp core, their devices on AVDD (the sinks draw from the references) | 115 uW | 105 uW | 125 uW |
-| Ramp buffer | 1109 uW | 1016 uW | 1231 uW |
-| Level shifters, together | 5.6 uW | 4.4 uW | 7.8 uW |
+| Bias mirror and ramp core, their devices on AVDD (the sinks draw from the references; VBT 40 uA) | 207 uW | 191 uW | 222 uW |
+| Ramp buffer | 1674 uW | 1524 uW | 1853 uW |
+| Level shifters, together | 6.2 uW | 4.8 uW | 8.6 uW |
 | IREF (10 uA from AVDD) | 33 uW | 30 uW | 36 uW |
-| References VRST, VOFS, VDMP | 8.8 uW | 8.7 uW | 9.0 uW |
-| One column (comparator), of the four | 81 to 99 uW | 76 to 93 uW | 86 to 104 uW |
-| VLOGIC: comparator outputs and level shifters' low side | 0.4 uW | 0.3 uW | 1.4 uW |
-| Analog total, AVDD and references | 1.63 mW | 1.50 mW | 1.79 mW |
-| Control logic on VLOGIC, routed, activity 0.2 (see below) | 2.02 mW | 1.60 mW (ss_100C_1v60) | 2.34 mW (ff_n40C_1v95) |
+| References VRST, VOFS, VDMP | 8.8 uW | 8.7 uW | 8.9 uW |
+| One column (comparator), of the four | 81 to 98 uW | 76 to 93 uW | 86 to 104 uW |
+| The rest of the group's line inputs (bench lump) | 1.3 uW | 1.0 uW | 2.0 uW |
+| VLOGIC: comparator outputs and level shifters' low side | 0.4 uW | 0.3 uW | 1.7 uW |
+| Analog total, AVDD and references | 2.29 mW | 2.10 mW | 2.51 mW |
+| Control logic on VLOGIC, routed, activity 0.2 (see below) | 1.97 mW | 1.56 mW (ss_100C_1v60) | 2.28 mW (ff_n40C_1v95) |
 
 The worst corner is ff_hot for every part. A ramp generator with its buffer and references draws about
-1.27 mW at tt (1.41 mW at ff_hot), shared by the columns of its group; a column adds 81 to 99 uW.
+1.93 mW at tt (2.12 mW at ff_hot), shared by the columns of its group, most of it the buffer, sized for
+the row noise (Noise); a column adds 81 to 98 uW. The analog total's aim of 2.0 mW is missed (the locked
+2.4 mW at tt is met).
 
 The control logic runs in co-simulation and draws nothing from the bench's VLOGIC source, so its row
 comes from the routed flow (bench logic_flow): OpenROAD's report_power on the final database with its
@@ -349,7 +357,7 @@ resistance, so the source must stay under about 0.8 kOhm.
 ## Results
 
 Every figure below is from the CI run of `make test` (`signoff run` on both configurations) on a clean
-clone of revision 7d9a9a5. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot
+clone of revision 1fb283a. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot
 (3.6 V, 125 C, passives low). "Extracted" means the sink array from its drawn layout with wiring
 capacitance and the other blocks from their schematics; "schematic" means schematics with estimated wire
 loads; "model" means the real-number SystemVerilog model with its figures from block runs at the same
@@ -357,31 +365,32 @@ corner and sample, the block runs themselves on the extracted array. knee_dly is
 
 | Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Slope ratio, 1.024 V range (20 samples) | 3.96 to 4.04 | 3.9881 worst | ss_cold, sample 1 | extracted |
-| Slope ratio, 0.512 V range (20 samples) | 3.96 to 4.04 | 3.9868 worst | ff_hot, sample 2 | extracted |
-| Sink array ratio, 16/4 and 8/2, DC (20 samples) | 3.96 to 4.04 | 3.9883 to 4.0149 | all | extracted |
-| Column offset after CDS, segment 1, from each column's mean (20 samples) | within 0.5 mV (1 mV p-p) | -0.243 mV | ff_hot, sample 20 | extracted |
-| Column offset after CDS, segment 2, three levels (20 samples) | within 1 mV (2 mV p-p) | -0.231 mV | ff_hot, sample 6 | extracted |
+| Slope ratio, 1.024 V range (20 samples) | 3.96 to 4.04 | 3.9852 worst | ff_hot, sample 9 | extracted |
+| Slope ratio, 0.512 V range (20 samples) | 3.96 to 4.04 | 3.9870 worst | ff_hot, sample 20 | extracted |
+| Sink array ratio, 16/4 and 8/2, DC (20 samples) | 3.96 to 4.04 | 3.9870 to 4.0103 | all | extracted |
+| Column offset after CDS, segment 1, from each column's mean (20 samples) | within 0.5 mV (1 mV p-p) | -0.149 mV | ff_hot, sample 2 | extracted |
+| Column offset after CDS, segment 2, three levels (20 samples) | within 1 mV (2 mV p-p) | -0.246 mV | ff_hot, sample 14 | extracted |
 | Four levels converted | 4 of 4 | 4 | all | extracted |
-| Endpoint error of four levels | within 4 LSB (tt), 7 LSB | +1.81 LSB (tt), +0.91 to +1.81 LSB | tt | extracted |
-| Buffer phase margin | at least 60 deg | 72.1 deg | ff_hot | schematic |
+| Endpoint error of four levels | within 4 LSB (tt), 7 LSB | +0.82 LSB (tt), -0.97 to +3.08 LSB | ff_hot | extracted |
+| Buffer phase margin | at least 60 deg | 65.3 deg | ff_hot | schematic |
 | Comparator auto-zero loop phase margin | at least 45 deg | 63.6 deg | ss_cold | schematic |
-| Analog power, AVDD and references | at most 2.4 mW | 1.63 mW | tt | extracted |
-| Ramp noise on the bus, .noise estimate (stretch) | at most 80 uV rms | 99 to 134 uV | ff_hot worst | extracted, missed |
-| Model INL, 1.024 V range, 1/8-LSB sweep of every column, outside 16 LSB around the knee (20 samples) | within 3.5 LSB | +2.77 LSB (20 samples +2.15 to +2.77) | tt, sample 19 | model |
-| Model transition-level INL, the same sweep, nominal sample | | -0.60 LSB | tt | model |
-| Model error inside the knee window (stretch) | within 4 LSB | +2.17 LSB | tt | model |
-| Model against transistors, four crossings from edge times, per column | within 1.5 LSB | -0.54 LSB | ff_hot, column 3 | model and extracted |
-| The same per column over 5 mismatch samples, on one circuit (model_columns) | within 1.5 LSB | -0.27 LSB | tt, sample 5 | model and extracted |
-| Each comparator edge alone, the same runs | within 0.45 LSB | -0.21 LSB | tt, sample 5 | model and extracted |
-| Knee's input from the block runs, 1.024 V and 0.512 V ranges | | 240.14 and 240.03 LSB | tt | extracted |
+| Analog power, AVDD and references | at most 2.4 mW | 2.29 mW | tt | extracted |
+| Ramp noise after CDS, worst crossing, .noise estimate (stretch) | at most 80 uV rms | 110 to 141 uV (dark pixel 58 to 84 uV) | ff_hot worst | extracted, missed |
+| Model INL, 1.024 V range, 1/8-LSB sweep of every column, outside 16 LSB around the knee (20 samples) | within 3.5 LSB | +2.58 LSB (20 samples +2.07 to +2.58) | tt, sample 19 | model |
+| Model error inside the knee window (stretch) | within 4 LSB | -2.28 LSB | tt | model |
+| Model against transistors, four crossings from edge times, per column | within 1.5 LSB | -0.33 LSB | ff_hot | model and extracted |
+| The same per column over 5 mismatch samples, on one circuit (model_columns) | within 1.5 LSB | -0.05 LSB | tt, sample 1 | model and extracted |
+| Each comparator edge alone, the same runs | within 0.45 LSB | +0.06 LSB | tt, sample 2 | model and extracted |
+| VBT's largest move over a row with the group on it | at most 4.2 mV | 1.36 mV | ff_hot | extracted |
+| Signal start less reset start, 1.024 / 0.512 V ranges | within 0.1 / 0.05 mV | -0.033 / -0.014 mV | ss_cold | schematic |
+| Row-to-row drift of the starts after a gap of one row | at most 0.1 / 0.05 mV | 0.016 / 0.008 mV | all | schematic |
 | Logic bench failures (6,528 checks) | 0 | 0 | tt | model and RTL |
 | Output bits unknown after reset | 0 | 0 | tt | RTL |
 | Route violations, stock flow on sky130hd | 0 | 0 | flow | routed logic |
-| Setup and hold slack, 100 MHz, 5 % derate | at least 0 | 0.725 and 0.194 ns (slow), 6.359 and 0.150 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed logic |
+| Setup and hold slack, 100 MHz, 5 % derate | at least 0 | 0.472 and 0.165 ns (slow), 6.375 and 0.143 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed logic |
 
-The codes of the conversion bench's second row at tt are 52, 208, 316 and 864 for inputs of 51, 205, 307
-and 843 mV.
+The codes of the conversion bench's second row at tt are 54, 199, 324 and 856 for inputs of 51, 189, 307
+and 813 mV.
 
 ## Main curves
 
