@@ -404,7 +404,7 @@ delay.
 
 Transfer curve and endpoint INL of the 1.024 V range from the real-number model at tt (nominal sample), on
 the 1/8-LSB sweep of every column, at knee_dly 5 and knee_fine 1. The INL band is the 4-LSB quantisation
-of segment 2, whose mean sits 1.8 LSB above segment 1's, tilted by the slope ratio's bow. Inputs
+of segment 2, whose mean sits 2.3 LSB above segment 1's, tilted by the slope ratio's bow. Inputs
 beyond the ramp's reach read 1023 and are left out of the fit.
 
 Both plots are made by doc/plots.py (`make plots`) from one run of `signoff sim signoff/sevlin.toml
