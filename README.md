@@ -144,8 +144,8 @@ four levels sit at least 15 LSB from the knee window and 40 LSB under full scale
 ramp_noise estimates the row noise after CDS from `.noise` at fixed states of the row: the bus weighted
 by CDS's transfer 4 sin^2(pi f dT) at a dark, a knee and a full-scale crossing, the two ramp starts with
 the VOFS reservoir, a 10 nV/rtHz VOFS and VRST pin, VRST's share of the start and kT/C, and each sink
-unit's current integrated over its own windows, with VBN's share common to all units on. In the CI run
-the dark pixel reads 68, 58 and 84 uV at tt, ss_cold and ff_hot, and full scale 122, 110 and 141 uV
+unit's current integrated over its own windows, with VBN's share common to all units on, on the extracted
+array. In the CI run of 1fb283a the dark pixel reads 68, 58 and 84 uV at tt, ss_cold and ff_hot, and full scale 122, 110 and 141 uV
 (the datasheet's Noise gives every part); the buffer sets the dark figure and the sinks and VBN full
 scale. Both the stretch row and the 50-uV dark aim stay missed, with three recorded attempts each
 (doc/failures.md).
