@@ -74,12 +74,12 @@ xbuf avdd 0 vbp vbn ramp bus ramp_buffer
 * from count 95 to 97. Every column crosses the reset ramp in segment 1 and the signal ramp in
 * segment 2. At ss_cold 0.75 V crosses 200 ns before the last segment-2 point, and at ff_hot
 * 0.45 V 190 ns after the first.
-.param pixel_reset={vdd - 1.4} level0=0.45 level1=0.55 level2=0.65 level3=0.75
+.param pixel_reset={vdd - 1.4} pixel_step0=0.45 pixel_step1=0.55 pixel_step2=0.65 pixel_step3=0.75
 .csparam pixel_reset={pixel_reset} pixel_low={pixel_reset - 1.2}
-vpixel0 source0 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel_reset - level0})
-vpixel1 source1 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel_reset - level1})
-vpixel2 source2 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel_reset - level2})
-vpixel3 source3 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel_reset - level3})
+vpixel0 source0 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel_reset - pixel_step0})
+vpixel1 source1 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel_reset - pixel_step1})
+vpixel2 source2 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel_reset - pixel_step2})
+vpixel3 source3 0 pwl(0 {pixel_reset} {t_step} {pixel_reset} {t_step_end} {pixel_reset - pixel_step3})
 xcolumns avdd vlogic bus az az2 vbt source0 source1 source2 source3 pixel0 pixel1 pixel2 pixel3
 + out0 out1 out2 out3 column_levels
 
