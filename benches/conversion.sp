@@ -3,7 +3,7 @@ Sevlin conversion: four columns at four levels, two rows, the second judged
 
 * Defaults for hand runs; signoff sets vdd and vlogic for each corner.
 .param vdd=3.3 vlogic=1.8
-.param knee_dly=5 knee_fine=1 range=0
+.param knee_dly=5 knee_fine=0 range=0
 .param vrst=2.45 vofs={vrst + 0.0174} vdmp=1.95
 * Two levels on each side of the knee, each at least 15 LSB from the knee window and 40 LSB under full
 * scale at every corner: the code gain reaches 1.19 at ss_cold and 0.92 at ff_hot at TRIM 3
@@ -17,13 +17,13 @@ Sevlin conversion: four columns at four levels, two rows, the second judged
 
 .save v(out0) v(out1) v(out2) v(out3) v(column0) v(column1) v(column2) v(column3) v(bus) v(vrst)
 + v(l_ofs) v(l_az) v(l_en4) v(xreadout.ramp) v(vlogic) v(l_clk)
-.tran 0.5n {start + 2 * row + 100n} 0 5n
+.tran 0.5n {start + 2 * row + 100n} 0 1n
 
 .control
 set num_threads=1
 run
 
-* Second row: its phases, each from the clock edge that starts it (the lines follow 5 ns later)
+* Second row: its phases, each from the clock edge that starts it (the lines follow 1 ns later)
 meas tran logic_rail find v(vlogic) at=1n
 let half = logic_rail / 2
 meas tran first_ramp when v(l_ofs)=$&half fall=1

@@ -3,7 +3,7 @@ Sevlin analog power: AVDD and references over one row, after a first row from th
 
 * Defaults for hand runs; signoff sets vdd and vlogic for each corner.
 .param vdd=3.3 vlogic=1.8
-.param knee_dly=5 knee_fine=1 range=0
+.param knee_dly=5 knee_fine=0 range=0
 .param vrst=2.45 vofs={vrst + 0.0174} vdmp=1.95
 .param level0=0.05 level1=0.185 level2=0.30 level3=0.80
 .param sfgain=0.84 reset_gate={vdd - 0.4}
@@ -14,7 +14,7 @@ Sevlin analog power: AVDD and references over one row, after a first row from th
 
 .save v(l_az) v(vlogic) v(avdd) v(vrst) v(vofs_source) v(vrst_source) v(vdmp_source)
 + i(vavdd) i(vrefrst) i(vrefofs) i(vrefdmp)
-.tran 0.5n {start + 2 * row + 20n} 0 5n
+.tran 0.5n {start + 2 * row + 20n} 0 1n
 
 .control
 set num_threads=1

@@ -52,12 +52,15 @@ AIN [rstn_a range_a kd2_a kd1_a kd0_a kf1_a kf0_a pd1_a pd0_a out3 out2 out1 out
 ACLOCK clock_control d_clk clock
 .model clock d_osc cntl_array=[0 1] freq_array=[100meg 100meg] init_phase=180
 VCLOCK clock_control 0 0.5
-.model logic_in adc_bridge in_low={vlogic / 2} in_high={vlogic / 2}
+* The synchroniser samples a comparator output directly, so its bridge adds no delay of its own.
+.model logic_in adc_bridge in_low={vlogic / 2} in_high={vlogic / 2} rise_delay=1p fall_delay=1p
 ALOGIC [d_clk d_rstn d_range d_kd2 d_kd1 d_kd0 d_kf1 d_kf0 d_pd1 d_pd0 d_c3 d_c2 d_c1 d_c0]
 + [d_rst_n d_ofs d_az_n d_az2_n d_en15 d_en14 d_en13 d_en12 d_en11 d_en10 d_en9 d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0] control
-* Outputs follow each clock edge by 5 ns, no less than the longest time step (5 ns). A shorter delay
-* makes d_cosim cut an accepted step, and Icarus cannot go back in time.
-.model control d_cosim simulation="ivlng" delay=5n sim_args=["$ROOT/build/cosim/logic_cosim.vvp"]
+* Outputs follow each clock edge by 1 ns, no less than the longest time step (1 ns), since a shorter
+* delay makes d_cosim cut an accepted step and Icarus cannot go back in time. The lines must trail the
+* counting edge as closely as a flip-flop's 0.38 ns do: each extra nanosecond moves the ramp against the
+* counters and reads segment 2 about 0.3 LSB high against segment 1.
+.model control d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/cosim/logic_cosim.vvp"]
 AOUT [d_rst d_ofs d_az d_az2 d_en15 d_en14 d_en13 d_en12 d_en11 d_en10 d_en9 d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0]
 + [l_rst l_ofs l_az l_az2 l_en15 l_en14 l_en13 l_en12 l_en11 l_en10 l_en9 l_en8 l_en7 l_en6 l_en5 l_en4 l_en3 l_en2 l_en1 l_en0] logic_out
 ARESTORE_RST d_rst_n d_rst restore

@@ -61,6 +61,16 @@ XM15 VBPC VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.14
 XM16 VBNC VBPC AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.5 uA copy
 XM17 VBNC VBNC AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBNC about 1.5 V puts each unit's sink node near 0.5 V, twice the stack's Vdsat
 
+* CASCODE DECOUPLING
+* VBNC sits on XM17's 150 kOhm, so it must be decoupled. An off unit's RAMP cascode source floats about
+* 0.3 V above its working level, and when twelve units join at the knee their Cgs pulled the bare 0.35 pF
+* node down 45 mV. Every unit's sink node followed it and came back over 60 ns, which held the ramp up
+* to 1.5 mV above segment 2's line. With 7.3 pF the dip is about 4 mV and the knee settles within 30 ns.
+XC3 VBNC AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 1 of 4
+XC4 VBNC AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 2 of 4
+XC5 VBNC AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 3 of 4
+XC6 VBNC AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF, 4 of 4
+
 * COMPARATOR TAIL BIAS
 * A group's stage-1 tails follow the ramp and pull on VBT through their Cgd, and the bus's 1 V return
 * between rows kicks VBT through the same path; about 28 pF of tail gate hangs on VBT. Four diodes of

@@ -354,14 +354,14 @@ module logic_bench;
         .failures(failures[LANES + 1]), .unsure(unsure[LANES + 1]), .done(done[LANES + 1])
     );
 
-    logic_lane #(.RANGE(0), .KNEE_DLY(5), .KNEE_FINE(1), .TYPICAL(1'b1), .PEDESTAL(3), .SWEEP(44), .SPACING(22.0),
+    logic_lane #(.RANGE(0), .KNEE_DLY(5), .KNEE_FINE(0), .TYPICAL(1'b1), .PEDESTAL(3), .SWEEP(44), .SPACING(22.0),
                  .PHASE(12.5)) pedestal_16 (
         .clk(clk), .rst_n(rst_n), .log_file(log_file), .checks(checks[LANES + 2]),
         .failures(failures[LANES + 2]), .unsure(unsure[LANES + 2]), .done(done[LANES + 2])
     );
 
     // The block runs' figures at tt, nominal sample, at the knee settings chosen from them
-    logic_lane #(.RANGE(0), .KNEE_DLY(5), .KNEE_FINE(1), .TYPICAL(1'b1)) typical (
+    logic_lane #(.RANGE(0), .KNEE_DLY(5), .KNEE_FINE(0), .TYPICAL(1'b1)) typical (
         .clk(clk), .rst_n(rst_n), .log_file(log_file), .checks(checks[LANES + 3]),
         .failures(failures[LANES + 3]), .unsure(unsure[LANES + 3]), .done(done[LANES + 3])
     );

@@ -11,6 +11,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy
+
 import linearity
 import runs
 from conversion import read_values
@@ -27,6 +29,35 @@ def segment_offset(levels, codes):
     first = [code - level for level, code in zip(levels, codes) if level < linearity.KNEE_LSB - linearity.KNEE_WINDOW / 2]
     second = [code - level for level, code in zip(levels, codes) if level > linearity.KNEE_LSB + linearity.KNEE_WINDOW / 2]
     return sum(second) / len(second) - sum(first) / len(first)
+
+
+def four_level_error(levels, codes):
+    """The specification's test over every choice of its four levels: the worst error, in LSB with its sign, of a
+    level from the line through the lowest and highest, the lowest below the knee window and the highest above
+    it. The line sits lowest with both outer levels at the tops of their codes' bins and highest at the
+    bottoms, and a level reads most above it at the bottom of its bin and most below it at the top, so only
+    those levels are tried."""
+    levels, codes = linearity.converted(levels, codes)
+    levels, codes = numpy.array(levels, dtype=float), numpy.array(codes, dtype=float)
+    steps = numpy.nonzero(numpy.diff(codes))[0]
+    tops = numpy.append(steps, len(levels) - 1)
+    bottoms = numpy.insert(steps + 1, 0, 0)
+    low_end = linearity.KNEE_LSB - linearity.KNEE_WINDOW / 2
+    high_end = linearity.KNEE_LSB + linearity.KNEE_WINDOW / 2
+    found = []
+    for sign, ends, inner in ((1.0, tops, bottoms), (-1.0, bottoms, tops)):
+        lows = ends[levels[ends] < low_end]
+        highs = ends[levels[ends] > high_end]
+        if not len(lows) or not len(highs):
+            raise linearity.BadTransfer("the sweep has no level on one side of the knee window")
+        places, values = levels[inner], codes[inner]
+        for low in lows:
+            slopes = (codes[highs] - codes[low]) / (levels[highs] - levels[low])
+            errors = values[None, :] - codes[low] - slopes[:, None] * (places[None, :] - levels[low])
+            between = (places[None, :] > levels[low]) & (places[None, :] < levels[highs][:, None])
+            if between.any():
+                found.append(sign * numpy.max(numpy.where(between, sign * errors, -numpy.inf)))
+    return float(linearity.worst(found))
 
 
 def lag_counts(parameters):
@@ -68,10 +99,12 @@ def main(argv=None):
             columns = {column: ([level / lsb for level in levels], codes) for column, (levels, codes) in sweep.items()}
             offsets = [segment_offset(*columns[column]) for column in sorted(columns)]
             figures = linearity.figures(columns)
+            four_levels = linearity.worst([four_level_error(*columns[column]) for column in sorted(columns)])
             found.append((figures["inl_lsb"], knee_dly, knee_fine))
             print(f"knee_dly {knee_dly} knee_fine {knee_fine}: segment-2 offset "
                   f"{' '.join(f'{offset:+.3f}' for offset in offsets)} LSB, inl {figures['inl_lsb']:+.3f}, "
-                  f"transition inl {figures['transition_inl_lsb']:+.3f}, knee {figures['knee_error_lsb']:+.3f}")
+                  f"transition inl {figures['transition_inl_lsb']:+.3f}, knee {figures['knee_error_lsb']:+.3f}, "
+                  f"four levels {four_levels:+.3f}")
     lag = lag_counts(parameters)
     best, tied, (knee_dly, knee_fine) = choose(found, lag)
     print(f"lag L {lag:.3f} counts, 2 + L = {SYNCHRONISER + lag:.3f}")

@@ -7,13 +7,13 @@ BENCH = "model"
 BLOCKS = runs.ROOT / "benches/model_blocks.sp"
 
 # The logic's lines follow its clock by a flip-flop's clock-to-output: sky130_fd_sc_hd__dfrtp_1 into 10 fF,
-# 0.38 ns in OpenSTA on the kit's tt_025C_1v80 Liberty. (The conversion bench's d_cosim adds 5 ns, which
+# 0.38 ns in OpenSTA on the kit's tt_025C_1v80 Liberty. (The conversion bench's d_cosim adds 1 ns, which
 # model_agreement measures and gives the model there.)
 LINE_DELAY_NS = 0.38
 
 # Knee alignment as make knee prints it from the typical run (tt, nominal sample), kept at every corner and sample
 KNEE_DLY = 5
-KNEE_FINE = 1
+KNEE_FINE = 0
 
 
 def knee_code(parameters, suffix):
