@@ -86,11 +86,10 @@ First review
      - medium
      - Buffer tau at most 10 ns, comparator delay at most 20 ns, a 2-flop synchroniser; knee_dly set at
        typical and kept at every corner.
-     - knee_dly is 5 and knee_fine 1 at every corner, as make knee prints them from the typical run (DR-20,
-       DR-38). conversion
-       prints the lag of each column (15.6 to 22.8 ns over the corners) and the segment-2 edge-time
-       errors at each corner. The model takes each column's delays from block runs at each corner and
-       agrees with the transistors within 0.66 LSB on the four crossings (model_agreement). Passes.
+     - knee_dly is 5 and knee_fine 0 at every corner, as make knee prints them from the typical run (DR-20,
+       DR-38). conversion prints the lag of each column and the segment-2 edge-time errors at each
+       corner. The model takes each column's delays from block runs at each corner and agrees with the
+       transistors within 0.29 LSB on the four crossings (model_agreement). Passes.
    * - DR-10
      - Three mismatch benches at 30 s a run take 29 minutes before anything else.
      - medium
@@ -422,10 +421,10 @@ in signoff/pending.
      - make knee prints every pair tied on the smallest worst INL and keeps the knee_dly nearest 2 + L,
        then the smallest knee_fine. Every bench, the logic bench's typical lane and the documents use
        what it prints.
-     - make knee on the block runs with trtol 2 (tt, nominal sample): L is 3.385 counts, and the
-       smallest worst INL, +2.305 LSB, belongs to knee_dly 5 with knee_fine 1 alone (5 and 0, tied with
-       6 and 3, read -2.465 LSB). conversion, power, model, model_agreement, model_columns and the
-       typical lane run at 5 and 1; tests/test_knee.py holds the tie-break. Done.
+     - make knee on the block runs with trtol 2 (tt, nominal sample): L is 3.419 counts, and the
+       smallest worst INL, -2.326 LSB, belongs to knee_dly 5 with knee_fine 0, tied with 6 and 3 (5 and
+       1 read +2.435 LSB). conversion, power, model, model_agreement, model_columns and the typical lane
+       run at 5 and 0; tests/test_knee.py holds the tie-break. Done.
    * - DR-39
      - model_agreement is judged per column only at nominal samples, where the four columns are the same.
      - high
@@ -529,3 +528,8 @@ in signoff/pending.
      - One nominal transistor run a mode in CI, sweeps as make targets, each run counted in the README.
      - Open: the modes. This landing adds model_columns (5 samples), its fault and a logic-bench fault;
        the README states CI's time.
+   * - Knee lag
+     - For 60 ns past the knee the ramp sat 1.4 mV above segment 2's line: a level there read +5.93 LSB.
+     - high
+     - 7.3 pF of MIM on VBNC, the cascode gate.
+     - conversion_knee_tt, conversion_knee_low_tt, model_agreement_knee. Met.

@@ -71,7 +71,7 @@ ahead of the groups' buffers. That follower is not built or simulated here.
 | rst_n | input | logic | asynchronous reset, active low |
 | range | input | logic | 0: 1.024 V, 1: 0.512 V |
 | knee_dly[2:0] | input | logic | counting windows trail the ramp by this many counts; 5 at every corner |
-| knee_fine[1:0] | input | logic | LSB added to a segment-2 crossing, 0 to 3 (2 reads the centre of its 4-LSB bin); 1 at every corner |
+| knee_fine[1:0] | input | logic | LSB added to a segment-2 crossing, 0 to 3 (2 reads the centre of its 4-LSB bin); 0 at every corner |
 | pedestal[1:0] | input | logic | black level added to every code: 0, 4, 8 or 16 LSB for 0 to 3 (see Codes) |
 | TRIM[2:0] | input | logic | slope trim, gain 1 + 0.06 (TRIM - 3); 3 is untrimmed |
 | code[39:0] | output | logic | four 10-bit codes, column 0 in bits 9:0 |
@@ -87,11 +87,11 @@ ahead of the groups' buffers. That follower is not built or simulated here.
 | Temperature | -40 to 125 C |
 | Clock | 100 MHz; one row is 550 counts |
 | IREF | 10 uA; the pin sits at 0.84 V (ff_hot) to 1.03 V (ss_cold) |
-| knee_dly, knee_fine | 5 and 1, set at typical and kept at every corner |
+| knee_dly, knee_fine | 5 and 0, set at typical and kept at every corner |
 | TRIM | 3 in every result below |
 | range, knee_dly, knee_fine, pedestal, TRIM | static: written only between frames, while no code is read |
 | Column line | settled at its reset level through auto-zero (counts 0 to 17) and at its signal level before count 102; it must move to the next row's reset level only once auto-zero is on (count 1 or later) |
-| Input range | 0 to about 990 LSB converts at knee_dly 5, knee_fine 1 and pedestal 0 (see Codes) |
+| Input range | 0 to about 990 LSB converts at knee_dly 5, knee_fine 0 and pedestal 0 (see Codes) |
 
 The level shifters take the logic lines from VLOGIC to AVDD. With a group's load on AZ (24 columns'
 inputs and 500 um of wire), AZ falls in 1.79 ns and rises in 0.89 ns at ss, -40 C, VLOGIC 1.62 V and
@@ -139,17 +139,17 @@ MIM's spread over corners. At TRIM 3 the segment-1 slope comes from ramp_ratio o
 (`signoff sim signoff/sevlin.toml ramp_ratio --corner C --samples 0`, nominal sample; tt from the run of
 `make gain` at 3.3 V and 27 C, ss_cold and ff_hot from the same bench, both at f776ae9). Full scale is the
 highest input that still converts, which is the top code over the gain: it comes from the model bench at
-each corner (`signoff sim signoff/sevlin.toml model --corner C --samples 0` at f776ae9, nominal sample,
-knee_dly 5 and knee_fine 1), as the last level of its dense sweep that converts, in LSB of the block runs'
+each corner (`signoff sim signoff/sevlin.toml model --corner C --samples 0` at ce376b6, nominal sample,
+knee_dly 5 and knee_fine 0), as the last level of its dense sweep that converts, in LSB of the block runs'
 own segment-1 step. Every input above it reads 1023. The code gain and both TRIM columns are computed
 from the slope (gain = 0.1 V/us over the slope, and the TRIM rule below), not run. The slope sits about
 2.7 % below the first cut's at every corner: the buffer's wider input pair loads RAMP more.
 
 | Corner | Slope at TRIM 3 | Code gain (computed) | Full scale (model) | TRIM nearest unity (computed) | Gain there (computed) |
 |---|---|---|---|---|---|
-| tt | 0.09523 V/us | 1.050 | 945 mV (990.7 steps of 0.954 mV) | 4 | 0.991 |
-| ss_cold | 0.08435 V/us | 1.186 | 836 mV (989.6 steps of 0.844 mV) | 6 | 1.005 |
-| ff_hot | 0.10831 V/us | 0.923 | 1075 mV (990.8 steps of 1.085 mV) | 2 | 0.982 |
+| tt | 0.09523 V/us | 1.050 | 945 mV (990.8 steps of 0.954 mV) | 4 | 0.991 |
+| ss_cold | 0.08435 V/us | 1.186 | 836 mV (989.7 steps of 0.844 mV) | 6 | 1.005 |
+| ff_hot | 0.10831 V/us | 0.923 | 1075 mV (990.9 steps of 1.085 mV) | 2 | 0.982 |
 
 To trim, convert a known input near full scale, take the gain as code over input, and set
 TRIM = 3 + round((gain - 1) / 0.06). Each step moves the slope by 6 %, so the gain lands within 3 %. TRIM 7
@@ -157,10 +157,10 @@ reaches 4.6 % above the nominal slope at ss_cold and TRIM 0 11.0 % below it at f
 sample (ramp_ratio at f776ae9); over 20 mismatch samples at every corner the rows trim_reaches_low_slope
 and trim_reaches_high_slope hold both above 0 (Results), which is the room left for IREF.
 
-VBN settles to 0.05 % of its segment-1 current in 110 us after power-up (IREF and AVDD stepped on) and in
-38 us after a trim write from TRIM 3 to 4 at tt (`signoff sim signoff/sevlin.toml vbn_settling --corner C
---samples 0` at f776ae9 and its docs-only successors; 102 and 32 us at ss_cold, 121 and 47 us at ff_hot): write TRIM between frames and allow a frame for it, and start converting about
-120 us after power-up. VBN carries about 72 pF of unit gates on its 1 uA.
+VBN settles to 0.05 % of its segment-1 current in 112 us after power-up (IREF and AVDD stepped on) and in
+38 us after a trim write from TRIM 3 to 4 at tt (`make settling` at ce376b6; 105 and 32 us at ss_cold,
+123 and 47 us at ff_hot): write TRIM between frames and allow a frame for it, and start converting about
+125 us after power-up. VBN carries about 72 pF of unit gates on its 1 uA.
 
 After trim the code gain still moves with AVDD and temperature. `make gain` runs ramp_ratio at tt, nominal
 sample, at 3.0 and 3.6 V and at -40 and 125 C, with an ideal IREF (at f776ae9):
@@ -197,20 +197,32 @@ knee_fine by 1 LSB, so together they set segment 2 against segment 1 to the near
 once from the typical run: `make knee` runs the model at tt, nominal sample, over knee_dly 4 to 7 and
 knee_fine 0 to 3 on the dense sweep, and takes the pair with the smallest worst INL. Pairs a knee_dly apart
 with knee_fine 3 apart give identical codes, so among tied pairs it keeps the knee_dly nearest 2 + L (the
-synchroniser and the lag of a reset-ramp crossing), then the smallest knee_fine. Its last lines on the
-model run at f776ae9:
+synchroniser and the lag of a reset-ramp crossing), then the smallest knee_fine. Beside each pair it
+prints "four levels", the specification's endpoint test taken over every choice of four levels from the
+sweep, the lowest below the knee window and the highest above it. Its last lines on the model run at
+e8fac48:
 
 ```
-knee_dly 5 knee_fine 0: segment-2 offset +1.344 +1.342 +1.348 +1.347 LSB, inl -2.472, transition inl -0.575, knee -3.037
-knee_dly 5 knee_fine 1: segment-2 offset +2.344 +2.342 +2.348 +2.347 LSB, inl +2.264, transition inl -0.804, knee -2.277
-knee_dly 6 knee_fine 3: segment-2 offset +1.344 +1.342 +1.348 +1.347 LSB, inl -2.472, transition inl -0.575, knee -3.037
-lag L 3.450 counts, 2 + L = 5.450
-tied on the smallest worst INL, 2.264 LSB: knee_dly 5 knee_fine 1
-kept, knee_dly nearest 2 + L, then the smallest knee_fine: knee_dly 5 knee_fine 1
+knee_dly 5 knee_fine 0: segment-2 offset +1.457 +1.469 +1.469 +1.474 LSB, inl -2.326, transition inl -0.593, knee -2.806, four levels -4.415
+knee_dly 5 knee_fine 1: segment-2 offset +2.457 +2.469 +2.469 +2.474 LSB, inl +2.435, transition inl -0.823, knee +2.198, four levels -4.369
+knee_dly 6 knee_fine 3: segment-2 offset +1.457 +1.469 +1.469 +1.474 LSB, inl -2.326, transition inl -0.593, knee -2.806, four levels -4.415
+lag L 3.419 counts, 2 + L = 5.419
+tied on the smallest worst INL, 2.326 LSB: knee_dly 5 knee_fine 0, knee_dly 6 knee_fine 3
+kept, knee_dly nearest 2 + L, then the smallest knee_fine: knee_dly 5 knee_fine 0
 ```
 
-(three of its sixteen sweep lines are shown). The pair nearest zero mean offset (5 and 0) reads -2.472 LSB,
-because a slope ratio near 3.987 (block runs, tt) bows segment 2 against the endpoint line, and one LSB more splits that bow.
+(three of its sixteen sweep lines are shown). The pair nearest zero mean offset (6 and 2, +0.46 LSB) reads
+-3.078 LSB, because a slope ratio near 3.988 (block runs, tt) bows segment 2 below the endpoint line; the
+kept pair's +1.46 LSB splits that bow, and one LSB more (5 and 1) reads +2.435 LSB.
+
+Four levels at typical are within 4 LSB of their endpoint line for the specification's test levels and
+for a level just past the knee at either end of its bin (Results), but not for every choice: the model's
+worst over all choices is -4.415 LSB at the kept pair. Those choices put one level at the knee itself,
+where the code is still segment 1's last, and the top level within a few 4-LSB bins of the knee, so one
+bin sets the line; with the top level above 500 LSB the worst is -3.98 to +3.92 LSB. No pair brings every
+choice within 4 LSB (-4.123 at best, knee_dly 6 and knee_fine 2), since a segment-2 bin alone spans 4 LSB.
+The same figure from the model runs at the other corners is -4.20 LSB at ss_cold and -4.76 LSB at ff_hot,
+within their 7 LSB.
 
 The lag they match (buffer, level shifters, comparator and the synchroniser's two counts) varies over
 corners by under one count, so they keep the typical setting at every corner. They must be set again when
@@ -229,18 +241,18 @@ the lag changes: a different clock, a different group size on the bus, or anothe
   crossing in the ramp's last lag L (start delay, buffer lag and comparator delay, about knee_dly - 2
   counts) reads 1023, which costs about 4 L LSB at the top of segment 2. The top code is
   1028 - 4 knee_dly + knee_fine - N_reset for knee_dly of 2 or more (N_reset, the reset count, about 16),
-  about 993 at knee_dly 5 and knee_fine 1; the model converts up to 990.7 LSB at tt, 989.6 at ss_cold and
-  990.8 at ff_hot (Slope trim).
+  about 992 at knee_dly 5 and knee_fine 0; the model converts up to 990.8 LSB at tt, 989.7 at ss_cold and
+  990.9 at ff_hot (Slope trim).
 - The first row after reset differs from the rows after it. Its sink units have sat on DUMP since
-  power-up, so its reset ramp starts late and its reset count is one higher. At tt the conversion bench's
-  first row reads 53, 198, 327 and 859 against 54, 199, 324 and 856 in the second (`signoff sim
-  signoff/sevlin.toml conversion --corner tt --samples 0` at 1fb283a): segment-1 codes 1 LSB low, and the
-  late start carries the two segment-2 crossings into the next 4-LSB bin. Discard the first row after reset.
+  power-up, so its reset ramp starts late. At tt the conversion bench's first row reads 53, 198, 322 and
+  854 against 53, 198, 323 and 855 in the second (`signoff sim signoff/sevlin.toml conversion --corner tt
+  --samples 0` in the CI run of e8fac48): its segment-2 codes read 1 LSB low. Discard the first row after
+  reset.
 - The first 1.024 V row after 0.512 V rows reads segment 2 about 0.75 LSB high. Units 8 to 15 never run in
   the 0.512 V range, so they join the knee after a long stay on DUMP and the knee comes late. In the same
   bench with `--at range_change=1` (its first row at 0.512 V, the range written in the second row's
-  auto-zero) the second row reads 54, 199, 328 and 860, and its crossings from edge times lie +0.00, +0.17,
-  +0.75 and +0.75 LSB from those of the bench's own second row. Discard the first row after a change of
+  auto-zero, at ce376b6) the second row reads 54, 199, 323 and 855, and its crossings from edge times lie
+  -0.01, +0.16, +0.77 and +0.75 LSB from those of the bench's own second row. Discard the first row after a change of
   range as well.
 
 ### Pedestal
@@ -260,7 +272,7 @@ column_ctrl_tb on dark, below-black, beyond-reach, top and no_reset cases at eve
 | 2 | 8 LSB | 8 | -7 LSB | about 983 LSB |
 | 3 | 16 LSB | 16 | -15 LSB | about 975 LSB |
 
-The last column is the model's 990.7 LSB less P (computed).
+The last column is the model's 990.8 LSB less P (computed).
 
 A dark row's noise can be read from the codes with a pedestal. Take dark or optically black rows with
 pedestal 1 or more, since at pedestal 0 the clamp cuts off every reading below black and biases both the
@@ -272,10 +284,10 @@ plus the column offsets (within 0.5 mV in segment 1), so pedestal 1 keeps the wh
 
 ## Power
 
-From the bench power in the CI run of 1fb283a (`signoff sim signoff/sevlin.toml power --corner C --samples 0`),
+From the bench power in the CI run of e8fac48 (`signoff sim signoff/sevlin.toml power --corner C --samples 0`),
 averaged over the second row, extracted sink array and the other blocks' schematics, with the rest of the
 group on VBT, AZ and AZ2. Each part is the sum of its own devices' currents from the rail; the parts add up
-to AVDD's total within 0.17 uW at every corner (the project row power_block_sum):
+to AVDD's total within 0.16 uW at every corner (the project row power_block_sum):
 
 | Part | tt (3.3 V, 27 C) | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 125 C) |
 |---|---|---|---|
@@ -308,7 +320,7 @@ clock pins (17 clkbuf_16 cells for 136 flip-flops); the logic's power is part of
 Row noise is common to every column of a row, so it shows as horizontal banding. ngspice has no periodic
 noise analysis and its devices are silent in a transient, so every figure here is an estimate from
 `.noise` at fixed states of the row (bench ramp_noise, `signoff sim signoff/sevlin.toml ramp_noise --corner
-C --samples 0`, extracted sink array and the other blocks' schematics, with the rest of the group on VBT,
+C --samples 0` in the CI run of e8fac48, extracted sink array and the other blocks' schematics, with the rest of the group on VBT,
 AZ and AZ2), integrated from 1 kHz to 1 GHz. Digital CDS subtracts the reset crossing from the signal
 crossing, so each source counts through the transfer of that difference:
 
@@ -327,23 +339,23 @@ Row noise after CDS, 1.024 V range and 0.512 V range, in uV rms and in LSB:
 
 | Corner | Dark pixel | Knee | Full scale | Dark, 0.512 V range | Full scale, 0.512 V range |
 |---|---|---|---|---|---|
-| tt | 68 uV (0.068 LSB) | 78 uV | 122 uV (0.122 LSB) | 66 uV (0.132 LSB) | 92 uV (0.184 LSB) |
-| ss_cold | 58 uV (0.058 LSB) | 67 uV | 110 uV (0.110 LSB) | 56 uV (0.111 LSB) | 80 uV (0.160 LSB) |
-| ff_hot | 84 uV (0.084 LSB) | 96 uV | 141 uV (0.141 LSB) | 81 uV (0.163 LSB) | 110 uV (0.220 LSB) |
+| tt | 68 uV (0.07 LSB) | 78 uV | 121 uV (0.12 LSB) | 66 uV (0.13 LSB) | 92 uV (0.18 LSB) |
+| ss_cold | 57 uV (0.06 LSB) | 66 uV | 107 uV (0.11 LSB) | 56 uV (0.11 LSB) | 79 uV (0.16 LSB) |
+| ff_hot | 83 uV (0.08 LSB) | 95 uV | 140 uV (0.14 LSB) | 81 uV (0.16 LSB) | 110 uV (0.22 LSB) |
 
 Its parts, 1.024 V range, in uV rms after CDS (the total is their root sum of squares):
 
 | Corner | kT/C, two starts | VOFS pin and reservoir | VRST share | Buffer, dark / full | Sinks, dark / full | VBN, dark / full |
 |---|---|---|---|---|---|---|
-| tt | 28.2 | 21.1 | 7.1 | 52.8 / 56.8 | 23.2 / 71.5 | 0.7 / 73.2 |
-| ss_cold | 23.5 | 18.7 | 6.8 | 44.2 / 48.0 | 20.4 / 62.9 | 0.8 / 69.4 |
-| ff_hot | 34.5 | 24.0 | 7.7 | 66.3 / 71.5 | 27.5 / 83.9 | 0.7 / 77.1 |
+| tt | 28.2 | 21.1 | 7.1 | 52.9 / 57.0 | 22.0 / 68.2 | 0.7 / 73.3 |
+| ss_cold | 23.5 | 18.7 | 6.8 | 44.4 / 48.1 | 18.1 / 57.4 | 0.8 / 69.5 |
+| ff_hot | 34.5 | 24.0 | 7.7 | 66.1 / 71.4 | 27.0 / 82.3 | 0.7 / 77.1 |
 
 For a dark pixel the buffer sets the figure; at full scale the sinks' own noise and VBN's low-frequency
 noise (mostly the reference diode, the trim's base leg and the feed's copy) do. The stretch row
 ramp_noise (at most 80 uV) judges the worst crossing of either range and is missed at full scale; the
 dark-pixel aim of 50 uV is missed too (doc/failures.md gives the attempts). The poly resistors make noise
-in `.noise`: the VDMP source's reads 1.005 to 1.011 of 4kTR.
+in `.noise`: the VDMP source's reads 1.005 to 1.007 of 4kTR.
 
 Column noise, from the same bench and also an estimate: column 0's comparator alone, referred to its
 column line through its in-band stage-1 gain, and weighted through CDS at a dark pixel, is 334 uV rms at
@@ -357,30 +369,32 @@ resistance, so the source must stay under about 0.8 kOhm.
 ## Results
 
 Every figure below is from the CI run of `make test` (`signoff run` on both configurations) on a clean
-clone of revision 1fb283a. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot
+clone of revision e8fac48. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot
 (3.6 V, 125 C, passives low). "Extracted" means the sink array from its drawn layout with wiring
 capacitance and the other blocks from their schematics; "schematic" means schematics with estimated wire
 loads; "model" means the real-number SystemVerilog model with its figures from block runs at the same
-corner and sample, the block runs themselves on the extracted array. knee_dly is 5 and knee_fine 1, pedestal 0.
+corner and sample, the block runs themselves on the extracted array. knee_dly is 5 and knee_fine 0, pedestal 0.
 
 | Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Slope ratio, 1.024 V range (20 samples) | 3.96 to 4.04 | 3.9852 worst | ff_hot, sample 9 | extracted |
-| Slope ratio, 0.512 V range (20 samples) | 3.96 to 4.04 | 3.9870 worst | ff_hot, sample 20 | extracted |
+| Slope ratio, 1.024 V range (20 samples) | 3.96 to 4.04 | 3.9817 worst | ss_cold, sample 11 | extracted |
+| Slope ratio, 0.512 V range (20 samples) | 3.96 to 4.04 | 3.9824 worst | ff_hot, sample 15 | extracted |
 | Sink array ratio, 16/4 and 8/2, DC (20 samples) | 3.96 to 4.04 | 3.9870 to 4.0103 | all | extracted |
-| Column offset after CDS, segment 1, from each column's mean (20 samples) | within 0.5 mV (1 mV p-p) | -0.149 mV | ff_hot, sample 2 | extracted |
-| Column offset after CDS, segment 2, three levels (20 samples) | within 1 mV (2 mV p-p) | -0.246 mV | ff_hot, sample 14 | extracted |
+| Column offset after CDS, segment 1, from each column's mean (20 samples) | within 0.5 mV (1 mV p-p) | -0.182 mV | ff_hot, sample 17 | extracted |
+| Column offset after CDS, segment 2, three levels (20 samples) | within 1 mV (2 mV p-p) | -0.161 mV | ff_hot, sample 10 | extracted |
 | Four levels converted | 4 of 4 | 4 | all | extracted |
-| Endpoint error of four levels | within 4 LSB (tt), 7 LSB | +0.82 LSB (tt), -0.97 to +3.08 LSB | ff_hot | extracted |
+| Endpoint error of four levels | within 4 LSB (tt), 7 LSB | +0.82 LSB (tt), -0.79 to +0.82 LSB | tt worst | extracted |
+| The same, the third level 3.2 LSB past the knee, at the ends of its bin | within 4 LSB | +2.56 and -3.09 LSB | tt | extracted |
 | Buffer phase margin | at least 60 deg | 65.3 deg | ff_hot | schematic |
 | Comparator auto-zero loop phase margin | at least 45 deg | 63.6 deg | ss_cold | schematic |
 | Analog power, AVDD and references | at most 2.4 mW | 2.29 mW | tt | extracted |
-| Ramp noise after CDS, worst crossing, .noise estimate (stretch) | at most 80 uV rms | 110 to 141 uV (dark pixel 58 to 84 uV) | ff_hot worst | extracted, missed |
-| Model INL, 1.024 V range, 1/8-LSB sweep of every column, outside 16 LSB around the knee (20 samples) | within 3.5 LSB | +2.58 LSB (20 samples +2.07 to +2.58) | tt, sample 19 | model |
-| Model error inside the knee window (stretch) | within 4 LSB | -2.28 LSB | tt | model |
-| Model against transistors, four crossings from edge times, per column | within 1.5 LSB | -0.33 LSB | ff_hot | model and extracted |
-| The same per column over 5 mismatch samples, on one circuit (model_columns) | within 1.5 LSB | -0.05 LSB | tt, sample 1 | model and extracted |
-| Each comparator edge alone, the same runs | within 0.45 LSB | +0.06 LSB | tt, sample 2 | model and extracted |
+| Ramp noise after CDS, worst crossing, .noise estimate (stretch) | at most 80 uV rms | 107 to 140 uV (dark pixel 57 to 83 uV) | ff_hot worst | extracted, missed |
+| Model INL, 1.024 V range, 1/8-LSB sweep of every column, outside 16 LSB around the knee (20 samples) | within 3.5 LSB | -2.68 LSB (20 samples -2.68 to -2.11) | tt, sample 13 | model |
+| Model error inside the knee window (stretch) | within 4 LSB | -2.81 LSB | tt | model |
+| Model against transistors, four crossings from edge times, per column | within 1.5 LSB | -0.29 LSB | ff_hot | model and extracted |
+| The same, the level 3.2 LSB past the knee | within 1.5 LSB | -0.08 LSB | tt | model and extracted |
+| The same per column over 5 mismatch samples, on one circuit (model_columns) | within 1.5 LSB | +0.05 LSB | tt, sample 3 | model and extracted |
+| Each comparator edge alone, the same runs | within 0.45 LSB | +0.08 LSB | tt, sample 3 | model and extracted |
 | VBT's largest move over a row with the group on it | at most 4.2 mV | 1.36 mV | ff_hot | extracted |
 | Signal start less reset start, 1.024 / 0.512 V ranges | within 0.1 / 0.05 mV | -0.033 / -0.014 mV | ss_cold | schematic |
 | Row-to-row drift of the starts after a gap of one row | at most 0.1 / 0.05 mV | 0.016 / 0.008 mV | all | schematic |
@@ -389,7 +403,7 @@ corner and sample, the block runs themselves on the extracted array. knee_dly is
 | Route violations, stock flow on sky130hd | 0 | 0 | flow | routed logic |
 | Setup and hold slack, 100 MHz, 5 % derate | at least 0 | 0.472 and 0.165 ns (slow), 6.375 and 0.143 ns (fast) | ss_100C_1v60, ff_n40C_1v95 | routed logic |
 
-The codes of the conversion bench's second row at tt are 54, 199, 324 and 856 for inputs of 51, 189, 307
+The codes of the conversion bench's second row at tt are 53, 198, 323 and 855 for inputs of 51, 189, 307
 and 813 mV.
 
 ## Main curves
@@ -403,8 +417,8 @@ delay.
 ![Transfer curve and INL](model_transfer.png)
 
 Transfer curve and endpoint INL of the 1.024 V range from the real-number model at tt (nominal sample), on
-the 1/8-LSB sweep of every column, at knee_dly 5 and knee_fine 1. The INL band is the 4-LSB quantisation
-of segment 2, whose mean sits 2.3 LSB above segment 1's, tilted by the slope ratio's bow. Inputs
+the 1/8-LSB sweep of every column, at knee_dly 5 and knee_fine 0. The INL band is the 4-LSB quantisation
+of segment 2, whose mean sits 1.5 LSB above segment 1's, tilted by the slope ratio's bow. Inputs
 beyond the ramp's reach read 1023 and are left out of the fit.
 
 Both plots are made by doc/plots.py (`make plots`) from one run of `signoff sim signoff/sevlin.toml

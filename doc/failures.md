@@ -338,3 +338,34 @@ the 240-LSB knee, where the model's comparators meet a slope change within their
 (0.83 V) read 989 LSB, within 1 LSB of full scale. The levels are now 0.05, 0.185, 0.30 and 0.80 V, each at
 least 15 LSB from the knee window and 40 LSB under full scale at every corner; model_agreement reads
 -0.08 LSB at ss_cold and -0.33 LSB at worst (ff_hot).
+
+## The ramp lagged its segment-2 line for 60 ns after the knee
+A conversion case with its third level 6 LSB past the knee, at the bottom of its 4-LSB bin and with
+the outer levels at the tops of theirs, read +5.93 LSB against 4 at tt, and the model's crossing for
+that level sat 1.86 LSB from the transistors'. The conversion bench's own levels sit at least 15 LSB
+clear of the knee window, so nothing had converted there. A probe of the ramp generator and buffer
+showed the ramp up to 1.4 mV above the corner of its two segment lines 15 ns after the knee, back
+within 0.1 mV only after 60 ns. The cause was VBNC, the units' cascode gate, on a diode of 150 kOhm
+with about 0.35 pF. An off unit's RAMP cascode source floats about 0.3 V above its working level, and
+when twelve units joined, their Cgs pulled VBNC down 45 mV. Every unit's sink node followed it down and
+back, and the cascodes passed less current while it did. With VDMP at the ramp's knee level the shape
+did not change, which ruled out the dumped units' swing. 7.3 pF of MIM on VBNC (2 pF left a 0.12 mV
+tail) holds the dip near 4 mV. The bus now follows a first-order lag of the sharp corner within 0.07 mV
+from 5 ns past the knee at tt, 0.41 mV at ss_cold and 0.24 mV at ff_hot. The array was not changed.
+
+## The conversion bench's lines ran 5 ns behind the clock
+With the knee sharp, a sweep of the third level in 0.5-mV steps still read +3.94 LSB within 0.5 mV of
+its bin's bottom, where the model at the knee settings' own timing read at most +3.3 for such levels. The bench's d_cosim drove its lines 5 ns after each clock edge,
+the longest time step, and its input bridge added 1 ns to each comparator edge. The ramp then ran
+4.6 ns late against the counters, and segment 2 read about 1.7 LSB high against segment 1 in every
+conversion. The bench now steps at most 1 ns with a 1-ns delay, and the bridge adds 1 ps, in the same
+run time. A 0.5-ns step lost the row's lines. With the sharp knee, make knee moved from knee_fine 1 to
+knee_fine 0 (-2.33 against +2.44 LSB).
+
+## Four levels around the knee
+Over every choice of four levels with the outer two outside the knee window, the model's worst
+endpoint error at tt is -4.42 LSB (make knee at ce376b6). The worst choices put one level at the knee
+itself, where the code is still the last of segment 1, and the top level within a few segment-2 bins
+of it, so that one 4-LSB bin sets the line. With the top level above 500 LSB it reads -3.98 to +3.92.
+No knee pair brings it within 4 LSB (4.12 at best), since a 4-LSB bin alone spans that. The
+specification's test levels and the two knee cases meet 4 LSB on transistors.
