@@ -152,9 +152,12 @@ from the slope (gain = 0.1 V/us over the slope, and the TRIM rule below), not ru
 | ff_hot | 0.10831 V/us | 0.923 | 1075 mV (990.9 steps of 1.085 mV) | 2 | 0.982 |
 
 To trim, convert a known input near full scale, take the gain as code over input, and set
-TRIM = 3 + round((gain - 1) / 0.06). Each step moves the slope by 6 %, so the gain lands within 3 %. TRIM 7
-reaches 4.6 % above the nominal slope at ss_cold and TRIM 0 11.0 % below it at ff_hot on the nominal
-sample (ramp_ratio at f776ae9); over 20 mismatch samples at every corner the rows trim_reaches_low_slope
+TRIM = 3 + round((gain - 1) / 0.06). Each step moves the slope by about 6 %, and the steps are not
+equal: the step from TRIM 3 to 4, where bit 2 takes over from bits 0 and 1, moves the segment-1 current by
+6.6 % at tt, 7.0 % at ss_cold and 6.3 % at ff_hot (bench vbn_settling, `make settling` at ce376b6). The
+gain therefore lands within about half a step of unity, which at that step is up to 3.5 % (computed, at
+ss_cold). TRIM 7 reaches 4.6 % above the nominal slope at ss_cold and TRIM 0 11.0 % below it at ff_hot on
+the nominal sample (ramp_ratio at f776ae9); over 20 mismatch samples at every corner the rows trim_reaches_low_slope
 and trim_reaches_high_slope hold both above 0 (Results), which is the room left for IREF.
 
 VBN settles to 0.05 % of its segment-1 current in 112 us after power-up (IREF and AVDD stepped on) and in
@@ -186,7 +189,7 @@ corner, the project row segment1_current), so the slope and the code gain follow
 - accuracy: the trim absorbs IREF's error with the MIM's spread, as long as IREF stays within about
   -4 % and +6 % of 10 uA (the trim reach above at its worst corners);
 - temperature coefficient: IREF's drift is the code gain's drift after trim; every 100 ppm/K costs 1.65 %
-  of gain over -40 to 125 C, which the 3 % trim step does not correct;
+  of gain over -40 to 125 C, which is under half a trim step, so the trim does not correct it;
 - pin voltage: the IREF pin sits at 0.95 V at tt, 1.03 V at ss_cold and 0.84 V at ff_hot (ramp_ratio's
   operating point), so a source sinking IREF from AVDD must comply down to about 1.0 V.
 
