@@ -358,8 +358,8 @@ With the knee sharp, a sweep of the third level in 0.5-mV steps still read +3.94
 its bin's bottom, where the model at the knee settings' own timing read at most +3.3 for such levels. The bench's d_cosim drove its lines 5 ns after each clock edge,
 the longest time step, and its input bridge added 1 ns to each comparator edge. The ramp then ran
 4.6 ns late against the counters, and segment 2 read about 1.7 LSB high against segment 1 in every
-conversion. The bench now steps at most 1 ns with a 1-ns delay, and the bridge adds 1 ps, in the same
-run time. A 0.5-ns step lost the row's lines. With the sharp knee, make knee moved from knee_fine 1 to
+conversion. The bench now steps at most 1 ns with a 1-ns delay, and the bridge adds 1 ps. A 0.5-ns
+step lost the row's lines. With the sharp knee, make knee moved from knee_fine 1 to
 knee_fine 0 (-2.33 against +2.44 LSB).
 
 ## Four levels around the knee
@@ -369,3 +369,10 @@ itself, where the code is still the last of segment 1, and the top level within 
 of it, so that one 4-LSB bin sets the line. With the top level above 500 LSB it reads -3.98 to +3.92.
 No knee pair brings it within 4 LSB (4.12 at best), since a 4-LSB bin alone spans that. The
 specification's test levels and the two knee cases meet 4 LSB on transistors.
+
+## Conversion runs timed out at 5 minutes
+With its time step at most 1 ns, a conversion run takes about 7 minutes on this machine, and 7.5 to 8
+minutes in CI beside the other runs. Its time-out, 5 minutes from the first cut, was met in the first
+CI run after the change and failed all five conversion runs of the next (666c2c7), each stopped after
+its first row. The bench's time-out is now 15 minutes, and model_agreement's, whose runs hold the same
+deck, too. The plan's 90 s a run stays missed.
