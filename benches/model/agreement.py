@@ -46,7 +46,8 @@ def model_crossings(rows, row, knee_dly):
 
 def main():
     folder = runs.folder()
-    transistors = runs.spice(CONVERSION, folder, "conversion")
+    # The conversion bench takes about 10 minutes a run beside the other runs of CI; the bench allows 20
+    transistors = runs.spice(CONVERSION, folder, "conversion", minutes=20)
     blocks = runs.spice(BLOCKS, folder, "blocks")
 
     # The model's lines follow its clock as the transistor run's do: d_cosim's delay and the bridge's edge

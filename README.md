@@ -290,8 +290,8 @@ model_run_time, model_columns_run_time); the first to go is trtol 2 in the misma
 whose precision the per-column rows need least.
 
 Alone on this machine a model sample takes about 45 s (block runs with trtol 2 and a 2-s Verilator sweep),
-model_columns about 55 s of CPU, conversion about 7 minutes (its time step is at most 1 ns; the bench's
-time-out is 15 minutes), and logic_bench 64 s (63 s before the
+model_columns about 55 s of CPU, conversion about 7 minutes (its time step is at most 1 ns; about 10 minutes
+beside the other runs of CI, and the bench's time-out is 20 minutes), and logic_bench 64 s (63 s before the
 pedestal lanes, against 60 s). This machine runs the benches about twice as slowly as the one of an
 earlier landing: the conversion bench of ed62640, unchanged, took about 2 minutes alone here against 76 s
 there.

@@ -371,8 +371,9 @@ No knee pair brings it within 4 LSB (4.12 at best), since a 4-LSB bin alone span
 specification's test levels and the two knee cases meet 4 LSB on transistors.
 
 ## Conversion runs timed out at 5 minutes
-With its time step at most 1 ns, a conversion run takes about 7 minutes on this machine, and 7.5 to 8
+With its time step at most 1 ns, a conversion run takes about 7 minutes on this machine, and about 10
 minutes in CI beside the other runs. Its time-out, 5 minutes from the first cut, was met in the first
 CI run after the change and failed all five conversion runs of the next (666c2c7), each stopped after
-its first row. The bench's time-out is now 15 minutes, and model_agreement's, whose runs hold the same
-deck, too. The plan's 90 s a run stays missed.
+its first row. With 15 minutes (94d013f) the conversion runs passed, but model_agreement's script gave
+its own run of the deck 10 minutes, which the tt run passed. The bench now has 20 minutes, and
+model_agreement 25, with 20 for its conversion run. The plan's 90 s a run stays missed.
