@@ -52,7 +52,8 @@ not drawn yet, and the pending list says so.
 ## Results
 
 Figures are from the CI run of `make test` (`signoff run` on both configurations) on a clean clone of
-revision e8fac48; the commits after it change only the README, doc/ and the pending list. Worst
+revision e8fac48; the commits after it change only the README, doc/, the pending list and the time-outs
+of the conversion and model_agreement benches (Run times). Worst
 value over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives high) and ff_hot (3.6 V,
 125 C, passives low), and over 20 mismatch samples where the row has them. Every bench that holds the
 sink array simulates the array's extraction (Magic, wiring capacitance) with the other blocks'
@@ -285,6 +286,11 @@ The whole of CI (`.ci/run` on a clean clone of e8fac48 with an empty HOME) took 
 with `make settling` and `make plots` running beside it for its first minutes. The clean-clone run of
 1fb283a took 3,113 s (spec 1,969 s, faults 1,025 s) with `make crossings` beside it, and that of 121169e,
 alone, 2,801 s. The knee's three project rows add two conversion runs and one model_agreement run at tt.
+The clean-clone runs after e8fac48 ran about twice as slowly on this machine: in that of 666c2c7 every
+conversion run timed out at the bench's 5 minutes (spec check 3,207 s), and in that of 94d013f
+model_agreement's own conversion run at tt went past the 10 minutes that its script gave it (spec check
+4,178 s), while each conversion run took about 10 minutes. A conversion run now has 20 minutes, and
+model_agreement 25.
 ramp_noise takes about 38 s alone against its 60-s budget. The missed budgets stand in `signoff/pending` (ci_run_time,
 model_run_time, model_columns_run_time); the first to go is trtol 2 in the mismatch runs of the model,
 whose precision the per-column rows need least.
