@@ -46,7 +46,8 @@ def model_crossings(rows, row, knee_dly):
 
 def main():
     folder = runs.folder()
-    # The conversion bench takes about 10 minutes a run beside the other runs of CI; the bench allows 20
+    # As long as the conversion bench's own time-out in signoff/sevlin.toml (minutes = 20): a run takes 10 to
+    # 13 minutes beside the other runs of CI
     transistors = runs.spice(CONVERSION, folder, "conversion", minutes=20)
     blocks = runs.spice(BLOCKS, folder, "blocks")
 

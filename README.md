@@ -290,14 +290,16 @@ The clean-clone runs after e8fac48 ran about twice as slowly on this machine: in
 conversion run timed out at the bench's 5 minutes (spec check 3,207 s), and in that of 94d013f
 model_agreement's own conversion run at tt went past the 10 minutes that its script gave it (spec check
 4,178 s), while each conversion run took about 10 minutes. A conversion run now has 20 minutes, and
-model_agreement 25.
+model_agreement 25; in the clean-clone run of a52edc1 each took 13 minutes beside the others and the
+readout's spec check passed 38 of 38 rows in 4,221 s (its faults had not ended when this was written).
+A conversion run at tt with two other runs beside it reached 9.1 of its 11.1 us in 6 minutes; its time
+step is at most 1 ns.
 ramp_noise takes about 38 s alone against its 60-s budget. The missed budgets stand in `signoff/pending` (ci_run_time,
 model_run_time, model_columns_run_time); the first to go is trtol 2 in the mismatch runs of the model,
 whose precision the per-column rows need least.
 
 Alone on this machine a model sample takes about 45 s (block runs with trtol 2 and a 2-s Verilator sweep),
-model_columns about 55 s of CPU, conversion about 7 minutes (its time step is at most 1 ns; about 10 minutes
-beside the other runs of CI, and the bench's time-out is 20 minutes), and logic_bench 64 s (63 s before the
+model_columns about 55 s of CPU, and logic_bench 64 s (63 s before the
 pedestal lanes, against 60 s). This machine runs the benches about twice as slowly as the one of an
 earlier landing: the conversion bench of ed62640, unchanged, took about 2 minutes alone here against 76 s
 there.

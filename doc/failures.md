@@ -371,8 +371,8 @@ No knee pair brings it within 4 LSB (4.12 at best), since a 4-LSB bin alone span
 specification's test levels and the two knee cases meet 4 LSB on transistors.
 
 ## Conversion runs timed out at 5 minutes
-With its time step at most 1 ns, a conversion run takes about 7 minutes on this machine, and about 10
-minutes in CI beside the other runs. Its time-out, 5 minutes from the first cut, was met in the first
+With its time step at most 1 ns, a conversion run takes more than 6 minutes on this machine, and 10 to
+13 minutes in CI beside the other runs. Its time-out, 5 minutes from the first cut, was met in the first
 CI run after the change and failed all five conversion runs of the next (666c2c7), each stopped after
 its first row. With 15 minutes (94d013f) the conversion runs passed, but model_agreement's script gave
 its own run of the deck 10 minutes, which the tt run passed. The bench now has 20 minutes, and
